@@ -1,0 +1,166 @@
+from dataclasses import dataclass
+
+import gdstk
+
+from .. import layers
+from . import shapes as templates
+from .shapes import Box, nm
+
+
+@dataclass
+class Label:
+    net: str
+    layer: str
+    x: int
+    y: int
+
+
+@dataclass
+class Placed:
+    """A device template after placement: absolute terminal points and li1 strips."""
+    terminals: dict
+    strips: dict
+
+    def x(self, terminal):
+        return self.terminals[terminal][0]
+
+    def strip(self, terminal):
+        return self.strips[terminal]
+
+
+class Canvas:
+    """Drawing on the template's grids.
+
+    Columns are half sites (0.23 um): even columns lie on site edges, where diffusion contacts go,
+    and odd columns on the vertical tracks, where gates, pins and met2 go. A backend decides how a
+    column, a track or a device template becomes coordinates.
+    """
+
+    def __init__(self, template, short_name, sites):
+        self.template = template
+        self.name = template.cell_name(short_name)
+        self.sites = sites
+        self.width = sites * nm(template.site.width)
+        self.height = nm(template.site.height)
+        self.labels = []
+        self.pins = []
+
+    # Backend operations
+    def place(self, shapes, column, y):
+        raise NotImplementedError
+
+    def vertical(self, layer, track, y0, y1):
+        raise NotImplementedError
+
+    def horizontal(self, layer, track, x0, x1):
+        raise NotImplementedError
+
+    def rect(self, box):
+        raise NotImplementedError
+
+    def boxes(self):
+        raise NotImplementedError
+
+    # Devices
+    def mos(self, kind, column, fingers, width_um):
+        width = nm(width_um)
+        bands = self.template.bands
+        if kind == "n":
+            y = nm(bands.nfet_top) - width
+            if y < nm(bands.nfet_bottom):
+                raise ValueError(f"{self.name}: nfet of {width_um} um does not fit its band")
+        else:
+            y = nm(bands.pfet_bottom)
+            if y + width > nm(bands.pfet_top):
+                raise ValueError(f"{self.name}: pfet of {width_um} um does not fit its band")
+        return self.place(templates.mos(self.template, fingers, width), column, y)
+
+    def gate_contact(self, column):
+        return self.place(templates.gate_contact(self.template), column,
+                          nm(self.template.bands.gate_contact_y))
+
+    def tap(self, kind, column):
+        taps = self.template.taps
+        y = nm(taps.ptap_bottom if kind == "p" else taps.ntap_bottom)
+        return self.place(templates.tap(self.template, kind), column, y)
+
+    def column_x(self, column):
+        return column * nm(self.template.site.width) // 2
+
+    # Wiring
+    def poly(self, column, y0, y1):
+        half = nm(self.template.rules.poly_width) // 2
+        x = self.column_x(column)
+        self.rect(Box("poly", x - half, y0, x + half, y1))
+
+    def strap_to_rail(self, strip, rail):
+        """Extend a contact strip on li1 into the li1 under a rail."""
+        if rail == "VGND":
+            self.rect(Box("li1", strip.x0, 0, strip.x1, strip.y1))
+        else:
+            self.rect(Box("li1", strip.x0, strip.y0, strip.x1, self.height))
+
+    def pin(self, net, layer, box):
+        """A pin shape on purpose 16 and its label on purpose 5, at the box centre."""
+        self.pins.append((net, Box(layer, box.x0, box.y0, box.x1, box.y1)))
+        self.labels.append(Label(net, layer, (box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2))
+
+    # Cell frame
+    def frame(self, tap_cell=False):
+        template = self.template
+        width, height = self.width, self.height
+        self.rect(Box("boundary", 0, 0, width, height))
+        self.rect(Box("standardc", 0, 0, width, height))
+
+        nwell = nm(template.wells.nwell_bottom)
+        over = nm(template.wells.nwell_overhang)
+        self.rect(Box("nwell", -over, nwell, width + over, height + over))
+
+        boundary = nm(template.wells.implant_boundary)
+        over = nm(template.wells.implant_overhang)
+        if tap_cell:
+            # The tap keeps the row's implant at each rail, so that mirrored rows never see nsdm
+            # and psdm overlap across a shared rail. Its own implants stop one implant space short
+            # of the boundary, because they would otherwise meet the neighbours' at a corner.
+            space = nm(template.rules.implant_space)
+            self.rect(Box("nsdm", 0, -over, width, over))
+            self.rect(Box("psdm", 0, over, width, boundary - space))
+            self.rect(Box("nsdm", 0, boundary + space, width, height - over))
+            self.rect(Box("psdm", 0, height - over, width, height + over))
+        else:
+            self.rect(Box("nsdm", 0, -over, width, boundary))
+            self.rect(Box("psdm", 0, boundary, width, height + over))
+
+        rails = template.rails
+        half_met1 = nm(rails.met1_width) // 2
+        half_li1 = nm(rails.li1_width) // 2
+        half_mcon = nm(template.rules.mcon_size) // 2
+        pitch, offset = nm(rails.mcon_pitch), nm(rails.mcon_offset)
+        for net, y in (("VGND", 0), ("VPWR", height)):
+            met1 = Box("met1", 0, y - half_met1, width, y + half_met1)
+            self.rect(met1)
+            self.rect(Box("li1", 0, y - half_li1, width, y + half_li1))
+            x = offset
+            while x + half_mcon <= width:
+                self.rect(Box("mcon", x - half_mcon, y - half_mcon, x + half_mcon, y + half_mcon))
+                x += pitch
+            self.pin(net, "met1", met1)
+
+    # Output
+    def write_gds(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        cell = library.new_cell(self.name)
+        for box in self.boxes():
+            layer, datatype = layers.DRAWING[box.layer]
+            cell.add(gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
+                                     layer=layer, datatype=datatype))
+        for net, box in self.pins:
+            layer, datatype = layers.PIN[box.layer]
+            cell.add(gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
+                                     layer=layer, datatype=datatype))
+        for label in self.labels:
+            layer, texttype = layers.LABEL[label.layer]
+            cell.add(gdstk.Label(label.net, (label.x / 1000, label.y / 1000),
+                                 layer=layer, texttype=texttype))
+        library.write_gds(str(path))
+        return path

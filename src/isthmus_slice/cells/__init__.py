@@ -1,0 +1,9 @@
+from importlib import import_module
+
+NAMES = ["inv_1", "tap_1"]
+
+
+def generator(short_name):
+    if short_name not in NAMES:
+        raise KeyError(f"no generator for cell {short_name}")
+    return import_module(f"{__name__}.{short_name}")

@@ -1,0 +1,39 @@
+"""sky130 GDS layer and datatype numbers used by the generators."""
+
+DRAWING = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "standardc": (81, 4),
+    "boundary": (235, 4),
+}
+
+PIN = {
+    "li1": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "nwell": (64, 16),
+    "pwell": (122, 16),
+}
+
+LABEL = {
+    "li1": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "nwell": (64, 5),
+    "pwell": (64, 59),
+}
+
+
+def all_numbers():
+    return sorted(set(DRAWING.values()) | set(PIN.values()) | set(LABEL.values()))
