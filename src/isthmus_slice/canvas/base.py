@@ -150,7 +150,9 @@ class Canvas:
     def write_gds(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         cell = library.new_cell(self.name)
-        for box in self.boxes():
+        drawn = self.boxes()
+        drawn += npc_bridges(drawn, nm(self.template.npc.min_space))
+        for box in drawn:
             layer, datatype = layers.DRAWING[box.layer]
             cell.add(gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
                                      layer=layer, datatype=datatype))
@@ -164,3 +166,18 @@ class Canvas:
                                  layer=layer, texttype=texttype))
         library.write_gds(str(path))
         return path
+
+
+def npc_bridges(boxes, min_space):
+    """Fill the gaps under npc.2 between npc boxes of one gate-contact row, as the kit's rule asks."""
+    rows = {}
+    for box in boxes:
+        if box.layer == "npc":
+            rows.setdefault((box.y0, box.y1), []).append(box)
+    bridges = []
+    for (y0, y1), row in rows.items():
+        row.sort(key=lambda box: box.x0)
+        for left, right in zip(row, row[1:]):
+            if 0 < right.x0 - left.x1 < min_space:
+                bridges.append(Box("npc", left.x1, y0, right.x0, y1))
+    return bridges

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan for the library and the datapath was reviewed before any cell was drawn. Each finding
+below was shown with a failing case, and the plan was changed for each. The last column names the
+test or run that covers the fix, or the row of ``signoff/pending`` that stands open because the part
+is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The routed block cannot be synthesised from the datapath RTL onto our cells. With inv,
+       xor2, xnor2 and conb only affine functions can be built, so EQ and GT have no mapping,
+       and with the core cells ABC stops because the library has no AND2 or NAND2. The RTL has no
+       constant, so conb_1 would never be used.
+     - high
+     - The routed block is a hand-written structural netlist that Yosys only reads. nand2_1 and
+       nor2_1 follow the core so that the library can be mapped.
+     - ``isthmus:routed`` and ``brief:cell:isthmus__nand2_1`` in the pending list; the block is
+       not built yet
+   * - 2
+     - No npc was planned over the poly contacts. The kit's KLayout deck checks licon.6 only
+       inside areaid:core and Magic ignores npc on input, so a cell with no nitride poly cut
+       would sign off clean. A plain 0.1 um grow leaves 0.09 um gaps between inputs on
+       neighbouring tracks, against npc.2 (0.27 um).
+     - high
+     - npc is drawn 0.1 um around every poly licon, with gaps under 0.27 um merged and 0.09 um
+       kept from diffusion licons. Our own check holds every poly licon inside npc.
+     - npc drawn by the gate-contact template; the check and its fault are
+       ``brief:study:npc_check`` and ``brief:fault:npc_off``, not built yet
+   * - 3
+     - The tiled datapath would exist only as GDS and LEF, which OpenROAD cannot extract, so the
+       comparison would have no SPEF for the tiled version.
+     - high
+     - The tiler also writes a DEF of its placement and wiring for OpenROAD's extraction.
+     - ``brief:datapath:tiler`` and ``brief:report:compare``, not built yet
+   * - 4
+     - The report asked for the delay from B[i] to PAR. PAR is the parity of A, so OpenSTA finds
+       no path and the ngspice measurement fails on every run.
+     - medium
+     - PAR is reported from A[i] only, and the report states that B has no path to it.
+     - ``brief:report:compare``, not built yet
+   * - 5
+     - The B1 arc of a21oi_1 switches in three side states. At tt the all-low state is 30 to 40%
+       faster than the slowest, so a table taken there fails signoff's arcs check at both corners.
+     - high
+     - Every side state of every multi-input arc is characterised and written with ``when`` or
+       as the slowest state.
+     - ``brief:view:characteriser`` and ``brief:cell:isthmus__a21oi_1``, not built yet
+   * - 6
+     - The planted li.5 fault is missed when the narrowed strip is long on its other axis,
+       because li.5 holds when either axis has 0.08 um on both sides. A 0.29 by 0.80 um strip is
+       clean in both decks.
+     - medium
+     - The fault is planted on the input pad over the gate contact, which is 0.17 um tall, by
+       narrowing it from 0.37 to 0.29 um in x.
+     - the ``input_pad_narrowed`` fault, caught by ``drc:isthmus__inv_1/li.5`` in ``signoff run``
+   * - 7
+     - One ngspice deck for all cells couples their failures. A missing include or a device with
+       no model stops every cell, and a ``meas`` outside the run leaves an empty value while
+       ngspice exits 0.
+     - medium
+     - Netlists are checked before the deck is built, a failed session is run again cell by cell
+       to name the culprit, and an empty measurement fails that cell only.
+     - ``brief:view:characteriser``, not built yet
+   * - 8
+     - 0.37 um li1 strips on diffusion contacts do not fit the 0.46 um li1 track pitch. Two such
+       strips leave 0.09 um, and li.3 asks for 0.17 um.
+     - high
+     - Diffusion contact strips are 0.17 um wide and long in y. The 0.37 um form is used only for
+       the input pad over a gate contact.
+     - ``drc`` and ``abutment`` of ``signoff run`` on every cell
+   * - 9
+     - EQ and PAR ripples would make per-bit delay unequal by design (0.4 to 0.7 ns of skew), and
+       in odd rows X[i] would also drive the equality NOR, about 33 ps (26%) slower on every
+       other bit.
+     - high
+     - EQ is a balanced NAND2 and NOR2 tree, PAR is two levels of xor3, and X[i] drives only its
+       port in every row. GT keeps the ripple, and its skew is reported as structural.
+     - ``isthmus:spec:x_skew`` and ``brief:report:compare``, not built yet
+   * - 10
+     - A balanced two-high pfet stack does not fit a 1.68 um pfet band, and the balancing ratio
+       moves from about 2.5 at tt to 1.9 at ss, so no single sizing balances both corners within
+       about 9%.
+     - medium
+     - A sizing sweep at tt and ss fixed the bands and Wp/Wn before any cell was drawn, stacks
+       fold into two fingers, and the balance target is 15% at both corners.
+     - the sizing sweep in the template document, and the balance rows of the specification
+       (``isthmus:spec:*_balance``, open until the balance bench is built)
+
+Second review
+-------------
+
+A second review worked through the plan and the specification without simulation. Every case
+below holds for the plan as it was written, and every one falls on a part that is not built yet,
+so each rule is recorded in the pending row of that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A usual xor3 is two cascaded XORs, in which A and B pass both stages and C only the
+       second. With PAR built from two levels of xor3, a bit on pin C at both levels passes two
+       XOR stages and a bit on pin A passes four, about 200 ps of PAR skew. EQ also mixes unlike
+       a21oi pins in its NOR2 level, and only X[i] has a skew row.
+     - high
+     - xor3_1 must have matched A, B and C delays. PAR and EQ skew rows are added at both
+       corners, measured on the extracted datapath.
+     - ``brief:cell:isthmus__xor3_1`` and ``brief:datapath:par_eq_skew``, not built yet
+   * - 2
+     - Eight mirrored rows give five VGND and four VPWR rails on met1, and the tiler draws
+       nothing that joins them. Extraction can merge rails by label, so LVS and the benches
+       would see one supply, while on silicon six of the eight rows could be unpowered.
+     - high
+     - The tiler draws VPWR and VGND straps on an upper metal with via stacks to every rail and
+       exports them as the macro's power pins. LVS runs without joining nets by name.
+     - ``brief:datapath:tiler``, not built yet
+   * - 3
+     - Even rows form g = NOR(e, B) and odd rows l = NOR(e, A), so B[i] drives an extra a21oi
+       pin on even bits and A[i] on odd bits. About 2.5 fF from a 3 kohm driver adds about 5 ps
+       on alternate bits, the whole x_skew limit. The bench's ideal 50 ps ramp hides it.
+     - medium
+     - Both the g and the l gate are placed in every row, the unused one as a load, and the bits
+       bench drives the inputs through stated driver cells.
+     - ``brief:datapath:input_loads``, not built yet
+   * - 4
+     - From the core onwards the routed block is the datapath netlist, which holds one xor2 and
+       one xnor2 drive per bit and no buf_2, so it cannot use every row cell without mixing
+       drive strengths between bits.
+     - medium
+     - The routed block gets a separate group with its own ports for the cells that the
+       datapath does not use, left out of the comparison.
+     - ``brief:block:spare_group``, not built yet

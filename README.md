@@ -1,0 +1,56 @@
+# isthmus-slice
+
+isthmus-slice draws `isthmus`, a 12-track standard-cell library for the SkyWater sky130A process, and from it an 8-bit bit-sliced compare-and-parity datapath (X = A ^ B, the parity of A, A == B and A > B) with one row of cells per bit. The same RTL is also built on the kit's sky130_fd_sc_hd cells so that the two versions can be compared after extraction. The datapath is meant for shuttle teams who need bus comparators and parity with the same delay on every bit.
+
+Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 tracks of 0.34 um). Each cell has a hand-written CDL schematic in `cells/` and a Python generator in `src/isthmus_slice/cells/` that draws it on the template's grids. The template spec, `template/isthmus12t.toml`, holds every number of the template, and the generators, the LEF writer and later the tiler read it from there. The template and the sizing sweep that fixed its bands are described in `doc/template.md`.
+
+## Cells
+
+| cell | function | sites | state |
+|---|---|---|---|
+| isthmus__inv_1 | Y = !A | 3 | drawn, clean in DRC, LVS and abutment |
+| isthmus__tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | drawn, clean in DRC, LVS and abutment |
+
+The remaining cells of the plan (conb_1, xor2_1, xnor2_1, buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open.
+
+## Building
+
+Two commands do all the set-up on a fresh machine. Both create a virtual environment in `.venv` and install the Python packages on the first run.
+
+```
+make          # the main job: draw every cell, write the LEF views and extract the netlists
+make test     # unit tests, the list of open items, then `signoff run` on what was just built
+```
+
+`.ci/run` installs the system packages it needs and runs `make test`.
+
+The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen and KLayout, with the sky130A kit under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
+
+## Sign-off
+
+Sign-off is the `signoff` command, which is installed and tested on the machine and which this project does not change. `make test` runs `signoff run signoff/isthmus.toml` over everything that was just built. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints before the run. No release is cut while that list holds a row.
+
+`signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the rebuilt views and the planted faults.
+
+## Faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and checks that copy.
+
+| fault | patch | must fail |
+|---|---|---|
+| poly landing pad shrunk to 0.25 by 0.25 um | `poly_pad_shrunk.patch` | `drc:isthmus__inv_1/licon.8` |
+| 0.37 um input pad narrowed to 0.29 um | `input_pad_narrowed.patch` | `drc:isthmus__inv_1/li.5` |
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `template/` | the template spec |
+| `cells/` | CDL schematics |
+| `src/isthmus_slice/` | the canvas, its two backends, the cell generators and the LEF writer |
+| `lef/` | generated LEF of every cell and of the site |
+| `verilog/` | Verilog models |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `benches/` | ngspice benches |
+| `doc/` | the template document and the design review |
+| `tests/` | unit tests, test cases and fault patches |
