@@ -63,8 +63,8 @@ def test_backends_agree_off_the_cells(template):
     for backend in BACKENDS:
         canvas = canvas_class(backend)(template, "probe", 8)
         placed = [canvas.mos("n", column, fingers, devices.nfet_unit_width)
-                  for column, fingers in ((0, 1), (3, 2), (6, 3))]
-        placed.append(canvas.mos("p", 1, 2, devices.pfet_unit_width))
+                  for column, fingers in ((2, 1), (5, 2), (10, 2))]
+        placed.append(canvas.mos("p", 2, 2, devices.pfet_unit_width))
         placed.append(canvas.gate_contact(5))
         placed.append(canvas.tap("p", 9))
         placed.append(canvas.tap("n", 15))

@@ -73,7 +73,15 @@ class Canvas:
             y = nm(bands.pfet_bottom)
             if y + width > nm(bands.pfet_top):
                 raise ValueError(f"{self.name}: pfet of {width_um} um does not fit its band")
-        return self.place(templates.mos(self.template, fingers, width), column, y)
+        shapes = templates.mos(self.template, fingers, width)
+        diffusion = next(box for box in shapes.boxes if box.layer == "diff")
+        margin = nm(bands.side_margin)
+        left = self.column_x(column) + diffusion.x0
+        right = self.column_x(column) + diffusion.x1
+        if left < margin or right > self.width - margin:
+            raise ValueError(f"{self.name}: {kind}fet diffusion at column {column} comes closer "
+                             f"than {bands.side_margin} um to a side of the cell")
+        return self.place(shapes, column, y)
 
     def gate_contact(self, column):
         return self.place(templates.gate_contact(self.template), column,

@@ -1,0 +1,150 @@
+# The isthmus12t template
+
+Every isthmus cell is drawn on one 12-track template for sky130A. The template fixes the site, the routing tracks, the rails, the well and implant edges, the diffusion bands and the row of gate contacts, so that any two cells abut and any cell flips about its rails. The cell generators read all of these numbers from the template spec, and nothing here should be retyped into a generator. Lengths are in um, and y is measured up from the VGND rail.
+
+## Site and tracks
+
+| Item | Value |
+|---|---|
+| Site | isthmus12t, class CORE, symmetry Y |
+| Site size | 0.46 wide by 4.08 tall |
+| Drawing grid | 0.005 |
+| Horizontal tracks | 12 on met1, pitch 0.34, first at y = 0.17, width 0.14 |
+| Reserved horizontal tracks | 0 and 11, which lie under the rails |
+| Vertical tracks | li1 and met2, pitch 0.46, first at x = 0.23 |
+| Vertical track widths | li1 0.17, met2 0.14 |
+
+The horizontal tracks sit at y = 0.17 + 0.34 n, so tracks 1 to 10 are free for signal routing in met1. There is one vertical track per site, through the site's centre.
+
+## Cross-section
+
+The table lists what a cell draws from bottom to top. The rails are shared with the rows above and below, and the well and implant edges run 0.19 past both cell edges as in the kit, so mirrored rows share them.
+
+| Feature | y |
+|---|---|
+| VGND rail, met1 0.48 wide over li1 0.17 wide, mcon at 0.46 pitch | 0 |
+| nfet band (largest nfet diffusion) | 0.29 to 1.255 |
+| ptap in the tap cell | 0.32 to 1.22 |
+| Gate-contact row, centre of the poly licons, on met1 track 4 | 1.53 |
+| Nwell lower edge | 1.6 |
+| Implant boundary, nsdm below and psdm above | 1.725 |
+| pfet band (largest pfet diffusion) | 1.85 to 3.79 |
+| ntap in the tap cell | 2.23 to 3.76 |
+| VPWR rail, as VGND | 4.08 |
+
+Diffusion stays 0.145 from the cell's side edges, so that two abutted cells keep the kit's 0.27 between diffusions (difftap.3). The canvas refuses a transistor that comes closer. The tap cell is the one exception to the implant rule above. It keeps the row's implant at each rail and stops its own implants one implant space (0.38) short of the boundary, so that nsdm and psdm never meet across a shared rail or at a neighbour's corner.
+
+## Devices
+
+| Item | Value |
+|---|---|
+| nfet | sky130_fd_pr__nfet_01v8 |
+| pfet | sky130_fd_pr__pfet_01v8 |
+| Gate length | 0.15 |
+| Smallest width | 0.42 |
+| nfet unit width (Wn) | 0.52 |
+| pfet unit width (Wp) | 1.1 |
+| Finger pitch | 0.46 |
+
+Transistors sit against the inner edge of their band, next to the gate contacts. A finger is one site wide. Devices in a two-high stack are folded into two fingers of the unit width, so a NAND2's series nfets are each two fingers of 0.52 and a NOR2's series pfets are each two fingers of 1.1. That way every drawn finger has the unit width, and the stack keeps roughly the drive of a single unit device.
+
+We never draw a device narrower than 0.42. The kit's combined models have no bin below that width, and ngspice rejects the circuit with "could not find a valid modelname".
+
+## Pins, routing and taps
+
+| Item | Value |
+|---|---|
+| Signal pins | li1, input pads 0.37 long and 0.17 tall on the gate-contact row |
+| Bit pins | met2 |
+| npc around a poly licon | 0.1 enclosure, 0.27 smallest width and space |
+| npc to a diffusion licon | 0.09 |
+| Well taps | 0.17 wide |
+| Tap distance | no device farther than 15.0 from a tap of its well |
+
+Met2 is reserved for the bit-to-bit signals of the datapath, so cells route internally in li1 and met1 only. Within one gate-contact row the npc boxes of neighbouring contacts are joined wherever the gap between them is narrower than 0.27, because the kit forbids a gap that small.
+
+## Why the bands and edges sit where they do
+
+Everything in the middle of the cell follows from the gate-contact row, and the row follows from routing.
+
+The gate contacts sit on met1 track 4, at y = 1.53. The li1 input pad over each poly licon is 0.17 tall, the size of an mcon, and li1 needs no enclosure of an mcon. With the pad centred on a met1 track, the router can drop an mcon straight onto the pad and leave along track 4 without a jog. The poly licon then spans y = 1.445 to 1.615.
+
+The implant boundary is 0.11 above the top of the licon, at 1.725. The kit's rule licon.9 asks for 0.11 between a poly licon and psdm, so the gate contacts stay in nsdm and the boundary sits as low as it can.
+
+The pfet band starts at 1.85, which is 0.235 above the licon. That is Magic's spacing from a poly contact to p diffusion, and the cells have to be clean in Magic as well as in the kit's own deck. At the other side, the nfet band ends at 1.255, the kit's 0.19 from a poly licon to diffusion (licon.14) below the contact.
+
+The nwell edge at 1.6 sits between the two bands. It keeps 0.345 from the top of the nfet band, where the kit asks for 0.34 between n diffusion and nwell, and it encloses the pfet band by 0.25, where 0.18 is needed. The implant boundary lies above the nwell edge.
+
+## Transistor sizing
+
+The only numbers the sizing sweep fixed are the unit widths' ratio, Wp/Wn. Wn is 0.52, a little over the smallest width the models allow, and the sweep chose how wide the pfet has to be for a balanced rise and fall. The template's pfet unit width of 1.1 gives Wp/Wn = 1.1/0.52 = 2.115. The bands and edges above come from the rules and do not depend on the sweep.
+
+### How the sweep works
+
+The sweep measures rise/fall imbalance as the isthmus library specification defines it in its section on rise/fall balance. Imbalance is |t_rise - t_fall| divided by the mean of the two, in percent, with 50%-to-50% delays, a 50 ps input ramp measured from 20% to 80% (83.3 ps from rail to rail), and a 10 fF load as for a _1 cell. The target is at most 15% at both tt_025C_1v80 (tt, 1.8 V, 25 C) and ss_100C_1v60 (ss, 1.6 V, 100 C).
+
+Three structures are simulated, each at both corners, with Wp/Wn from 1.5 to 3.0 in steps of 0.125 and Wn = 0.52.
+
+| Structure | Pull-up | Pull-down |
+|---|---|---|
+| Inverter | one pfet of Wp | one nfet of Wn |
+| Two-high pfet stack (NOR2-like) | two series pfets, each two fingers of Wp | one nfet of Wn |
+| Two-high nfet stack (NAND2-like) | one pfet of Wp | two series nfets, each two fingers of Wn |
+
+In the stacks, the input at the rail switches and the one next to the output is held on. This is usually the slower input, because the middle node has to be charged or discharged as well. Each diffusion is given the area and perimeter of a contacted diffusion 0.29 long, which is one licon with its enclosure on both sides.
+
+The bench writes one ngspice deck per corner into build/sizing and runs the two corners in parallel, each as one single-threaded ngspice process. Each process loads the models once and steps through the widths with alterparam and reset. It reads every width back from the simulator, and any measurement that fails or is missing stops the run with an error. The run is deterministic and takes about 6 seconds.
+
+To repeat it, from the top of the repository:
+
+```
+make sizing
+```
+
+It prints the tables below and writes them to build/sizing/result.md.
+
+### Results
+
+All figures in this section come from the run of 2026-12-19 (Sat Dec 19 19:39:27 UTC 2026) with ngspice-45, made by the command above. The table gives the imbalance in percent.
+
+| Wp/Wn | Wp | Inverter tt | Inverter ss | pfet stack tt | pfet stack ss | nfet stack tt | nfet stack ss |
+|---|---|---|---|---|---|---|---|
+| 1.500 | 0.780 | 37.7 | 25.1 | 33.8 | 21.4 | 59.9 | 41.2 |
+| 1.625 | 0.845 | 31.8 | 18.1 | 26.9 | 13.4 | 54.0 | 34.0 |
+| 1.750 | 0.910 | 26.6 | 11.8 | 20.7 | 6.2 | 48.7 | 27.5 |
+| 1.875 | 0.975 | 21.8 | 6.1 | 15.0 | 0.5 | 43.9 | 21.5 |
+| 2.000 | 1.040 | 17.0 | 0.8 | 9.2 | 6.6 | 38.9 | 16.0 |
+| 2.115 (template) | 1.100 | 12.7 | 3.8 | 4.0 | 12.2 | 34.4 | 11.0 |
+| 2.125 | 1.105 | 12.3 | 4.2 | 3.5 | 12.6 | 34.0 | 10.6 |
+| 2.250 | 1.170 | 8.0 | 8.8 | 1.7 | 18.2 | 29.4 | 5.7 |
+| 2.375 | 1.235 | 3.9 | 13.1 | 6.7 | 23.5 | 25.2 | 1.1 |
+| 2.500 | 1.300 | 0.2 | 17.1 | 11.3 | 28.3 | 21.1 | 3.3 |
+| 2.625 | 1.365 | 3.4 | 20.8 | 15.7 | 32.9 | 17.3 | 7.3 |
+| 2.750 | 1.430 | 6.7 | 24.4 | 19.9 | 37.3 | 13.7 | 11.1 |
+| 2.875 | 1.495 | 9.8 | 27.7 | 23.8 | 41.3 | 10.3 | 14.7 |
+| 3.000 | 1.560 | 12.8 | 30.8 | 27.5 | 45.2 | 7.1 | 18.2 |
+
+The best ratio on the sweep's grid differs between the corners. The slow corner favours a narrower pfet for every structure.
+
+| Structure | Best at tt | Best at ss | Best over both corners | Worst imbalance there |
+|---|---|---|---|---|
+| Inverter | 2.500 | 2.000 | 2.250 | 8.8% |
+| Two-high pfet stack (NOR2-like) | 2.250 | 1.875 | 2.000 | 9.2% |
+| Two-high nfet stack (NAND2-like) | 3.000 | 2.375 | 2.750 | 13.7% |
+
+### The template's ratio
+
+At Wp/Wn = 2.115 the delays and imbalance are as follows.
+
+| Structure | Corner | Rise (ps) | Fall (ps) | Imbalance | Within 15% |
+|---|---|---|---|---|---|
+| Inverter | tt_025C_1v80 | 79.0 | 69.5 | 12.7% | yes |
+| Inverter | ss_100C_1v60 | 97.3 | 101.1 | 3.8% | yes |
+| Two-high pfet stack (NOR2-like) | tt_025C_1v80 | 96.9 | 93.1 | 4.0% | yes |
+| Two-high pfet stack (NOR2-like) | ss_100C_1v60 | 124.3 | 140.4 | 12.2% | yes |
+| Two-high nfet stack (NAND2-like) | tt_025C_1v80 | 95.4 | 67.4 | 34.4% | no |
+| Two-high nfet stack (NAND2-like) | ss_100C_1v60 | 118.8 | 106.4 | 11.0% | yes |
+
+The ratio lies between the best ratios over both corners of the inverter (2.25) and the pfet stack (2.0), and keeps both of them within 15% at both corners.
+
+The NAND2-like nfet stack misses the target at tt_025C_1v80, with 34.4%. Folded into two fingers of 0.52, its series nfets pull down faster than the single pfet of 1.1 pulls up (67.4 ps against 95.4 ps). It is within the target at ss_100C_1v60, with 11.0%. Its own best ratio over both corners is 2.75, at 13.7%, which would put the inverter at 24.4% and the pfet stack at 37.3% at ss. A cell with a NAND2-like pull-down therefore needs a wider pull-up than the unit pfet to meet the balance target at tt. The template keeps 2.115.
