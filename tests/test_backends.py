@@ -56,7 +56,7 @@ def test_backends_draw_the_same_boxes(template, short_name):
 
 
 def test_backends_agree_off_the_cells(template):
-    # The cells do not yet use met2, met1 tracks or several fingers, so these are drawn here.
+    # The cells do not yet use met2, met1 tracks, via stacks or several fingers, so these are drawn here.
     devices = template.devices
     tracks = template.tracks
     results = {}
@@ -68,6 +68,8 @@ def test_backends_agree_off_the_cells(template):
         placed.append(canvas.gate_contact(5))
         placed.append(canvas.tap("p", 9))
         placed.append(canvas.tap("n", 15))
+        placed.append(canvas.via_stack(3, 1870, "met1"))
+        placed.append(canvas.via_stack(13, 2210, "met2"))
         for layer in tracks.vertical_layers:
             for track in range(8):
                 canvas.vertical(layer, track, 0, canvas.height)

@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -186,3 +188,43 @@ def test_one_point_matches_the_saved_sweep(template, widths, tmp_path):
         fresh = results[corner.name][chosen][structure.key]
         assert fresh.rise == pytest.approx(saved[structure.key].rise, rel=1e-4)
         assert fresh.fall == pytest.approx(saved[structure.key].fall, rel=1e-4)
+
+
+# Second simulation
+
+def crossing(times, values, level, rising, after):
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            share = (level - low) / (high - low)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def test_inverter_against_a_second_simulation(template, widths, tmp_path):
+    # A separate deck, with the edges in the other order and the delays taken from the waveform
+    # here rather than by ngspice's meas, must agree with the sweep within 3%. That is tight
+    # enough to catch a swapped rise and fall (they differ by 13% at tt) or a wrong ramp.
+    models = Path(sizing.model_library(os.environ.get("PDK_ROOT")))
+    waveform = tmp_path / "inverter.txt"
+    deck = tmp_path / "inverter.sp"
+    deck.write_text((CASES / "inverter_second_run.sp").read_text()
+                    .replace("{models}", str(models)).replace("{waveform}", str(waveform)))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+
+    rows = [[float(field) for field in line.split()] for line in waveform.read_text().splitlines()]
+    times = [row[0] for row in rows]
+    input_voltage = [row[1] for row in rows]
+    output_voltage = [row[3] for row in rows]
+    half = 0.9
+    input_falls = crossing(times, input_voltage, half, rising=False, after=0)
+    output_rises = crossing(times, output_voltage, half, rising=True, after=input_falls)
+    input_rises = crossing(times, input_voltage, half, rising=True, after=output_rises)
+    output_falls = crossing(times, output_voltage, half, rising=False, after=input_rises)
+
+    sweep = sizing.parse_output(TT, template, widths)[template.devices.pfet_unit_width]["inverter"]
+    assert output_rises - input_falls == pytest.approx(sweep.rise, rel=0.03)
+    assert output_falls - input_rises == pytest.approx(sweep.fall, rel=0.03)

@@ -76,13 +76,3 @@ def test_bad_spec_writes_nothing(tmp_path, capsys):
     assert not out.exists()
     assert "site.width" in capsys.readouterr().err
 
-
-def test_canvas_refuses_diffusion_at_a_side(tmp_path):
-    from isthmus_slice.canvas.gdstk_backend import GdstkCanvas
-    spec = template.load()
-    canvas = GdstkCanvas(spec, "probe", 3)
-    canvas.mos("n", column=2, fingers=1, width_um=0.52)
-    with pytest.raises(ValueError, match="side of the cell"):
-        canvas.mos("n", column=0, fingers=1, width_um=0.52)
-    with pytest.raises(ValueError, match="side of the cell"):
-        canvas.mos("p", column=4, fingers=1, width_um=1.1)

@@ -44,7 +44,10 @@ SCHEMA = {
         "licon_size": NUMBER, "licon_space": NUMBER, "licon_diff_enclosure": NUMBER,
         "licon_poly_enclosure": NUMBER, "licon_poly_enclosure_end": NUMBER,
         "licon_tap_enclosure_end": NUMBER, "li1_licon_enclosure_end": NUMBER,
-        "mcon_size": NUMBER, "met1_mcon_enclosure_end": NUMBER,
+        "mcon_size": NUMBER, "met1_mcon_enclosure": NUMBER, "met1_mcon_enclosure_end": NUMBER,
+        "met1_min_area": NUMBER, "via_size": NUMBER, "met1_via_enclosure": NUMBER,
+        "met1_via_enclosure_end": NUMBER, "met2_via_enclosure": NUMBER,
+        "met2_via_enclosure_end": NUMBER, "met2_min_area": NUMBER,
         "poly_width": NUMBER, "poly_endcap": NUMBER, "implant_space": NUMBER,
     },
 }

@@ -92,6 +92,9 @@ class Canvas:
         y = nm(taps.ptap_bottom if kind == "p" else taps.ntap_bottom)
         return self.place(templates.tap(self.template, kind), column, y)
 
+    def via_stack(self, column, y, top="met1"):
+        return self.place(templates.via_stack(self.template, top), column, y)
+
     def column_x(self, column):
         return column * nm(self.template.site.width) // 2
 

@@ -131,3 +131,37 @@ def tap(template, kind):
     shapes.terminals["c0"] = (0, height // 2)
     shapes.strips["c0"] = strip
     return shapes
+
+
+def _pad_height(half_width, half_height, min_area_um2, grid):
+    """Grow a pad in y until it meets the layer's minimum area, on the drawing grid."""
+    while (2 * half_width) * (2 * half_height) < min_area_um2 * 1e6:
+        half_height += grid
+    return half_height
+
+
+def via_stack(template, top):
+    """li1 up to met1 or met2 through one mcon and one via, long in y, origin at the cut centre."""
+    if top not in ("met1", "met2"):
+        raise ValueError(f"a via stack ends on met1 or met2, not {top}")
+    rules = template.rules
+    grid = nm(template.library.grid)
+    mcon = nm(rules.mcon_size) // 2
+    met1_x = mcon + nm(rules.met1_mcon_enclosure)
+    met1_y = mcon + nm(rules.met1_mcon_enclosure_end)
+    shapes = Shapes()
+    shapes.boxes.append(Box("mcon", -mcon, -mcon, mcon, mcon))
+    if top == "met2":
+        via = nm(rules.via_size) // 2
+        met1_x = max(met1_x, via + nm(rules.met1_via_enclosure))
+        met1_y = max(met1_y, via + nm(rules.met1_via_enclosure_end))
+        met2_x = via + nm(rules.met2_via_enclosure)
+        met2_y = _pad_height(met2_x, via + nm(rules.met2_via_enclosure_end), rules.met2_min_area, grid)
+        shapes.boxes.append(Box("via", -via, -via, via, via))
+        shapes.boxes.append(Box("met2", -met2_x, -met2_y, met2_x, met2_y))
+        shapes.strips["met2"] = shapes.boxes[-1]
+    met1_y = _pad_height(met1_x, met1_y, rules.met1_min_area, grid)
+    shapes.boxes.append(Box("met1", -met1_x, -met1_y, met1_x, met1_y))
+    shapes.strips["met1"] = shapes.boxes[-1]
+    shapes.terminals["cut"] = (0, 0)
+    return shapes
