@@ -61,7 +61,7 @@ We never draw a device narrower than 0.42. The kit's combined models have no bin
 | Well taps | 0.17 wide |
 | Tap distance | no device farther than 15.0 from a tap of its well |
 
-Met2 is reserved for the bit-to-bit signals of the datapath, so cells route internally in li1 and met1 only. A via stack from li1 is one mcon, with one via on top where it reaches met2. Its metal pads are long in y and grown to the minimum area of their layer (0.23 by 0.37 on met1 alone, 0.26 by 0.32 on met1 and met2 when it reaches met2). A probe cell with both stacks was clean in the kit's decks, apart from the nwell tap that a lone cell lacks. Within one gate-contact row the npc boxes of neighbouring contacts are joined wherever the gap between them is narrower than 0.27, because the kit forbids a gap that small.
+Met2 is reserved for the bit-to-bit signals of the datapath, so cells route internally in li1 and met1 only. A via stack from li1 is one mcon, with one via on top where it reaches met2. Its metal pads are long in y and grown to the minimum area of their layer (0.23 by 0.37 on met1 alone, 0.26 by 0.32 on met1 and met2 when it reaches met2). Within one gate-contact row the npc boxes of neighbouring contacts are joined wherever the gap between them is narrower than 0.27, because the kit forbids a gap that small.
 
 ## Why the bands and edges sit where they do
 
