@@ -111,18 +111,22 @@ def test_missing_measurement_raises(template, widths, tmp_path):
         sizing.parse_output(damaged, template, widths)
 
 
+def damaged_copy(tmp_path, old, new):
+    text = TT.read_text()
+    assert old in text
+    damaged = tmp_path / "damaged.out"
+    damaged.write_text(text.replace(old, new, 1))
+    return damaged
+
+
 def test_empty_measurement_raises(template, widths, tmp_path):
-    text = TT.read_text().replace("inverter_fall       =  6.811777e-11", "inverter_fall       =", 1)
-    damaged = tmp_path / "empty.out"
-    damaged.write_text(text)
+    damaged = damaged_copy(tmp_path, "inverter_fall       =  6.811777e-11", "inverter_fall       =")
     with pytest.raises(sizing.SizingError, match="inverter_fall"):
         sizing.parse_output(damaged, template, widths)
 
 
 def test_garbled_number_raises(template, widths, tmp_path):
-    text = TT.read_text().replace("6.811777e-11", "6.81#777e-11", 1)
-    damaged = tmp_path / "garbled.out"
-    damaged.write_text(text)
+    damaged = damaged_copy(tmp_path, "6.811777e-11", "6.81#777e-11")
     with pytest.raises(sizing.SizingError, match="not a number"):
         sizing.parse_output(damaged, template, widths)
 

@@ -34,6 +34,3 @@ LABEL = {
     "pwell": (64, 59),
 }
 
-
-def all_numbers():
-    return sorted(set(DRAWING.values()) | set(PIN.values()) | set(LABEL.values()))

@@ -1,8 +1,4 @@
-"""Device templates: the shapes of a transistor, a tap and a gate contact about their own origin.
-
-Lengths are integer nanometres. Both canvas backends draw these same templates and differ only in
-how they place and route them.
-"""
+"""Device templates about their own origin, in integer nanometres, shared by both backends."""
 
 from dataclasses import dataclass, field
 
