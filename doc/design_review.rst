@@ -122,7 +122,9 @@ so each rule is recorded in the pending row of that part.
      - high
      - xor3_1 must have matched A, B and C delays. PAR and EQ skew rows are added at both
        corners, measured on the extracted datapath.
-     - ``brief:cell:isthmus__xor3_1`` and ``brief:datapath:par_eq_skew``, not built yet
+     - the ``par_skew`` and ``eq_skew`` rows of our configuration, open as
+       ``isthmus:spec:par_skew`` and ``isthmus:spec:eq_skew``, and
+       ``brief:cell:isthmus__xor3_1``, not built yet
    * - 2
      - Eight mirrored rows give five VGND and four VPWR rails on met1, and the tiler draws
        nothing that joins them. Extraction can merge rails by label, so LVS and the benches
