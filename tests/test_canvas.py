@@ -24,3 +24,11 @@ def test_via_stacks_meet_minimum_area():
                 assert area >= getattr(spec.rules, f"{box.layer}_min_area")
     with pytest.raises(ValueError, match="met1 or met2"):
         via_stack(spec, "met3")
+
+
+def test_tracks_land_where_the_template_puts_them():
+    canvas = GdstkCanvas(template.load(), "probe", 4)
+    met1 = canvas.horizontal("met1", 4, 0, canvas.width)
+    li1 = canvas.vertical("li1", 2, 0, canvas.height)
+    assert (met1.y0 + met1.y1) // 2 == 1530 and met1.y1 - met1.y0 == 140
+    assert (li1.x0 + li1.x1) // 2 == 1150 and li1.x1 - li1.x0 == 170

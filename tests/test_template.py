@@ -22,8 +22,6 @@ def set_value(key, value):
 def test_committed_spec_loads():
     spec = template.load()
     assert spec.site.name == "isthmus12t"
-    assert spec.horizontal_track(4) == pytest.approx(1.53)
-    assert spec.vertical_track(2) == pytest.approx(1.15)
 
 
 def test_missing_key_names_file_key_and_type(tmp_path):

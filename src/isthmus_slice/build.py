@@ -29,7 +29,7 @@ def write_lef(template, names, folder):
     written = [lef.write_site(template, folder / f"{template.site.name}.lef")]
     for short_name in names:
         canvas = draw(template, short_name, "gdstk")
-        written.append(lef.write_cell(canvas, folder / f"{canvas.name}.lef"))
+        written.append(lef.write_cell(canvas, cells.generator(short_name), folder / f"{canvas.name}.lef"))
     return written
 
 

@@ -2,7 +2,6 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cells
 from .canvas.shapes import nm
 
 ROUTING_LAYERS = ("li1", "met1", "met2")
@@ -44,8 +43,7 @@ def write_site(template, path):
     return path
 
 
-def write_cell(canvas, path):
-    generator = cells.generator(canvas.name.removeprefix(canvas.template.library.prefix))
+def write_cell(canvas, generator, path):
     drawn = {layer: kdb.Region() for layer in ROUTING_LAYERS}
     for box in canvas.boxes():
         if box.layer in drawn:

@@ -88,17 +88,6 @@ class Template:
         for section in SCHEMA:
             setattr(self, section, Section(dict(data[section])))
 
-    # Track and grid arithmetic
-    def horizontal_track(self, index):
-        return self.snap(self.tracks.horizontal_offset + index * self.tracks.horizontal_pitch)
-
-    def vertical_track(self, index):
-        return self.snap(self.tracks.vertical_offset + index * self.tracks.vertical_pitch)
-
-    def snap(self, value):
-        grid = self.library.grid
-        return round(round(value / grid) * grid, 6)
-
     def cell_name(self, short):
         return self.library.prefix + short
 
