@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/isthmus.toml
 BACKEND ?= gdstk
 
-.PHONY: all gds lef extract sizing unit signoff pending test clean
+.PHONY: all gds lef extract sizing unit rules signoff pending test clean
 
 all: gds lef extract
 
@@ -34,6 +34,10 @@ sizing: $(INSTALLED)
 unit: $(INSTALLED)
 	$(RUN) -m pytest -q tests
 
+# Our own contact rules, which neither kit deck checks on these cells
+rules: gds
+	$(RUN) -m isthmus_slice.contact_rules --gds build/gds
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -41,7 +45,7 @@ pending:
 signoff: gds lef
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit pending signoff
+test: unit pending rules signoff
 
 clean:
 	rm -rf build

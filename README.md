@@ -30,6 +30,8 @@ The project needs these tools on the machine, where they are already installed: 
 
 Sign-off is the `signoff` command, which is installed and tested on the machine and which this project does not change. `make test` runs `signoff run signoff/isthmus.toml` over everything that was just built. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints before the run. No release is cut while that list holds a row.
 
+`make rules` runs our own contact check, `python -m isthmus_slice.contact_rules`, on every cell just built. It is not part of `signoff`. The design review (first review, finding 2) found that neither kit deck checks the nitride poly cut on our cells, so this check holds every poly licon inside npc with 0.1 um all round, keeps npc at least 0.27 um wide and 0.27 um apart, and keeps it 0.09 um from every diffusion licon. The values come from the [npc] section of the template spec. Each violation is printed with its cell and its place in um, and the check exits 1 on a violation and 2 when a cell can't be read. `make test` runs it after the unit tests, and the planted fault `npc_off` makes sure it catches an inv_1 drawn without npc over its gate contact.
+
 `signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the rebuilt views and the planted faults.
 
 ## Faults
