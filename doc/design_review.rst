@@ -36,8 +36,8 @@ First review
      - high
      - npc is drawn 0.1 um around every poly licon, with gaps under 0.27 um merged and 0.09 um
        kept from diffusion licons. Our own check holds every poly licon inside npc.
-     - npc drawn by the gate-contact template; the check and its fault are
-       ``brief:study:npc_check`` and ``brief:fault:npc_off``, not built yet
+     - npc drawn by the gate-contact template, and our contact check (``make rules``) on every
+       cell, which must catch the ``npc_off`` fault
    * - 3
      - The tiled datapath would exist only as GDS and LEF, which OpenROAD cannot extract, so the
        comparison would have no SPEF for the tiled version.
@@ -96,7 +96,9 @@ First review
      - A sizing sweep at tt and ss fixed the bands and Wp/Wn before any cell was drawn, stacks
        fold into two fingers, and the balance target is 15% at both corners.
      - the sizing sweep in the template document, and the balance rows of the specification
-       (``isthmus:spec:*_balance``, open until the balance bench is built)
+       (``isthmus:spec:*_balance``, open until the balance bench is built). xor2_1 and xnor2_1
+       widen their stacked devices instead of folding them, because their seven sites hold only
+       five gate columns.
 
 Second review
 -------------

@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from isthmus_slice import build, cells, layers, template as template_module, xor
+from isthmus_slice import build, cells, gds, layers, template as template_module, xor
 from isthmus_slice.canvas import BACKENDS, canvas_class
 from isthmus_slice.canvas.shapes import Box, Shapes, nm
 
@@ -56,7 +56,7 @@ def test_backends_draw_the_same_boxes(template, short_name):
 
 
 def test_backends_agree_off_the_cells(template):
-    # The cells do not yet use met2, met1 tracks, via stacks or several fingers, so these are drawn here.
+    # The cells draw no met2 and nothing on the met1 tracks, so these are drawn here.
     devices = template.devices
     tracks = template.tracks
     results = {}
@@ -175,7 +175,7 @@ def _truncated(path):
 
 def _header_only(path):
     whole = write_gds(path.with_name("whole.gds"), [METAL]).read_bytes()
-    path.write_bytes(whole[:len(xor.GDS_HEADER) + 2])
+    path.write_bytes(whole[:len(gds.GDS_HEADER) + 2])
     return path
 
 

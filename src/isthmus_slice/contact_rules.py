@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import cells, layers, template as template_module
-from .xor import GDS_HEADER, LayoutError
+from .gds import LayoutError, read
 
 
 @dataclass(frozen=True)
@@ -67,19 +67,7 @@ class Cell:
 
 
 def _read(path, name):
-    try:
-        with path.open("rb") as stream:
-            start = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise LayoutError(f"{path}: cannot read ({error.strerror})") from None
-    if start != GDS_HEADER:
-        raise LayoutError(f"{path}: not a GDS stream")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        message = str(error).split(" in Layout.read")[0]
-        raise LayoutError(f"{path}: unreadable GDS ({message})") from None
+    layout = read(path)
     top = layout.cell(name)
     if top is None or not top.is_top():
         found = ", ".join(cell.name for cell in layout.top_cells()) or "none"
@@ -91,21 +79,27 @@ def _read(path, name):
 
 # npc rules
 
-def npc_enclosure(cell, spec):
-    limit = spec.enclosure
-    npc = cell.region("npc")
-    rule = "npc enclosure of poly licon"
+def _each_licon(cell, licons, rule, limit, misplaced, note, measure):
+    """One violation for each licon that is misplaced, or else measured closer than the limit."""
     found = []
-    for polygon in cell.poly_licons().each():
+    for polygon in licons.each():
         licon = kdb.Region(polygon)
-        if not licon.not_inside(npc).is_empty():
-            found.append(cell.violation(rule, polygon.bbox(), 0, limit, "not inside npc"))
+        if misplaced(licon):
+            found.append(cell.violation(rule, polygon.bbox(), 0, limit, note))
             continue
-        pairs = list(npc.enclosing_check(licon, cell.units(limit)).each())
+        pairs = list(measure(licon).each())
         if pairs:
             distance = min(pair.distance() for pair in pairs)
             found.append(cell.violation(rule, polygon.bbox(), distance, limit))
     return found
+
+
+def npc_enclosure(cell, spec):
+    npc = cell.region("npc")
+    limit = spec.enclosure
+    return _each_licon(cell, cell.poly_licons(), "npc enclosure of poly licon", limit,
+                       lambda licon: not licon.not_inside(npc).is_empty(), "not inside npc",
+                       lambda licon: npc.enclosing_check(licon, cell.units(limit)))
 
 
 def npc_width(cell, spec):
@@ -121,21 +115,12 @@ def npc_space(cell, spec):
 
 
 def npc_diffusion_space(cell, spec):
-    limit = spec.diffusion_contact_space
     npc = cell.region("npc")
-    rule = "npc space to diffusion licon"
-    found = []
-    for polygon in cell.diffusion_licons().each():
-        licon = kdb.Region(polygon)
-        # A separation check passes npc that overlaps the licon, so overlap is looked for first.
-        if not licon.overlapping(npc).is_empty():
-            found.append(cell.violation(rule, polygon.bbox(), 0, limit, "npc overlaps the licon"))
-            continue
-        pairs = list(npc.separation_check(licon, cell.units(limit)).each())
-        if pairs:
-            distance = min(pair.distance() for pair in pairs)
-            found.append(cell.violation(rule, polygon.bbox(), distance, limit))
-    return found
+    limit = spec.diffusion_contact_space
+    # A separation check passes npc that overlaps the licon, so overlap is looked for first.
+    return _each_licon(cell, cell.diffusion_licons(), "npc space to diffusion licon", limit,
+                       lambda licon: not licon.overlapping(npc).is_empty(), "npc overlaps the licon",
+                       lambda licon: npc.separation_check(licon, cell.units(limit)))
 
 
 def check_npc(cell, template):

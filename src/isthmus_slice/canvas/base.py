@@ -62,7 +62,7 @@ class Canvas:
         raise NotImplementedError
 
     # Devices
-    def mos(self, kind, column, fingers, width_um):
+    def mos(self, kind, column, fingers, width_um, open_columns=()):
         width = nm(width_um)
         bands = self.template.bands
         if kind == "n":
@@ -73,7 +73,7 @@ class Canvas:
             y = nm(bands.pfet_bottom)
             if y + width > nm(bands.pfet_top):
                 raise ValueError(f"{self.name}: pfet of {width_um} um does not fit its band")
-        shapes = templates.mos(self.template, fingers, width)
+        shapes = templates.mos(self.template, fingers, width, open_columns)
         diffusion = next(box for box in shapes.boxes if box.layer == "diff")
         margin = nm(bands.side_margin)
         left = self.column_x(column) + diffusion.x0
@@ -83,9 +83,16 @@ class Canvas:
                              f"than {bands.side_margin} um to a side of the cell")
         return self.place(shapes, column, y)
 
-    def gate_contact(self, column):
-        return self.place(templates.gate_contact(self.template), column,
-                          nm(self.template.bands.gate_contact_y))
+    def gate_contact(self, column, shift_um=0.0):
+        """A gate contact on the gate-contact row, moved off its column by shift_um where two
+        neighbouring gates are contacted, so that the poly pads keep their spacing."""
+        shapes = templates.gate_contact(self.template)
+        shift = nm(shift_um)
+        if shift:
+            shapes = templates.Shapes([box.moved(shift, 0) for box in shapes.boxes],
+                                      {name: (x + shift, y) for name, (x, y) in shapes.terminals.items()},
+                                      {name: box.moved(shift, 0) for name, box in shapes.strips.items()})
+        return self.place(shapes, column, nm(self.template.bands.gate_contact_y))
 
     def tap(self, kind, column):
         taps = self.template.taps
@@ -103,6 +110,11 @@ class Canvas:
         half = nm(self.template.rules.poly_width) // 2
         x = self.column_x(column)
         self.rect(Box("poly", x - half, y0, x + half, y1))
+
+    def poly_bridge(self, first, last, y0):
+        """Horizontal poly from the gate in column first to the one in column last, bottom edge at y0."""
+        half = nm(self.template.rules.poly_width) // 2
+        self.rect(Box("poly", self.column_x(first) - half, y0, self.column_x(last) + half, y0 + 2 * half))
 
     def strap_to_rail(self, strip, rail):
         """Extend a contact strip on li1 into the li1 under a rail."""

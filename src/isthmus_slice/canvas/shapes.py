@@ -58,15 +58,19 @@ def li1_strip(template, licons, x):
     return Box("li1", x - half, y0, x + half, y1)
 
 
-def mos(template, fingers, width):
+def mos(template, fingers, width, open_columns=()):
     """A transistor of `fingers` gates at the finger pitch, origin at the left contact and the diffusion bottom.
 
-    Terminals are named c0, c1, ... for the contact columns and g0, g1, ... for the gates.
+    Terminals are named c0, c1, ... for the contact columns and g0, g1, ... for the gates. A column
+    in open_columns keeps its diffusion but gets no licon or li1, as between two gates in series.
     """
     rules = template.rules
     pitch = nm(template.devices.finger_pitch)
     half_licon = nm(rules.licon_size) // 2
     enclosure = nm(rules.licon_diff_enclosure)
+    for column in open_columns:
+        if not 0 < column < fingers:
+            raise ValueError(f"only an inner contact column can be left open, not c{column}")
     shapes = Shapes()
 
     right = fingers * pitch
@@ -80,6 +84,8 @@ def mos(template, fingers, width):
         shapes.terminals[f"g{finger}"] = (x, width // 2)
 
     for column in range(fingers + 1):
+        if column in open_columns:
+            continue
         x = column * pitch
         licons = contact_column(template, x, 0, width, enclosure)
         strip = li1_strip(template, licons, x)

@@ -10,8 +10,11 @@ Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 trac
 |---|---|---|---|
 | isthmus__inv_1 | Y = !A | 3 | drawn, clean in DRC, LVS and abutment |
 | isthmus__tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | drawn, clean in DRC, LVS and abutment |
+| isthmus__conb_1 | HI = 1, LO = 0 | 4 | drawn, clean in DRC, LVS and abutment; one site wider than the kit's |
+| isthmus__xor2_1 | X = A ^ B | 7 | drawn, clean in DRC, LVS and abutment |
+| isthmus__xnor2_1 | Y = !(A ^ B) | 7 | drawn, clean in DRC, LVS and abutment |
 
-The remaining cells of the plan (conb_1, xor2_1, xnor2_1, buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open.
+Each CDL file states its cell's topology and transistor sizes. The remaining cells of the plan (buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open, among them the characterisation and the routed block that the first milestone still needs.
 
 ## Building
 
@@ -19,7 +22,7 @@ Two commands do all the set-up on a fresh machine. Both create a virtual environ
 
 ```
 make          # the main job: draw every cell, write the LEF views and extract the netlists
-make test     # unit tests, the list of open items, then `signoff run` on what was just built
+make test     # unit tests, the list of open items, our contact rules, then `signoff run`
 ```
 
 `.ci/run` installs the system packages it needs and runs `make test`.
@@ -30,7 +33,7 @@ The project needs these tools on the machine, where they are already installed: 
 
 Sign-off is the `signoff` command, which is installed and tested on the machine and which this project does not change. `make test` runs `signoff run signoff/isthmus.toml` over everything that was just built. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints before the run. No release is cut while that list holds a row.
 
-`make rules` runs our own contact check, `python -m isthmus_slice.contact_rules`, on every cell just built. It is not part of `signoff`. The design review (first review, finding 2) found that neither kit deck checks the nitride poly cut on our cells, so this check holds every poly licon inside npc with 0.1 um all round, keeps npc at least 0.27 um wide and 0.27 um apart, and keeps it 0.09 um from every diffusion licon. The values come from the [npc] section of the template spec. Each violation is printed with its cell and its place in um, and the check exits 1 on a violation and 2 when a cell can't be read. `make test` runs it after the unit tests, and the planted fault `npc_off` makes sure it catches an inv_1 drawn without npc over its gate contact.
+`make rules` runs our own contact check, `python -m isthmus_slice.contact_rules`, on every cell just built. It is not part of `signoff`. The design review (first review, finding 2) found that neither kit deck checks the nitride poly cut on our cells, so this check holds every poly licon inside npc with 0.1 um all round, keeps npc at least 0.27 um wide and 0.27 um apart, and keeps it 0.09 um from every diffusion licon. The values come from the [npc] section of the template spec. Each violation is printed with its cell and its place in um. The check exits 1 on a violation and 2 when a cell can't be read. `make test` runs it after the unit tests and before `signoff run`.
 
 `signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the rebuilt views and the planted faults.
 
@@ -42,6 +45,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | poly landing pad shrunk to 0.25 by 0.25 um | `poly_pad_shrunk.patch` | `drc:isthmus__inv_1/licon.8` |
 | 0.37 um input pad narrowed to 0.29 um | `input_pad_narrowed.patch` | `drc:isthmus__inv_1/li.5` |
+| met1 spacing cut to 0.125 um between the inner node and the output of xor2_1 and xnor2_1 | `met1_spacing_cut.patch` | `drc:isthmus__xor2_1/m1.2` |
+| npc left off the gate contact of inv_1 | `npc_off.patch` | `make rules`, which names the contact |
 
 ## Layout
 

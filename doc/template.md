@@ -148,3 +148,17 @@ At Wp/Wn = 2.115 the delays and imbalance are as follows.
 The ratio lies between the best ratios over both corners of the inverter (2.25) and the pfet stack (2.0), and keeps both of them within 15% at both corners.
 
 The NAND2-like nfet stack misses the target at tt_025C_1v80, with 34.4%. Folded into two fingers of 0.52, its series nfets pull down faster than the single pfet of 1.1 pulls up (67.4 ps against 95.4 ps). It is within the target at ss_100C_1v60, with 11.0%. Its own best ratio over both corners is 2.75, at 13.7%, which would put the inverter at 24.4% and the pfet stack at 37.3% at ss. A cell with a NAND2-like pull-down therefore needs a wider pull-up than the unit pfet to meet the balance target at tt. The template keeps 2.115.
+
+## Cells with several gates
+
+A finger is one site wide, so a cell of n sites has room for n - 2 gate columns in one row of diffusion. The first contact sits on column 2 and the last on column 2n - 2, which keeps the diffusion 0.145 from both sides. xor2_1 and xnor2_1 use all five gate columns of their seven sites, and conb_1 uses two of its four.
+
+The gate-contact row is where most of the trouble is. Two poly pads on neighbouring gate columns are only 0.13 apart, and poly.2 asks for 0.21. The generators use three ways round this.
+
+- Gate contacts on the row are at least two gate columns (0.92) apart. In xor2_1 and xnor2_1 the contacts sit on columns 3, 7 and 11, and the row's li1 is free at columns 5 and 9 for a vertical li1 wire.
+- Where two neighbouring gates need a contact each, as in conb_1, both contacts move 0.04 away from each other. The poly pads are then 0.21 apart and the li1 pads 0.17 apart, which are both the kit's spacings. `Canvas.gate_contact` takes the shift, and npc between the two is merged as usual.
+- A second gate of the same input is joined to the first in poly, outside the diffusion. In xor2_1 and xnor2_1, A on columns 3 and 9 is joined under the nfets and B on columns 5 and 11 over the pfets. The gates in between stop at their end caps, and the bridge keeps 0.21 from them. The bridges stay at least 0.105 from the cell's top and bottom edges, so that mirrored rows keep poly.2 across a shared rail. This limits the nfets to about 0.66 and the pfets to about 1.63 in cells that use bridges.
+
+Inside a row, the node between two series transistors gets no contact (`open_columns` of `Canvas.mos`). That saves the li1 strip, which would otherwise block a link or a crossing, and it takes capacitance off the node.
+
+Connections from the nfet row to the pfet row that can't cross the gate-contact row in li1 go in met1. A via stack on each contact strip is joined by a 0.14 wide met1 wire, with the vertical run on a contact column. In the drawn xor2_1 and xnor2_1 this met1 comes no closer than 0.265 to an input pad, which leaves room for an mcon and its met1 on each pad. Whether OpenROAD finds that access is tested only once the routed block exists. Input pins stay on li1 over the gate contacts. An output pin is its li1 strips together with the met1 that joins them.
