@@ -159,6 +159,8 @@ The gate-contact row is where most of the trouble is. Two poly pads on neighbour
 - Where two neighbouring gates need a contact each, as in conb_1, both contacts move 0.04 away from each other. The poly pads are then 0.21 apart and the li1 pads 0.17 apart, which are both the kit's spacings. `Canvas.gate_contact` takes the shift, and npc between the two is merged as usual.
 - A second gate of the same input is joined to the first in poly, outside the diffusion. In xor2_1 and xnor2_1, A on columns 3 and 9 is joined under the nfets and B on columns 5 and 11 over the pfets. The gates in between stop at their end caps, and the bridge keeps 0.21 from them. The bridges stay at least 0.105 from the cell's top and bottom edges, so that mirrored rows keep poly.2 across a shared rail. This limits the nfets to about 0.66 and the pfets to about 1.63 in cells that use bridges.
 
+A bridge is resistive, and we estimated how much by hand. In xor2_1 the poly from the pad of A down to the bridge, across it and up to the middle of the far pfet gate runs about 4.9 um at 0.15 wide. That is about 32 squares, or 1.6 kohm at the 48.2 ohm per square of Magic's sky130A technology file. The far nfet and pfet together have about 0.30 um2 of gate oxide, or about 2.5 fF at 8.3 fF per um2, so the RC product is about 4 ps, and the delay it adds is less than that, since the load is spread along the line. This resistance is in no netlist that we simulate. signoff extracts capacitance only on these cells, because Magic's resistance extraction fails on a cell that has no well tap of its own.
+
 Inside a row, the node between two series transistors gets no contact (`open_columns` of `Canvas.mos`). That saves the li1 strip, which would otherwise block a link or a crossing, and it takes capacitance off the node.
 
 Connections from the nfet row to the pfet row that can't cross the gate-contact row in li1 go in met1. A via stack on each contact strip is joined by a 0.14 wide met1 wire, with the vertical run on a contact column. In the drawn xor2_1 and xnor2_1 this met1 comes no closer than 0.265 to an input pad, which leaves room for an mcon and its met1 on each pad. Whether OpenROAD finds that access is tested only once the routed block exists. Input pins stay on li1 over the gate contacts. An output pin is its li1 strips together with the met1 that joins them.
