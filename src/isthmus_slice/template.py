@@ -48,7 +48,8 @@ SCHEMA = {
         "met1_min_area": NUMBER, "via_size": NUMBER, "met1_via_enclosure": NUMBER,
         "met1_via_enclosure_end": NUMBER, "met2_via_enclosure": NUMBER,
         "met2_via_enclosure_end": NUMBER, "met2_min_area": NUMBER,
-        "li1_space": NUMBER, "poly_width": NUMBER, "poly_space": NUMBER, "poly_endcap": NUMBER, "implant_space": NUMBER,
+        "li1_space": NUMBER, "poly_width": NUMBER, "poly_space": NUMBER, "poly_endcap": NUMBER,
+        "implant_space": NUMBER,
     },
 }
 

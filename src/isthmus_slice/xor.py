@@ -1,7 +1,6 @@
 import argparse
 import sys
 from collections import Counter
-from pathlib import Path
 
 import klayout.db as kdb
 

@@ -86,12 +86,7 @@ class Canvas:
     def gate_contact(self, column, shift_um=0.0):
         """A gate contact on the gate-contact row, moved off its column by shift_um where two
         neighbouring gates are contacted, so that the poly pads keep their spacing."""
-        shapes = templates.gate_contact(self.template)
-        shift = nm(shift_um)
-        if shift:
-            shapes = templates.Shapes([box.moved(shift, 0) for box in shapes.boxes],
-                                      {name: (x + shift, y) for name, (x, y) in shapes.terminals.items()},
-                                      {name: box.moved(shift, 0) for name, box in shapes.strips.items()})
+        shapes = templates.gate_contact(self.template).moved(nm(shift_um), 0)
         return self.place(shapes, column, nm(self.template.bands.gate_contact_y))
 
     def tap(self, kind, column):

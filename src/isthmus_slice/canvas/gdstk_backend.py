@@ -12,12 +12,9 @@ class GdstkCanvas(Canvas):
         self._boxes = []
 
     def place(self, shapes, column, y):
-        dx = self.column_x(column)
-        for box in shapes.boxes:
-            self._boxes.append(box.moved(dx, y))
-        terminals = {name: (x + dx, ty + y) for name, (x, ty) in shapes.terminals.items()}
-        strips = {name: box.moved(dx, y) for name, box in shapes.strips.items()}
-        return Placed(terminals, strips)
+        placed = shapes.moved(self.column_x(column), y)
+        self._boxes.extend(placed.boxes)
+        return Placed(placed.terminals, placed.strips)
 
     def vertical(self, layer, track, y0, y1):
         tracks = self.template.tracks

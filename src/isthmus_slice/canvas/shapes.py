@@ -27,6 +27,11 @@ class Shapes:
     # terminal name -> Box of the li1 strip or pad, relative to the origin
     strips: dict = field(default_factory=dict)
 
+    def moved(self, dx, dy):
+        return Shapes([box.moved(dx, dy) for box in self.boxes],
+                      {name: (x + dx, y + dy) for name, (x, y) in self.terminals.items()},
+                      {name: box.moved(dx, dy) for name, box in self.strips.items()})
+
 
 def contact_column(template, x, y0, y1, enclosure_end):
     """licons stacked in y at the licon pitch, centred between y0 and y1 (enclosure already taken)."""
