@@ -17,6 +17,10 @@ B_COLUMNS = (5, 11)
 N_COLUMN = 7
 CONTACTED = (3, 7, 11)
 
+# Both rows start on the same column
+FIRST_CONTACT = 2
+FINGERS = 5
+
 # Contact columns of each row, counted from the left contact
 RAIL_ROW_RAILS = (0, 3, 5)
 RAIL_ROW_OPEN = (1,)
@@ -25,8 +29,7 @@ STACK_ROW_SHARED = (0, 2)
 STACK_ROW_OPEN = (4,)
 STACK_ROW_OUTPUT, STACK_ROW_RAIL, STACK_ROW_INNER = 1, 3, 5
 
-# Met1 columns of the crossings
-OUTPUT_CROSSING = 6
+# Met1 column of the inner node's crossing
 INNER_CROSSING = 8
 
 
@@ -44,8 +47,9 @@ def draw(canvas, output, rail_row, rail_width_um, stack_width_um):
 
     # Devices
     stack_row = "p" if rail_row == "n" else "n"
-    rail_devices = canvas.mos(rail_row, 2, 5, rail_width_um, open_columns=RAIL_ROW_OPEN)
-    stack_devices = canvas.mos(stack_row, 2, 5, stack_width_um, open_columns=STACK_ROW_OPEN)
+    rail_devices = canvas.mos(rail_row, FIRST_CONTACT, FINGERS, rail_width_um, open_columns=RAIL_ROW_OPEN)
+    stack_devices = canvas.mos(stack_row, FIRST_CONTACT, FINGERS, stack_width_um,
+                               open_columns=STACK_ROW_OPEN)
     width = {rail_row: nm(rail_width_um), stack_row: nm(stack_width_um)}
     pads = {column: canvas.gate_contact(column).strip("pad") for column in CONTACTED}
 
@@ -87,10 +91,11 @@ def draw(canvas, output, rail_row, rail_width_um, stack_width_um):
     stack_output = stack_devices.strip(f"c{STACK_ROW_OUTPUT}")
     rail_y = _middle(rail_output)
     stack_y = _middle(stack_output)
+    rail_column, stack_column = _column(RAIL_ROW_OUTPUT), _column(STACK_ROW_OUTPUT)
     output_boxes = [rail_output, stack_output]
-    output_boxes += _via_pads(canvas, [(OUTPUT_CROSSING, rail_y), (OUTPUT_CROSSING - 2, stack_y)])
-    output_boxes.append(_vertical(canvas, OUTPUT_CROSSING, rail_y, stack_y, wire))
-    output_boxes.append(_horizontal(canvas, OUTPUT_CROSSING - 2, OUTPUT_CROSSING, stack_y, wire))
+    output_boxes += _via_pads(canvas, [(rail_column, rail_y), (stack_column, stack_y)])
+    output_boxes.append(_vertical(canvas, rail_column, rail_y, stack_y, wire))
+    output_boxes.append(_horizontal(canvas, stack_column, rail_column, stack_y, wire))
     for box in output_boxes:
         canvas.pin(output, box.layer, box)
 
@@ -101,8 +106,7 @@ def draw(canvas, output, rail_row, rail_width_um, stack_width_um):
     row_y = (pad.y0 + pad.y1) // 2
     rail_inner_y = _middle(rail_devices.strip(f"c{RAIL_ROW_INNER}"))
     stack_inner_y = _middle(stack_devices.strip(f"c{STACK_ROW_INNER}"))
-    rail_inner_column = 2 + 2 * RAIL_ROW_INNER
-    stack_inner_column = 2 + 2 * STACK_ROW_INNER
+    rail_inner_column, stack_inner_column = _column(RAIL_ROW_INNER), _column(STACK_ROW_INNER)
     _via_pads(canvas, [(INNER_CROSSING, row_y), (rail_inner_column, rail_inner_y),
                        (stack_inner_column, stack_inner_y)])
     _vertical(canvas, INNER_CROSSING, rail_inner_y, stack_inner_y, wire)
@@ -113,6 +117,10 @@ def draw(canvas, output, rail_row, rail_width_um, stack_width_um):
     canvas.pin("A", "li1", pads[A_COLUMNS[0]])
     canvas.pin("B", "li1", pads[B_COLUMNS[1]])
     return canvas
+
+
+def _column(contact):
+    return FIRST_CONTACT + 2 * contact
 
 
 def _middle(strip):
