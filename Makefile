@@ -10,9 +10,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/isthmus.toml
 BACKEND ?= gdstk
 
-.PHONY: all gds lef extract sizing unit rules signoff pending test clean
+.PHONY: all gds lef extract characterise models views sizing unit rules crosscheck signoff pending test clean
 
-all: gds lef extract
+all: gds lef extract characterise models
 
 $(INSTALLED): pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -28,6 +28,18 @@ lef: $(INSTALLED)
 extract: gds lef
 	$(SIGNOFF) extract $(CONFIG)
 
+# Liberty at both corners from the extracted netlists, then Verilog from the tt Liberty
+characterise: extract
+	$(RUN) -m isthmus_slice.characterise --netlists build/extracted --out build/lib --work build/characterise
+
+models: characterise
+	$(RUN) -m isthmus_slice.characterise.verilog --lib build/lib/isthmus__tt_025C_1v80.lib --out build/verilog
+
+# Copies the views just built over the committed ones, which signoff compares
+views: models
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
 sizing: $(INSTALLED)
 	$(RUN) benches/sizing.py
 
@@ -42,10 +54,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-signoff: gds lef
+# inv_1's balance from the bench against the same figure from the tt tables
+crosscheck: models
+	$(RUN) -m isthmus_slice.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
+
+signoff: gds lef models
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit pending rules signoff
+test: unit pending rules crosscheck signoff
 
 clean:
 	rm -rf build

@@ -56,7 +56,9 @@ First review
      - high
      - Every side state of every multi-input arc is characterised and written with ``when`` or
        as the slowest state.
-     - ``brief:view:characteriser`` and ``brief:cell:isthmus__a21oi_1``, not built yet
+     - signoff's arcs check on xor2_1 and xnor2_1, whose arcs carry one side state each, and
+       the characteriser's tests of the slowest-state picker on a three-state arc; a21oi_1
+       itself is ``brief:cell:isthmus__a21oi_1``, not drawn yet
    * - 6
      - The planted li.5 fault is missed when the narrowed strip is long on its other axis,
        because li.5 holds when either axis has 0.08 um on both sides. A 0.29 by 0.80 um strip is
@@ -72,7 +74,8 @@ First review
      - medium
      - Netlists are checked before the deck is built, a failed session is run again cell by cell
        to name the culprit, and an empty measurement fails that cell only.
-     - ``brief:view:characteriser``, not built yet
+     - the characteriser's tests with a missing netlist, a transistor at W = 0.36 um and an
+       output that never rises, each of which fails its own cell only
    * - 8
      - 0.37 um li1 strips on diffusion contacts do not fit the 0.46 um li1 track pitch. Two such
        strips leave 0.09 um, and li.3 asks for 0.17 um.

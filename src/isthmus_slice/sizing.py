@@ -7,17 +7,16 @@ import shlex
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import template as template_module
+from .balance import imbalance
+from .spice import (KIT, LIMITS_PATH, MODEL_LIBRARY, ROOT, SPICEINIT, corners, model_library,
+                    ngspice_version, read_limits)
+from .spice import SpiceError as SizingError
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS_PATH = ROOT / "signoff" / "isthmus.limits.toml"
 BUILD_FOLDER = ROOT / "build" / "sizing"
-KIT = "sky130A"
-MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
 # Conditions of the balance bench in the library's limits
 INPUT_SLEW = 50e-12
@@ -53,14 +52,6 @@ STRUCTURES = [
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temperature: float
-
-
-@dataclass(frozen=True)
 class Delays:
     rise: float
     fall: float
@@ -70,18 +61,7 @@ class Delays:
         return imbalance(self.rise, self.fall)
 
 
-class SizingError(RuntimeError):
-    pass
-
-
 # Figures
-
-def imbalance(rise, fall):
-    for name, value in (("rise", rise), ("fall", fall)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise SizingError(f"{name} delay {value!r} is not a positive number")
-    return abs(rise - fall) / ((rise + fall) / 2) * 100
-
 
 def within(value, limit):
     return value <= limit
@@ -102,24 +82,6 @@ def worst_over_corners(per_corner):
 
 # Library limits
 
-def read_limits(path=LIMITS_PATH):
-    path = Path(path)
-    try:
-        return tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read the limits ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
-
-
-def corners(limits):
-    try:
-        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-                for entry in limits["corner"]]
-    except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"the limits' [[corner]] tables are incomplete ({error})") from None
-
-
 def balance_limit(limits):
     for spec in limits.get("spec", []):
         if spec.get("name") == BALANCE_SPEC:
@@ -128,15 +90,6 @@ def balance_limit(limits):
 
 
 # Deck
-
-def model_library(pdk_root, kit=KIT):
-    if not pdk_root:
-        raise SizingError("PDK_ROOT is not set")
-    path = Path(pdk_root) / kit / MODEL_LIBRARY
-    if not path.is_file():
-        raise SizingError(f"no model library for kit {kit} at {path}")
-    return path
-
 
 def sweep_widths(template):
     unit = template.devices.nfet_unit_width
@@ -246,11 +199,6 @@ def deck_text(template, corner, widths, kit=KIT):
     return "\n".join(lines)
 
 
-# ngspice reads this from the run folder before the deck, too early for .control to set the
-# compatibility mode. The settings are those of the kit's own ngspice start-up file.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
 def write_deck(template, corner, widths, folder, kit=KIT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -348,12 +296,6 @@ def parse_output(path, template, widths):
 
 
 # Runs
-
-def ngspice_version(ngspice):
-    output = subprocess.run([ngspice, "--version"], capture_output=True, text=True).stdout
-    match = re.search(r"ngspice-(\S+)", output)
-    return f"ngspice-{match.group(1)}" if match else "ngspice"
-
 
 def run_corners(template, corner_list, widths, folder=BUILD_FOLDER, kit=KIT):
     ngspice = shutil.which("ngspice")

@@ -1,0 +1,65 @@
+import argparse
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from .. import spice
+from .. import template as template_module
+from . import liberty, library, runner
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.characterise")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
+    parser.add_argument("--work", default="build/characterise", help="run folders, one per corner")
+    parser.add_argument("--lef", default=str(library.LEF_FOLDER), help="folder of the cells' LEF, for areas")
+    parser.add_argument("--cells", nargs="*", default=list(library.CELLS))
+    parser.add_argument("--limits", default=str(spice.LIMITS_PATH))
+    arguments = parser.parse_args(argv)
+
+    try:
+        cells = [library.CELLS[name] for name in arguments.cells]
+    except KeyError as error:
+        print(f"error: {error.args[0]} is not a cell of the library", file=sys.stderr)
+        return 2
+    ngspice = shutil.which("ngspice")
+    try:
+        if ngspice is None:
+            raise spice.SpiceError("ngspice is not on the PATH")
+        corners = spice.corners(spice.read_limits(arguments.limits))
+        models = spice.model_library()
+        min_width = template_module.load().devices.min_width
+    except (spice.SpiceError, template_module.TemplateError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    began = time.monotonic()
+    paths = runner.netlist_paths(cells, arguments.netlists)
+    runs = runner.characterise(corners, cells, paths, arguments.work, models,
+                               library.SLEWS, library.LOADS, min_width, ngspice)
+    seconds = time.monotonic() - began
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    failed = False
+    for run in runs:
+        path = out / f"{liberty.library_name(run.corner)}.lib"
+        try:
+            path.write_text(liberty.text(run.corner, run.results, library.SLEWS, library.LOADS, arguments.lef))
+        except library.CellError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        print(f"{run.corner.name}: {len(run.results)} of {len(cells)} cells, {run.transients} transients and "
+              f"{run.operating_points} operating points in {run.sessions} ngspice "
+              f"{'session' if run.sessions == 1 else 'sessions'}; wrote {path}")
+        for failure in run.failures:
+            failed = True
+            print(f"error: {run.corner.name}: {failure.message}", file=sys.stderr)
+    print(f"characterised {len(runs)} corners in {seconds:.0f} s of wall time")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

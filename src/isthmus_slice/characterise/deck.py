@@ -1,0 +1,222 @@
+from dataclasses import dataclass
+
+from .library import (DELAY_THRESHOLD, GROUND, POWER, SLEW_HIGH, SLEW_LOW, arcs, condition, evaluate,
+                      input_states)
+
+# Timing of each transient. The input rises at START and falls at the edge, one ramp and one hold
+# later. The hold grows with the load so that the slowest cell at the slow corner settles, which
+# the settle levels below confirm at every point.
+START = 0.05e-9
+HOLD_BASE = 0.5e-9
+HOLD_PER_FARAD = 6e4
+# Largest time step. Heavy loads, whose edges are slow, take a longer step. Against a run at 0.25 ps,
+# these keep every delay and slew of a 3 by 3 grid at both corners within 0.3%, where 3 ps and
+# 0.5 ps per fF were 2.7% off on the fastest edge.
+STEP_BASE = 1e-12
+STEP_PER_FARAD = 250.0
+# The run goes on a little past the last measurement, which ngspice can't read at the final point
+TAIL = 20e-12
+
+LEAKAGE_GMIN = 1e-15
+TRANSIENT_GMIN = 1e-12
+
+QUANTITIES = ("delay_first", "delay_second", "slew_first", "slew_second", "level_first",
+              "level_second", "supply_first", "supply_second", "input_first", "input_second")
+
+POINT_BEGIN = "point begin"
+POINT_END = "point end"
+LEAKAGE_BEGIN = "leakage begin"
+LEAKAGE_END = "leakage end"
+DONE = "characterisation done"
+
+
+def window(slew, load):
+    """Seconds from one input edge to the next, for a slew in s and a load in F, as the deck times it."""
+    return slew / (SLEW_HIGH - SLEW_LOW) + HOLD_BASE + load * HOLD_PER_FARAD
+
+
+@dataclass(frozen=True)
+class Instance:
+    index: int
+    cell: object
+    arc: object = None
+    levels: tuple = ()
+
+    @property
+    def name(self):
+        return f"k{self.index}"
+
+
+@dataclass(frozen=True)
+class LeakageSource:
+    state: tuple
+    instance: int
+    flip: int
+
+
+@dataclass
+class Plan:
+    corner: object
+    cells: list
+    instances: list
+    leakage: dict
+
+    def arc_instances(self, cell_name):
+        return [instance for instance in self.instances
+                if instance.cell.name == cell_name and instance.arc is not None]
+
+
+def plan(corner, cells):
+    """Instances for (cell, netlist) pairs: one per arc and side state, and a static one for each
+    input state that no arc instance reaches with its input low or high."""
+    instances = []
+    leakage = {}
+    for cell, netlist in cells:
+        if netlist.devices == 0:
+            leakage[cell.name] = []
+            continue
+        own = []
+        for arc in arcs(cell):
+            instance = Instance(len(instances), cell, arc)
+            instances.append(instance)
+            own.append(instance)
+        sources = []
+        for state in input_states(cell):
+            levels = dict(state)
+            for instance in own:
+                side = dict(instance.arc.side)
+                if all(levels[pin] == level for pin, level in side.items()):
+                    sources.append(LeakageSource(state, instance.index, levels[instance.arc.pin]))
+                    break
+            else:
+                instance = Instance(len(instances), cell, None, state)
+                instances.append(instance)
+                sources.append(LeakageSource(state, instance.index, 0))
+        leakage[cell.name] = sources
+    return Plan(corner, [cell for cell, _ in cells], instances, leakage)
+
+
+def _connections(instance, netlist):
+    cell = instance.cell
+    name = instance.name
+    nodes = {POWER: f"vpwr_{name}", GROUND: "0"}
+    levels = dict(instance.arc.side if instance.arc else instance.levels)
+    for pin in cell.inputs:
+        if instance.arc is not None and pin == instance.arc.pin:
+            nodes[pin] = f"in_{name}"
+        else:
+            nodes[pin] = "high" if levels[pin] else "0"
+    for pin in cell.outputs:
+        nodes[pin] = f"out_{name}_{pin}".lower()
+    return [nodes[port] for port in netlist.ports]
+
+
+def _measurements(instance, vdd):
+    arc = instance.arc
+    name = instance.name
+    output = f"v(out_{name}_{arc.output})".lower()
+    source = f"v(in_{name})"
+    first = "rise" if arc.positive else "fall"
+    second = "fall" if arc.positive else "rise"
+    middle = f"{vdd * DELAY_THRESHOLD:.6g}"
+    low = f"{vdd * SLEW_LOW:.6g}"
+    high = f"{vdd * SLEW_HIGH:.6g}"
+
+    def slew(edge):
+        start, end = (low, high) if edge == "rise" else (high, low)
+        return f"trig {output} val={start} {edge}=1 targ {output} val={end} {edge}=1"
+
+    return [
+        f"meas tran {name}_delay_first trig {source} val={middle} rise=1 targ {output} val={middle} {first}=1",
+        f"meas tran {name}_delay_second trig {source} val={middle} fall=1 targ {output} val={middle} {second}=1",
+        f"meas tran {name}_slew_first {slew(first)}",
+        f"meas tran {name}_slew_second {slew(second)}",
+        f"meas tran {name}_level_first find {output} at=$edge_time",
+        f"meas tran {name}_level_second find {output} at=$finish_time",
+        f"meas tran {name}_supply_first integ i(vpwr_{name}) from={START:.6g} to=$edge_time",
+        f"meas tran {name}_supply_second integ i(vpwr_{name}) from=$edge_time to=$finish_time",
+        f"meas tran {name}_input_first integ i(vin_{name}) from={START:.6g} to=$edge_time",
+        f"meas tran {name}_input_second integ i(vin_{name}) from=$edge_time to=$finish_time",
+    ]
+
+
+def text(plan, netlists, models, slews, loads):
+    corner = plan.corner
+    vdd = corner.vdd
+    lines = [
+        f"* isthmus characterisation at {corner.name}",
+        f'.lib "{models}" {corner.process}',
+        f".temp {corner.temperature:g}",
+        f".param vdd={vdd:g} flip=0 ramp={slews[0] / (SLEW_HIGH - SLEW_LOW) * 1e-9:.6g} "
+        f"edge=1e-9 load={loads[0] * 1e-12:.6g}",
+    ]
+    for cell in plan.cells:
+        lines.append(f'.include "{netlists[cell.name].path.resolve()}"')
+    lines += ["vhigh high 0 {vdd}", ""]
+
+    nodesets = []
+    for instance in plan.instances:
+        cell = instance.cell
+        name = instance.name
+        label = instance.arc.label if instance.arc else f"static, {condition(instance.levels) or 'no inputs'}"
+        lines.append(f"* {cell.name}, {label}")
+        lines.append(f"vpwr_{name} vpwr_{name} 0 {{vdd}}")
+        if instance.arc is not None:
+            lines.append(f"vin_{name} in_{name} 0 pwl(0 {{flip*vdd}} {START:.6g} {{flip*vdd}} "
+                         f"{{{START:.6g}+ramp}} {{vdd}} {{edge}} {{vdd}} {{edge+ramp}} 0)")
+            lines.append(f"cload_{name} out_{name}_{instance.arc.output} 0 {{load}}".lower())
+        else:
+            levels = dict(instance.levels)
+            for pin, function in cell.outputs.items():
+                level = "{vdd}" if evaluate(function, levels) else "0"
+                nodesets.append(f"v(out_{name}_{pin})={level}".lower())
+        lines.append(f"x{name} {' '.join(_connections(instance, netlists[cell.name]))} {cell.name}")
+    if nodesets:
+        lines.append(".nodeset " + " ".join(nodesets))
+
+    # Leakage in both input levels, then the grid. The default gmin of 1e-12 S adds some pW to each
+    # off path, more than the subthreshold current of a cell whose pfets are off, so the operating
+    # points take a smaller one and the transients the default.
+    lines += ["", ".control", "set num_threads=1", f"option gmin={LEAKAGE_GMIN:g}"]
+    for flip in (0, 1):
+        if flip:
+            lines += ["alterparam flip = 1", "reset"]
+        lines += ["op", f'echo "{LEAKAGE_BEGIN} {flip}"']
+        for instance in plan.instances:
+            lines += [f"let {instance.name}_leakage = i(vpwr_{instance.name})", f"print {instance.name}_leakage"]
+        lines.append(f'echo "{LEAKAGE_END} {flip}"')
+    lines += [f"option gmin={TRANSIENT_GMIN:g}", "alterparam flip = 0"]
+
+    measured = [instance for instance in plan.instances if instance.arc is not None]
+    lines.append(f"foreach slew {' '.join(f'{slew * 1e-9:.6g}' for slew in slews)}")
+    lines.append(f"  foreach load {' '.join(f'{load * 1e-12:.6g}' for load in loads)}")
+    lines += [
+        f"    let ramp = $slew / {SLEW_HIGH - SLEW_LOW:g}",
+        f"    let hold = {HOLD_BASE:g} + $load * {HOLD_PER_FARAD:g}",
+        f"    let edge = {START:.6g} + ramp + hold",
+        "    let finish = edge + ramp + hold",
+        f"    let step = {STEP_BASE:g} + $load * {STEP_PER_FARAD:g}",
+        f"    let stop = finish + {TAIL:g}",
+        "    set edge_time = \"$&edge\"",
+        "    set finish_time = \"$&finish\"",
+        "    alterparam ramp = $&ramp",
+        "    alterparam edge = $&edge",
+        "    alterparam load = $load",
+        "    reset",
+        "    tran $&step $&stop",
+        f'    echo "{POINT_BEGIN} $slew $load"',
+    ]
+    for instance in measured:
+        lines += ["    " + line for line in _measurements(instance, vdd)]
+    lines += [
+        f'    echo "{POINT_END} $slew $load"',
+        "    destroy all",
+        "  end",
+        "end",
+        f'echo "{DONE}"',
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)

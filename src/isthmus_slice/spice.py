@@ -1,0 +1,76 @@
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS_PATH = ROOT / "signoff" / "isthmus.limits.toml"
+KIT = "sky130A"
+MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+# ngspice reads this from the run folder before the deck, too early for .control to set the
+# compatibility mode. The settings are those of the kit's own ngspice start-up file.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: float
+
+
+def finite(text):
+    """A number read from ngspice or a netlist, or None where there is none or it is not finite."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+# Library limits
+
+def read_limits(path=LIMITS_PATH):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SpiceError(f"{path}: cannot read the limits ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: not valid TOML ({error})") from None
+
+
+def corners(limits):
+    try:
+        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+                for entry in limits["corner"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SpiceError(f"the limits' [[corner]] tables are incomplete ({error})") from None
+
+
+# Kit and simulator
+
+def model_library(pdk_root=None, kit=KIT):
+    if pdk_root is None:
+        pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(pdk_root) / kit / MODEL_LIBRARY
+    if not path.is_file():
+        raise SpiceError(f"no model library for kit {kit} at {path}")
+    return path
+
+
+def ngspice_version(ngspice):
+    output = subprocess.run([ngspice, "--version"], capture_output=True, text=True).stdout
+    match = re.search(r"ngspice-(\S+)", output)
+    return f"ngspice-{match.group(1)}" if match else "ngspice"

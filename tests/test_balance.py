@@ -1,0 +1,157 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from isthmus_slice import balance, balance_check
+from isthmus_slice.characterise import liberty
+from isthmus_slice.characterise.library import REFERENCE_LOAD, REFERENCE_SLEW, SLEWS, LOADS
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "balance.sp"
+TT_LIBERTY = ROOT / "lib" / "isthmus__tt_025C_1v80.lib"
+
+XOR_DELAYS = {"xor2_1_a_b0_rise": 180e-12, "xor2_1_a_b0_fall": 170e-12, "xor2_1_a_b1_rise": 120e-12,
+              "xor2_1_a_b1_fall": 119e-12, "xor2_1_b_a0_rise": 175e-12, "xor2_1_b_a0_fall": 160e-12,
+              "xor2_1_b_a1_rise": 115e-12, "xor2_1_b_a1_fall": 116e-12}
+
+
+# The bench and its figure
+
+def test_the_deck_measures_every_arc_and_side_state_that_the_figure_reads():
+    names = set(re.findall(r"^\.meas tran (\w+)", DECK.read_text(), re.MULTILINE))
+    expected = {name for cell in balance.BALANCED for name in balance.measurements(cell)}
+    assert names == expected
+
+
+def test_a_negative_arc_measures_its_fall_on_the_rising_input():
+    text = DECK.read_text()
+    assert re.search(r"^\.meas tran inv_1_a_fall trig v\(inv_a\) val=half rise=1 targ v\(inv_a_y\) val=half fall=1",
+                     text, re.MULTILINE)
+    assert re.search(r"^\.meas tran xor2_1_a_b1_fall trig v\(xor_a_b1\) val=half rise=1 ", text, re.MULTILINE)
+
+
+def test_imbalance_by_the_limits_definition():
+    # |100 - 86| / 93 = 15.05%, just past the 15% target
+    assert balance.imbalance(100e-12, 86e-12) == pytest.approx(15.054, abs=1e-3)
+    assert balance.imbalance(86e-12, 100e-12) == pytest.approx(15.054, abs=1e-3)
+
+
+def test_worst_takes_the_slowest_in_either_order():
+    assert balance.worst({"a": 1.0, "b": 2.0}, ["a", "b"]) == ("b", 2.0)
+    assert balance.worst({"a": 2.0, "b": 1.0}, ["a", "b"]) == ("a", 2.0)
+
+
+def test_the_figure_is_the_slowest_rise_against_the_slowest_fall():
+    figure, rise, fall = balance.cell_figure(XOR_DELAYS, "isthmus__xor2_1")
+    assert rise == ("xor2_1_a_b0_rise", 180e-12)
+    assert fall == ("xor2_1_a_b0_fall", 170e-12)
+    assert figure == pytest.approx(10 / 175 * 100)
+
+
+def test_a_missing_delay_fails():
+    values = dict(XOR_DELAYS)
+    del values["xor2_1_b_a1_fall"]
+    with pytest.raises(balance.BalanceError, match="xor2_1_b_a1_fall"):
+        balance.cell_figure(values, "isthmus__xor2_1")
+
+
+def test_a_garbled_log_gives_no_figure(tmp_path):
+    (tmp_path / "run.log").write_text("inv_1_a_rise = banana\ninv_1_a_fall = 7e-11\n")
+    assert balance.main([str(tmp_path)]) == 1
+
+
+def test_a_missing_log_fails(tmp_path):
+    assert balance.main([str(tmp_path)]) == 1
+
+
+def test_a_complete_log_prints_every_figure(tmp_path, capsys):
+    lines = [f"{name} = {value:g} targ= 1e-10 trig= 1e-10" for name, value in XOR_DELAYS.items()]
+    lines += ["inv_1_a_rise = 8.1e-11", "inv_1_a_fall = 7.1e-11"]
+    lines += [f"{name.replace('xor2_1', 'xnor2_1')} = {value:g}" for name, value in XOR_DELAYS.items()]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    assert balance.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"^inv_1_imbalance_pct = 13\.\d+$", printed, re.MULTILINE)
+
+
+# The second method, from the Liberty tables
+
+def test_delays_agree_just_inside_the_tolerance():
+    assert balance_check.compare(80e-12, 71e-12, 80e-12 * 1.049, 71e-12 * 1.049) == []
+
+
+def test_a_delay_just_past_the_tolerance_fails():
+    problems = balance_check.compare(80e-12, 71e-12, 80e-12 * 1.051, 71e-12 * 1.051)
+    assert any("rise delay" in problem for problem in problems)
+
+
+def test_swapped_rise_and_fall_fail():
+    assert balance_check.compare(80.8e-12, 71.1e-12, 71.1e-12, 80.8e-12)
+
+
+def test_a_factor_of_two_in_the_imbalance_fails():
+    # 80 and 72 ps give 10.5%, and 80 and 75.5 ps give 5.8%, with each delay within 5%
+    problems = balance_check.compare(80e-12, 72e-12, 80e-12, 75.5e-12)
+    assert problems and all("imbalance" in problem for problem in problems)
+
+
+def test_table_delays_take_the_slowest_group_in_either_order():
+    def library_text(first, second):
+        return f'''library (test) {{ cell (isthmus__xor2_1) {{ pin (X) {{
+            timing () {{ cell_rise (t) {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.02"); values ("{first}", "{first}"); }}
+                         cell_fall (t) {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.02"); values ("1, 1", "1, 1"); }} }}
+            timing () {{ cell_rise (t) {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.02"); values ("{second}", "{second}"); }}
+                         cell_fall (t) {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.02"); values ("2, 2", "2, 2"); }} }}
+        }} }} }}'''
+    for first, second in (("3, 3", "4, 4"), ("4, 4", "3, 3")):
+        rise, fall = balance_check.liberty_delays(liberty.read(library_text(first, second)), "isthmus__xor2_1")
+        assert rise == pytest.approx(4e-9) and fall == pytest.approx(2e-9)
+
+
+def test_a_cell_missing_from_the_liberty_fails():
+    with pytest.raises(balance_check.CheckError, match="no cell"):
+        balance_check.liberty_delays(liberty.read("library (test) { }"), "isthmus__inv_1")
+
+
+def test_a_missing_bench_log_fails(tmp_path):
+    assert balance_check.main(["--log", str(tmp_path / "run.log"), "--lib", str(TT_LIBERTY)]) == 2
+
+
+def test_a_garbled_liberty_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("inv_1_a_rise = 8.1e-11\ninv_1_a_fall = 7.1e-11\n")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (test) { cell (isthmus__inv_1) {")
+    assert balance_check.main(["--log", str(log), "--lib", str(garbled)]) == 2
+
+
+# Committed views against the tables they come from
+
+def reference_entry(timing, name):
+    slews, loads, rows = liberty.table(timing.child(name))
+    return rows[slews.index(REFERENCE_SLEW)][loads.index(REFERENCE_LOAD)]
+
+
+def test_specify_delays_are_the_tt_tables_at_the_stated_point():
+    library = liberty.read(TT_LIBERTY.read_text())
+    timing = library.child("cell", "isthmus__inv_1").child("pin", "Y").children("timing")[0]
+    text = (ROOT / "verilog" / "isthmus__inv_1.v").read_text()
+    rise, fall = (float(value) for value in re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\);", text).groups())
+    assert rise == pytest.approx(reference_entry(timing, "cell_rise"), abs=5e-5)
+    assert fall == pytest.approx(reference_entry(timing, "cell_fall"), abs=5e-5)
+    # inv_1 rises slower than it falls at tt, by about 13%
+    assert rise > fall * 1.05
+
+
+def test_internal_energy_does_not_carry_the_load():
+    # A hand check of the definition. The load's CV2 at 80 fF and 1.8 V is 259 fJ, and what the
+    # inverter spends on its own nodes and in crossover stays near the few fJ of the lightest
+    # load. Leaving the CV2 in, or taking it off twice, would move the sum by 259 fJ.
+    library = liberty.read(TT_LIBERTY.read_text())
+    power = library.child("cell", "isthmus__inv_1").child("pin", "Y").children("internal_power")[0]
+    row = SLEWS.index(REFERENCE_SLEW)
+    light = sum(liberty.table(power.child(name))[2][row][0] for name in ("rise_power", "fall_power"))
+    heavy = sum(liberty.table(power.child(name))[2][row][-1] for name in ("rise_power", "fall_power"))
+    assert 0 < light < 0.02
+    assert abs(heavy - light) < 0.1 * LOADS[-1] * 1.8 ** 2

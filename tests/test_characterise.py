@@ -1,0 +1,400 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from isthmus_slice import spice
+from isthmus_slice.characterise import deck, library, liberty, netlist, results, runner, session, verilog
+from isthmus_slice.characterise.library import CELLS, Cell
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+INV = CELLS["isthmus__inv_1"]
+XOR = CELLS["isthmus__xor2_1"]
+MIN_WIDTH = 0.42
+# A 2 by 2 grid that holds the reference point, so that a test session takes a few seconds
+SLEWS = (0.01, library.REFERENCE_SLEW)
+LOADS = (0.004, library.REFERENCE_LOAD)
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the PATH")
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return spice.corners(spice.read_limits())[0]
+
+
+def good_paths(**changes):
+    paths = {"isthmus__inv_1": CASES / "isthmus__inv_1.spice", "isthmus__xor2_1": CASES / "isthmus__xor2_1.spice"}
+    paths.update({f"isthmus__{name}": CASES / file for name, file in changes.items()})
+    return paths
+
+
+def characterise(tt, tmp_path, paths):
+    return runner.characterise_corner(tt, [INV, XOR], paths, tmp_path, spice.model_library(),
+                                      SLEWS, LOADS, MIN_WIDTH, shutil.which("ngspice"))
+
+
+# Functions and arcs
+
+def test_xor_arcs_switch_in_both_side_states_with_opposite_senses():
+    found = {(arc.pin, arc.side): arc.positive for arc in library.arcs(XOR)}
+    assert found == {("A", (("B", 0),)): True, ("A", (("B", 1),)): False,
+                     ("B", (("A", 0),)): True, ("B", (("A", 1),)): False}
+
+
+def test_a_tie_cell_has_no_arcs_and_one_leakage_state():
+    conb = CELLS["isthmus__conb_1"]
+    assert library.arcs(conb) == []
+    assert library.input_states(conb) == [()]
+
+
+def test_an_arc_is_found_only_where_the_input_switches_the_output():
+    a21oi = Cell("test__a21oi", ("A1", "A2", "B1"), {"Y": "!((A1&A2) | B1)"})
+    sides = [arc.side for arc in library.arcs(a21oi) if arc.pin == "B1"]
+    assert sides == [(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+    assert all(not arc.positive for arc in library.arcs(a21oi))
+
+
+@pytest.mark.parametrize("function", ["A &", "A + B", "(A", "C"])
+def test_a_garbled_function_fails(function):
+    with pytest.raises(library.CellError):
+        library.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_area_comes_from_the_committed_lef():
+    assert library.area("isthmus__inv_1") == pytest.approx(1.38 * 4.08)
+
+
+def test_a_missing_lef_fails():
+    with pytest.raises(library.CellError, match="nokit"):
+        library.area("nokit__inv_1")
+
+
+# Netlist checks before the deck is built
+
+def test_the_case_netlists_pass():
+    checked = netlist.check(INV, CASES / "isthmus__inv_1.spice", MIN_WIDTH)
+    assert checked.ports == ("A", "VGND", "VPWR", "Y") and checked.devices == 2
+
+
+def test_a_missing_netlist_fails_naming_the_cell(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="isthmus__inv_1: no extracted netlist"):
+        netlist.check(INV, tmp_path / "isthmus__inv_1.spice", MIN_WIDTH)
+
+
+def test_an_empty_netlist_fails(tmp_path):
+    path = tmp_path / "isthmus__inv_1.spice"
+    path.write_text("\n")
+    with pytest.raises(netlist.NetlistError, match="empty"):
+        netlist.check(INV, path, MIN_WIDTH)
+
+
+def test_a_garbled_netlist_fails_naming_the_line():
+    with pytest.raises(netlist.NetlistError, match=r"isthmus__inv_1: .*garbled_inv_1.spice:4"):
+        netlist.check(INV, CASES / "garbled_inv_1.spice", MIN_WIDTH)
+
+
+def test_a_device_below_the_model_bins_fails_before_the_deck():
+    with pytest.raises(netlist.NetlistError, match="isthmus__inv_1: .*W = 0.36 um, below 0.42 um"):
+        netlist.check(INV, CASES / "narrow_inv_1.spice", MIN_WIDTH)
+
+
+def inverter_variant(tmp_path, old, new):
+    path = tmp_path / "isthmus__inv_1.spice"
+    path.write_text((CASES / "isthmus__inv_1.spice").read_text().replace(old, new))
+    return path
+
+
+def test_a_device_just_at_the_bin_passes(tmp_path):
+    assert netlist.check(INV, inverter_variant(tmp_path, "w=0.52", "w=0.42"), MIN_WIDTH).devices == 2
+
+
+def test_a_netlist_of_another_cell_fails():
+    with pytest.raises(netlist.NetlistError, match="isthmus__xor2_1, not isthmus__inv_1"):
+        netlist.check(INV, CASES / "isthmus__xor2_1.spice", MIN_WIDTH)
+
+
+def test_a_netlist_without_a_port_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="ports"):
+        netlist.check(INV, inverter_variant(tmp_path, "A VGND VPWR Y", "A VGND Y"), MIN_WIDTH)
+
+
+# Session output
+
+def session_text(body):
+    return "\n".join(["Circuit: test", *body, deck.DONE, ""])
+
+
+def test_a_failed_measurement_inside_a_point_is_only_missing():
+    raw = session.parse(session_text([
+        "point begin 1e-11 4e-15",
+        "k0_delay_first = 1.5e-11 targ= 1e-10 trig= 8e-11",
+        "Error: measure  k0_delay_second  trig(TARG) : out of interval",
+        " meas tran k0_delay_second trig v(in_k0) val=0.9 fall=1 targ v(out_k0_y) val=0.9 rise=1 failed!",
+        "point end 1e-11 4e-15",
+    ]), "test")
+    assert raw.points[("1e-11", "4e-15")] == {"k0_delay_first": 1.5e-11}
+
+
+def test_any_other_error_fails_the_session():
+    with pytest.raises(session.SessionError, match="timestep too small"):
+        session.parse(session_text(["Error: timestep too small"]), "test")
+
+
+def test_output_that_stops_early_fails_the_session():
+    with pytest.raises(session.SessionError, match="stopped before the end"):
+        session.parse("point begin 1e-11 4e-15\npoint end 1e-11 4e-15\n", "test")
+
+
+def test_a_garbled_line_in_a_point_fails_the_session():
+    with pytest.raises(session.SessionError, match="unexpected line"):
+        session.parse(session_text(["point begin 1e-11 4e-15", "k0_delay_first = nan", "point end 1e-11 4e-15"]),
+                      "test")
+
+
+# Tables from measurements
+
+def synthetic(tt, cell, arc_values):
+    """A plan and a Raw for one cell on a 1 by 1 grid at the reference point."""
+    plan = deck.plan(tt, [(cell, netlist.Netlist(cell.name, Path("none"), cell.pins + library.SUPPLIES, 2))])
+    key = session.point_key(library.REFERENCE_SLEW, library.REFERENCE_LOAD)
+    raw = session.Raw(points={key: {}}, leakage={("0",): {}, ("1",): {}})
+    for instance in plan.instances:
+        for flip in ("0", "1"):
+            raw.leakage[(flip,)][f"{instance.name}_leakage"] = -1e-12
+        if instance.arc is not None:
+            for quantity, value in arc_values(instance.arc).items():
+                raw.points[key][f"{instance.name}_{quantity}"] = value
+    return plan, raw
+
+
+def inverter_values(tt):
+    def values(arc):
+        return {"delay_first": 70e-12, "delay_second": 80e-12, "slew_first": 40e-12, "slew_second": 50e-12,
+                "level_first": 0.0, "level_second": tt.vdd, "supply_first": 1e-15, "supply_second": -25e-15,
+                "input_first": -4e-15, "input_second": 4e-15}
+    return values
+
+
+def test_a_negative_arc_takes_its_fall_from_the_rising_input(tt):
+    plan, raw = synthetic(tt, INV, inverter_values(tt))
+    result = results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    tables = result.arcs[0].tables
+    assert tables["cell_fall"][0][0] == pytest.approx(0.070)
+    assert tables["cell_rise"][0][0] == pytest.approx(0.080)
+    assert tables["fall_transition"][0][0] == pytest.approx(0.040)
+    assert tables["rise_transition"][0][0] == pytest.approx(0.050)
+
+
+def test_the_load_energy_comes_off_the_rising_edge_only(tt):
+    plan, raw = synthetic(tt, INV, inverter_values(tt))
+    result = results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    tables = result.arcs[0].tables
+    load_energy = library.REFERENCE_LOAD * tt.vdd ** 2
+    # 25 fC from the supply while Y rises, less the load's CV2 of 32.4 fJ at 1.8 V
+    assert tables["rise_power"][0][0] == pytest.approx(25e-15 * tt.vdd * 1e12 - load_energy, abs=1e-6)
+    assert tables["fall_power"][0][0] == pytest.approx(-1e-15 * tt.vdd * 1e12, abs=1e-6)
+
+
+def test_pin_capacitance_is_charge_over_swing(tt):
+    plan, raw = synthetic(tt, INV, inverter_values(tt))
+    result = results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    rise, fall = results.pin_capacitance(result.arcs, "A")
+    assert rise == pytest.approx(4e-15 / tt.vdd * 1e12)
+    assert fall == pytest.approx(4e-15 / tt.vdd * 1e12)
+
+
+def test_a_missing_measurement_names_the_arc_and_the_grid_point(tt):
+    plan, raw = synthetic(tt, XOR, lambda arc: {"delay_first": 1e-10})
+    outcome = results.collect(plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    assert isinstance(outcome["isthmus__xor2_1"], session.Failure)
+    assert "A to X with B=0, at slew 0.05 ns and load 0.01 pF: no delay second" in outcome["isthmus__xor2_1"].message
+
+
+def test_an_output_that_has_not_settled_fails(tt):
+    def values(arc):
+        figures = inverter_values(tt)(arc)
+        figures["level_second"] = tt.vdd * (1 - 1.1 * results.SETTLED)
+        return figures
+    plan, raw = synthetic(tt, INV, values)
+    with pytest.raises(results.CellFailure, match="not settled"):
+        results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+
+
+def test_an_output_just_inside_the_settle_band_passes(tt):
+    def values(arc):
+        figures = inverter_values(tt)(arc)
+        figures["level_second"] = tt.vdd * (1 - 0.9 * results.SETTLED)
+        return figures
+    plan, raw = synthetic(tt, INV, values)
+    assert results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+
+
+# Slowest side state
+
+def test_slowest_takes_the_greater_value_in_either_order():
+    fast = [[1.0, 5.0]]
+    slow = [[2.0, 3.0]]
+    assert results.slowest([fast, slow]) == [[2.0, 5.0]]
+    assert results.slowest([slow, fast]) == [[2.0, 5.0]]
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        results.slowest([])
+
+
+def test_side_states_of_one_sense_share_a_group_with_their_when():
+    a21oi = Cell("test__a21oi", ("A1", "A2", "B1"), {"Y": "!((A1&A2) | B1)"})
+    arc_results = []
+    for value, arc in enumerate(arc for arc in library.arcs(a21oi) if arc.pin == "B1"):
+        tables = {name: [[float(value)]] for name in results.TABLES}
+        arc_results.append(results.ArcResult(arc, tables, 0.0, 0.0))
+    for ordered in (arc_results, arc_results[::-1]):
+        (group,) = results.timings(a21oi, ordered)
+        assert group.tables["cell_rise"] == [[2.0]]
+        assert set(group.when.split(" | ")) == {"!A1&!A2", "!A1&A2", "A1&!A2"}
+
+
+def test_a_single_state_arc_of_a_two_input_cell_carries_its_when(tt):
+    plan, raw = synthetic(tt, XOR, lambda arc: inverter_values(tt)(arc) | (
+        {"level_first": tt.vdd, "level_second": 0.0} if arc.positive else {}))
+    result = results.cell_result(XOR, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    whens = {(group.pin, group.sense): group.when for group in results.timings(XOR, result.arcs)}
+    assert whens == {("A", "positive_unate"): "!B", ("A", "negative_unate"): "B",
+                     ("B", "positive_unate"): "!A", ("B", "negative_unate"): "A"}
+
+
+# Liberty and Verilog
+
+def test_liberty_reads_back_what_was_written(tt):
+    plan, raw = synthetic(tt, INV, inverter_values(tt))
+    result = results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    grid = ((library.REFERENCE_SLEW, 0.2), (library.REFERENCE_LOAD, 0.04))
+    for arc in result.arcs:
+        for name in results.TABLES:
+            value = arc.tables[name][0][0]
+            arc.tables[name] = [[value, value], [value, value]]
+    group = liberty.read(liberty.text(tt, [result], *grid, library.LEF_FOLDER))
+    timing = group.child("cell", "isthmus__inv_1").child("pin", "Y").children("timing")[0]
+    assert timing.attribute("timing_sense") == "negative_unate"
+    assert liberty.lookup(timing.child("cell_rise"), 0.1, 0.02) == pytest.approx(0.080)
+
+
+def test_lookup_interpolates_between_points_and_refuses_outside():
+    text = '''library (test) { cell (c) { pin (Y) { timing () { cell_rise (t) {
+        index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("1, 3", "5, 7"); } } } } }'''
+    table = liberty.read(text).child("cell").child("pin").child("timing").child("cell_rise")
+    assert liberty.lookup(table, 0.2, 0.02) == pytest.approx(4.0)
+    assert liberty.lookup(table, 0.1, 0.03) == pytest.approx(3.0)
+    for slew, load in ((0.31, 0.02), (0.099, 0.02), (0.2, 0.0099), (0.2, 0.031)):
+        with pytest.raises(liberty.LibertyError, match="outside"):
+            liberty.lookup(table, slew, load)
+
+
+@pytest.mark.parametrize("text", ["library (test) { cell (c) { area : 1; }", "cell (c) { }",
+                                  "library (test) { values (\"1, x\"); } }", ""])
+def test_garbled_liberty_fails(text):
+    with pytest.raises(liberty.LibertyError):
+        group = liberty.read(text)
+        liberty.numbers(group.attribute("values")[0])
+
+
+def test_verilog_writes_each_side_state_as_a_condition(tt):
+    plan, raw = synthetic(tt, XOR, lambda arc: inverter_values(tt)(arc) | (
+        {"level_first": tt.vdd, "level_second": 0.0} if arc.positive else {}))
+    result = results.cell_result(XOR, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    for arc in result.arcs:
+        for name in results.TABLES:
+            value = arc.tables[name][0][0]
+            arc.tables[name] = [[value, value], [value, value]]
+    grid = ((library.REFERENCE_SLEW, 0.2), (library.REFERENCE_LOAD, 0.04))
+    group = liberty.read(liberty.text(tt, [result], *grid, library.LEF_FOLDER))
+    text = verilog.text(XOR, group, tt.name)
+    assert "if (!B) (A => X) = (0.0700, 0.0800);" in text
+    assert "if (B) (A => X) = (0.0800, 0.0700);" in text
+
+
+# Whole sessions in ngspice
+
+@needs_ngspice
+def test_a_missing_netlist_fails_its_cell_only(tt, tmp_path):
+    run = characterise(tt, tmp_path, good_paths(xor2_1="absent.spice"))
+    assert [failure.cell for failure in run.failures] == ["isthmus__xor2_1"]
+    assert "no extracted netlist" in run.failures[0].message
+    assert [result.cell.name for result in run.results] == ["isthmus__inv_1"]
+
+
+@needs_ngspice
+def test_a_device_below_the_bins_is_named_when_the_session_runs_again_cell_by_cell(tt, tmp_path):
+    # The netlist check would stop this cell first, so the session runs it unchecked
+    narrow = netlist.Netlist("isthmus__inv_1", CASES / "narrow_inv_1.spice", ("A", "VGND", "VPWR", "Y"), 2)
+    good = netlist.check(XOR, CASES / "isthmus__xor2_1.spice", MIN_WIDTH)
+    counter = runner.Counter()
+    outcomes = runner.run_cells(tt, [(INV, narrow), (XOR, good)], spice.model_library(), SLEWS, LOADS,
+                                tmp_path, shutil.which("ngspice"), counter)
+    assert isinstance(outcomes["isthmus__inv_1"], session.Failure)
+    assert "isthmus__inv_1: ngspice fails on this cell alone" in outcomes["isthmus__inv_1"].message
+    assert "could not find a valid modelname" in outcomes["isthmus__inv_1"].message
+    assert isinstance(outcomes["isthmus__xor2_1"], results.CellResult)
+    assert counter.sessions == 3
+
+
+@needs_ngspice
+def test_a_crossing_outside_the_run_fails_its_cell_with_the_arc_and_point(tt, tmp_path):
+    run = characterise(tt, tmp_path, good_paths(inv_1="stuck_inv_1.spice"))
+    assert [failure.cell for failure in run.failures] == ["isthmus__inv_1"]
+    assert "A to Y, at slew 0.01 ns and load 0.004 pF" in run.failures[0].message
+    xor = run.outcomes["isthmus__xor2_1"]
+    assert isinstance(xor, results.CellResult) and len(xor.arcs) == 4
+    assert run.sessions == 1
+
+
+@needs_ngspice
+def test_good_netlists_give_tables_whose_delays_grow_with_load(tt, tmp_path):
+    run = characterise(tt, tmp_path, good_paths())
+    assert not run.failures
+    assert run.transients == len(SLEWS) * len(LOADS) and run.operating_points == 2
+    for result in run.results:
+        for arc in result.arcs:
+            for row in arc.tables["cell_rise"]:
+                assert row[0] < row[1]
+            assert all(value > 0 for value in result.leakage.values())
+
+
+# Leakage states
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_input_state_of_every_cell_has_a_leakage_source(tt, name):
+    cell = CELLS[name]
+    devices = 0 if name == "isthmus__tap_1" else 2
+    plan = deck.plan(tt, [(cell, netlist.Netlist(name, Path("none"), cell.pins + library.SUPPLIES, devices))])
+    states = [source.state for source in plan.leakage[name]]
+    assert states == ([] if devices == 0 else library.input_states(cell))
+
+
+def test_a_state_that_no_arc_reaches_gets_a_static_bench(tt):
+    a21oi = Cell("test__a21oi", ("A1", "A2", "B1"), {"Y": "!((A1&A2) | B1)"})
+    plan = deck.plan(tt, [(a21oi, netlist.Netlist(a21oi.name, Path("none"), a21oi.pins + library.SUPPLIES, 6))])
+    static = [instance for instance in plan.instances if instance.arc is None]
+    assert [instance.levels for instance in static] == [(("A1", 1), ("A2", 1), ("B1", 1))]
+    for source in plan.leakage[a21oi.name]:
+        instance = plan.instances[source.instance]
+        levels = dict(instance.arc.side if instance.arc else instance.levels)
+        if instance.arc is not None:
+            levels[instance.arc.pin] = source.flip
+        assert levels == dict(source.state)
+
+
+def test_a_shared_session_that_fails_while_every_cell_passes_alone_fails_every_cell(tt, tmp_path, monkeypatch):
+    def run(plan, *arguments):
+        if len(plan.cells) > 1:
+            raise session.SessionError("ngspice stopped before the end of the deck")
+        return session.Raw()
+    monkeypatch.setattr(session, "run", run)
+    monkeypatch.setattr(results, "collect",
+                        lambda plan, raw, slews, loads: {cell.name: "result" for cell in plan.cells})
+    pairs = [(cell, netlist.Netlist(cell.name, Path("none"), cell.pins + library.SUPPLIES, 2)) for cell in (INV, XOR)]
+    outcomes = runner.run_cells(tt, pairs, Path("none"), SLEWS, LOADS, tmp_path)
+    assert all(isinstance(outcome, session.Failure) and "each cell passed alone" in outcome.message
+               for outcome in outcomes.values())

@@ -8,22 +8,36 @@ Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 trac
 
 | cell | function | sites | state |
 |---|---|---|---|
-| isthmus__inv_1 | Y = !A | 3 | drawn, clean in DRC, LVS and abutment |
-| isthmus__tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | drawn, clean in DRC, LVS and abutment |
-| isthmus__conb_1 | HI = 1, LO = 0 | 4 | drawn, clean in DRC, LVS and abutment; one site wider than the kit's |
-| isthmus__xor2_1 | X = A ^ B | 7 | drawn, clean in DRC, LVS and abutment |
-| isthmus__xnor2_1 | Y = !(A ^ B) | 7 | drawn, clean in DRC, LVS and abutment |
+| isthmus__inv_1 | Y = !A | 3 | drawn, clean in DRC, LVS and abutment, characterised |
+| isthmus__tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | drawn, clean in DRC, LVS and abutment, in the Liberty with its area |
+| isthmus__conb_1 | HI = 1, LO = 0 | 4 | drawn, clean in DRC, LVS and abutment, characterised; one site wider than the kit's |
+| isthmus__xor2_1 | X = A ^ B | 7 | drawn, clean in DRC, LVS and abutment, characterised |
+| isthmus__xnor2_1 | Y = !(A ^ B) | 7 | drawn, clean in DRC, LVS and abutment, characterised |
 
-Each CDL file states its cell's topology and transistor sizes. The remaining cells of the plan (buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open, among them the characterisation and the routed block that the first milestone still needs.
+Each CDL file states its cell's topology and transistor sizes. The remaining cells of the plan (buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open, among them the routed block that the first milestone still needs.
+
+## Characterisation
+
+The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. The run that made the committed Liberty took 49 transients and 2 operating points per corner, with nine arc benches in each transient, and 45 s of wall time for both corners. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the balance bench and how a failing cell is isolated.
+
+| cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
+|---|---|---|
+| isthmus__inv_1 | 12.8% | 3.8% |
+| isthmus__xor2_1 | 1.9% | 3.0% |
+| isthmus__xnor2_1 | 8.5% | 5.7% |
+
+The balance bench, `benches/balance.sp`, gave these figures in `signoff sim signoff/isthmus.toml balance` on 2026-12-19. Each is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF, and all are within the 15% target.
 
 ## Building
 
 Two commands do all the set-up on a fresh machine. Both create a virtual environment in `.venv` and install the Python packages on the first run.
 
 ```
-make          # the main job: draw every cell, write the LEF views and extract the netlists
-make test     # unit tests, the list of open items, our contact rules, then `signoff run`
+make          # the main job: draw every cell, write LEF, extract, characterise and write Verilog
+make test     # unit tests, the list of open items, our own checks, then `signoff run`
 ```
+
+Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `rules` and `crosscheck`. `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
 
 `.ci/run` installs the system packages it needs and runs `make test`.
 
@@ -35,7 +49,9 @@ Sign-off is the `signoff` command, which is installed and tested on the machine 
 
 `make rules` runs our own contact check, `python -m isthmus_slice.contact_rules`, on every cell just built. It is not part of `signoff`. The design review (first review, finding 2) found that neither kit deck checks the nitride poly cut on our cells, so this check holds every poly licon inside npc with 0.1 um all round, keeps npc at least 0.27 um wide and 0.27 um apart, and keeps it 0.09 um from every diffusion licon. The values come from the [npc] section of the template spec. Each violation is printed with its cell and its place in um. The check exits 1 on a violation and 2 when a cell can't be read. `make test` runs it after the unit tests and before `signoff run`.
 
-`signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the rebuilt views and the planted faults.
+`make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
+
+`signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the corners' Liberty, the balance bench, the rebuilt views and the planted faults.
 
 ## Faults
 
@@ -47,6 +63,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | 0.37 um input pad narrowed to 0.29 um | `input_pad_narrowed.patch` | `drc:isthmus__inv_1/li.5` |
 | met1 spacing cut to 0.125 um between the inner node and the output of xor2_1 and xnor2_1 | `met1_spacing_cut.patch` | `drc:isthmus__xor2_1/m1.2` |
 | npc left off the gate contact of inv_1 | `npc_off.patch` | `make rules`, which names the contact |
+| the delays of a negative-unate arc left unswapped by the characteriser | `negative_arc_unswapped.patch` | the balance cross-check, which names inv_1's rise delay |
 
 ## Layout
 
@@ -54,10 +71,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|
 | `template/` | the template spec |
 | `cells/` | CDL schematics |
-| `src/isthmus_slice/` | the canvas, its two backends, the cell generators and the LEF writer |
+| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer and the characteriser |
 | `lef/` | generated LEF of every cell and of the site |
-| `verilog/` | Verilog models |
+| `lib/` | generated Liberty, one file per corner |
+| `verilog/` | generated Verilog models with specify delays |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `benches/` | ngspice benches |
-| `doc/` | the template document and the design review |
+| `doc/` | the template, the characterisation and the design review |
 | `tests/` | unit tests, test cases and fault patches |
