@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -136,9 +137,12 @@ def test_a_failed_measurement_inside_a_point_is_only_missing():
     assert raw.points[("1e-11", "4e-15")] == {"k0_delay_first": 1.5e-11}
 
 
-def test_any_other_error_fails_the_session():
-    with pytest.raises(session.SessionError, match="timestep too small"):
-        session.parse(session_text(["Error: timestep too small"]), "test")
+@pytest.mark.parametrize("line", ["Error: timestep too small",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22",
+                                  "run simulation(s) aborted"])
+def test_any_other_error_fails_the_session(line):
+    with pytest.raises(session.SessionError, match=re.escape(line)):
+        session.parse(session_text([line]), "test")
 
 
 def test_output_that_stops_early_fails_the_session():
@@ -211,23 +215,18 @@ def test_a_missing_measurement_names_the_arc_and_the_grid_point(tt):
     assert "A to X with B=0, at slew 0.05 ns and load 0.01 pF: no delay second" in outcome["isthmus__xor2_1"].message
 
 
-def test_an_output_that_has_not_settled_fails(tt):
+@pytest.mark.parametrize("share, settled", [(1.1, False), (0.9, True)])
+def test_an_output_must_settle_within_its_band(tt, share, settled):
     def values(arc):
         figures = inverter_values(tt)(arc)
-        figures["level_second"] = tt.vdd * (1 - 1.1 * results.SETTLED)
+        figures["level_second"] = tt.vdd * (1 - share * results.SETTLED)
         return figures
     plan, raw = synthetic(tt, INV, values)
-    with pytest.raises(results.CellFailure, match="not settled"):
-        results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
-
-
-def test_an_output_just_inside_the_settle_band_passes(tt):
-    def values(arc):
-        figures = inverter_values(tt)(arc)
-        figures["level_second"] = tt.vdd * (1 - 0.9 * results.SETTLED)
-        return figures
-    plan, raw = synthetic(tt, INV, values)
-    assert results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    if settled:
+        assert results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
+    else:
+        with pytest.raises(results.CellFailure, match="not settled"):
+            results.cell_result(INV, plan, raw, (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,))
 
 
 # Slowest side state

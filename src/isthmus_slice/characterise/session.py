@@ -60,7 +60,9 @@ def parse(text, where):
             done = True
             continue
         if block is None:
-            if stripped.lower().startswith("error"):
+            # A transient that stops early says so without the word error
+            lowered = stripped.lower()
+            if lowered.startswith("error") or "timestep too small" in lowered or "aborted" in lowered:
                 raise SessionError(f"{at}: {stripped}")
             continue
         if not stripped:

@@ -45,7 +45,7 @@ The Liberty of each corner holds every cell that passed, and the command exits 1
 
 ## Runs
 
-`make characterise` on 2026-12-19 made the committed Liberty. Each corner was one session of 49 transients and 2 operating points, with the nine arc benches of inv_1, xor2_1 and xnor2_1 in every transient and conb_1 in the operating points. Both corners took 45 s of wall time together, on a machine with 8 cores. tap_1 has no transistors, and its Liberty entry holds its area and supply pins.
+`make views` on 2026-12-19 made the committed Liberty. Each corner was one session of 49 transients and 2 operating points, with the nine arc benches of inv_1, xor2_1 and xnor2_1 in every transient and conb_1 in the operating points. Both corners took 45 s of wall time together, on a machine with 8 cores. tap_1 has no transistors, and its Liberty entry holds its area and supply pins.
 
 ## Balance
 
