@@ -109,7 +109,7 @@ def test_table_delays_take_the_slowest_group_in_either_order():
 
 
 def test_a_cell_missing_from_the_liberty_fails():
-    with pytest.raises(balance_check.CheckError, match="no cell"):
+    with pytest.raises(liberty.LibertyError, match="no cell"):
         balance_check.liberty_delays(liberty.read("library (test) { }"), "isthmus__inv_1")
 
 

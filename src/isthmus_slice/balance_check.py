@@ -25,25 +25,10 @@ class CheckError(RuntimeError):
 
 def liberty_delays(library_group, cell_name, slew=REFERENCE_SLEW, load=REFERENCE_LOAD):
     """The slowest rise and fall delay over a cell's timing groups, interpolated at one point, in s."""
-    cell = library_group.child("cell", cell_name)
-    if cell is None:
-        raise CheckError(f"the Liberty has no cell {cell_name}")
-    worst = {"cell_rise": None, "cell_fall": None}
-    for output in CELLS[cell_name].outputs:
-        pin = cell.child("pin", output)
-        if pin is None:
-            raise CheckError(f"{cell_name} has no pin {output} in the Liberty")
-        for timing in pin.children("timing"):
-            for name in worst:
-                table = timing.child(name)
-                if table is None:
-                    raise CheckError(f"{cell_name}: a timing group of {output} has no {name}")
-                value = liberty.lookup(table, slew, load) * 1e-9
-                if worst[name] is None or value > worst[name]:
-                    worst[name] = value
-    if None in worst.values():
+    paths = liberty.arc_delays(library_group, CELLS[cell_name], slew, load)
+    if not paths:
         raise CheckError(f"{cell_name} has no timing groups in the Liberty")
-    return worst["cell_rise"], worst["cell_fall"]
+    return max(path[3] for path in paths) * 1e-9, max(path[4] for path in paths) * 1e-9
 
 
 def _deviation(value, reference):

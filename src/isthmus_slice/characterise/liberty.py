@@ -310,3 +310,25 @@ def lookup(group, slew, load):
     top = rows[row][column] * (1 - down) + rows[row][column + 1] * down
     bottom = rows[row + 1][column] * (1 - down) + rows[row + 1][column + 1] * down
     return top * (1 - across) + bottom * across
+
+
+def arc_delays(library_group, cell, slew, load):
+    """(pin, output, when, rise, fall) in ns for each timing group of a cell, at one slew and load."""
+    group = library_group.child("cell", cell.name)
+    if group is None:
+        raise LibertyError(f"the Liberty has no cell {cell.name}")
+    found = []
+    for output in cell.outputs:
+        pin_group = group.child("pin", output)
+        if pin_group is None:
+            raise LibertyError(f"{cell.name}: the Liberty has no pin {output}")
+        for timing in pin_group.children("timing"):
+            pin = timing.attribute("related_pin")
+            values = []
+            for name in ("cell_rise", "cell_fall"):
+                table = timing.child(name)
+                if table is None:
+                    raise LibertyError(f"{cell.name}: the {pin} to {output} arc has no {name}")
+                values.append(lookup(table, slew, load))
+            found.append((pin, output, timing.attribute("when", ""), *values))
+    return found

@@ -37,14 +37,10 @@ class Timing:
     """One timing group of an output: an input, its sense, and the side states that its `when` allows."""
     pin: str
     output: str
-    positive: bool
+    sense: str
     sides: list
     tables: dict
     when: str
-
-    @property
-    def sense(self):
-        return "positive_unate" if self.positive else "negative_unate"
 
 
 def _fail(cell, message):
@@ -166,7 +162,7 @@ def timings(cell, arc_results):
         arc = result.arc
         groups.setdefault((arc.pin, arc.output, arc.positive), []).append(result)
     found = []
-    for (pin, output, positive), members in groups.items():
+    for (pin, output, _), members in groups.items():
         sides = [member.arc.side for member in members]
         others = [other for other in cell.inputs if other != pin]
         if len(sides) == len(states(others)):
@@ -174,7 +170,7 @@ def timings(cell, arc_results):
         else:
             when = " | ".join(condition(side) for side in sides)
         tables = {name: slowest([member.tables[name] for member in members]) for name in TABLES}
-        found.append(Timing(pin, output, positive, sides, tables, when))
+        found.append(Timing(pin, output, members[0].arc.sense, sides, tables, when))
     return found
 
 

@@ -19,28 +19,6 @@ def _condition(when):
     return when.replace("&", " && ").replace("|", " || ").replace("  ", " ")
 
 
-def delays(cell, library_group):
-    """(pin, output, when, rise, fall) for each timing group of the cell, read at the reference point."""
-    group = library_group.child("cell", cell.name)
-    if group is None:
-        raise liberty.LibertyError(f"the Liberty has no cell {cell.name}")
-    found = []
-    for output in cell.outputs:
-        pin_group = group.child("pin", output)
-        if pin_group is None:
-            raise liberty.LibertyError(f"{cell.name}: the Liberty has no pin {output}")
-        for timing in pin_group.children("timing"):
-            pin = timing.attribute("related_pin")
-            values = []
-            for name in ("cell_rise", "cell_fall"):
-                table = timing.child(name)
-                if table is None:
-                    raise liberty.LibertyError(f"{cell.name}: the {pin} to {output} arc has no {name}")
-                values.append(liberty.lookup(table, REFERENCE_SLEW, REFERENCE_LOAD))
-            found.append((pin, output, timing.attribute("when", ""), *values))
-    return found
-
-
 def text(cell, library_group, corner_name):
     ports = [*cell.inputs, *cell.outputs, POWER, GROUND]
     lines = [
@@ -53,7 +31,7 @@ def text(cell, library_group, corner_name):
     lines += [f"  output {pin};" for pin in cell.outputs]
     lines += [f"  inout {POWER};", f"  inout {GROUND};", ""]
     lines += [f"  assign {pin} = {_expression(function)};" for pin, function in cell.outputs.items()]
-    paths = delays(cell, library_group)
+    paths = liberty.arc_delays(library_group, cell, REFERENCE_SLEW, REFERENCE_LOAD)
     if paths:
         lines += [
             "",
