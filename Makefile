@@ -10,9 +10,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/isthmus.toml
 BACKEND ?= gdstk
 
-.PHONY: all gds lef extract characterise models views sizing unit rules crosscheck signoff pending test clean
+BLOCK := build/block
+THREADS ?= $(shell nproc)
 
-all: gds lef extract characterise models
+.PHONY: all gds lef extract characterise models views block sizing unit rules crosscheck signoff pending test clean
+
+all: gds lef extract characterise models block
 
 $(INSTALLED): pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -40,11 +43,17 @@ views: models
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# The test block: our cells placed and routed by OpenROAD, streamed with their GDS by KLayout
+block: gds lef
+	rm -rf $(BLOCK)
+	$(RUN) -m isthmus_slice.block --lef build/lef --gds build/gds --lib lib/isthmus__tt_025C_1v80.lib \
+	  --out $(BLOCK) --threads $(THREADS)
+
 sizing: $(INSTALLED)
 	$(RUN) benches/sizing.py
 
 unit: $(INSTALLED)
-	$(RUN) -m pytest -q tests
+	$(RUN) -m pytest -q -rx tests
 
 # Our own contact rules, which neither kit deck checks on these cells
 rules: gds
@@ -58,7 +67,7 @@ pending:
 crosscheck: models
 	$(RUN) -m isthmus_slice.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
 
-signoff: gds lef models
+signoff: gds lef models block
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit pending rules crosscheck signoff

@@ -26,8 +26,9 @@ First review
      - high
      - The routed block is a hand-written structural netlist that Yosys only reads. nand2_1 and
        nor2_1 follow the core so that the library can be mapped.
-     - ``isthmus:routed`` and ``brief:cell:isthmus__nand2_1`` in the pending list; the block is
-       not built yet
+     - the check before placement in ``flow/block.tcl``, which the block tests must see fail on
+       a netlist without inv_1, and signoff's routed check on the block that ``make block``
+       builds; ``brief:cell:isthmus__nand2_1`` stands open in the pending list
    * - 2
      - No npc was planned over the poly contacts. The kit's KLayout deck checks licon.6 only
        inside areaid:core and Magic ignores npc on input, so a cell with no nitride poly cut

@@ -74,3 +74,11 @@ def test_bad_spec_writes_nothing(tmp_path, capsys):
     assert not out.exists()
     assert "site.width" in capsys.readouterr().err
 
+
+
+def test_row_height_on_the_met3_grid(tmp_path):
+    # 4.08 um is six met3 pitches of 0.68 um and loads; 0.69 um leaves a part of a pitch
+    assert template.load(spec_copy(tmp_path, set_value("met3_pitch", "0.68"))).upper_tracks.met3_pitch == 0.68
+    path = spec_copy(tmp_path, set_value("met3_pitch", "0.69"))
+    with pytest.raises(template.TemplateError, match="not a whole number of met3 pitches"):
+        template.load(path)

@@ -5,6 +5,7 @@ import klayout.db as kdb
 from .canvas.shapes import nm
 
 ROUTING_LAYERS = ("li1", "met1", "met2")
+CUT_LAYERS = ("mcon", "via")
 POWER = {"VGND": "GROUND", "VPWR": "POWER"}
 
 
@@ -44,7 +45,7 @@ def write_site(template, path):
 
 
 def write_cell(canvas, generator, path):
-    drawn = {layer: kdb.Region() for layer in ROUTING_LAYERS}
+    drawn = {layer: kdb.Region() for layer in ROUTING_LAYERS + CUT_LAYERS}
     for box in canvas.boxes():
         if box.layer in drawn:
             drawn[box.layer].insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
@@ -92,6 +93,12 @@ def write_cell(canvas, generator, path):
         if not rest.is_empty():
             obstruction.append(f"    LAYER {layer} ;")
             obstruction += _rect_lines(rest, "      ")
+    # A router knows a cell's cuts only from its abstract, and without them it drops its own
+    # vias closer than mcon.2 or via.2 to them.
+    for layer in CUT_LAYERS:
+        if not drawn[layer].is_empty():
+            obstruction.append(f"    LAYER {layer} ;")
+            obstruction += _rect_lines(drawn[layer], "      ")
     if obstruction:
         lines += ["  OBS"] + obstruction + ["  END"]
     lines += [f"END {canvas.name}", "END LIBRARY", ""]

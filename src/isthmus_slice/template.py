@@ -18,6 +18,10 @@ SCHEMA = {
         "vertical_pitch": NUMBER, "vertical_offset": NUMBER, "vertical_layers": TEXT_LIST,
         "li1_width": NUMBER, "met2_width": NUMBER,
     },
+    "upper_tracks": {
+        "met3_pitch": NUMBER, "met3_offset": NUMBER, "met4_pitch": NUMBER, "met4_offset": NUMBER,
+        "met5_pitch": NUMBER, "met5_offset": NUMBER,
+    },
     "rails": {"met1_width": NUMBER, "li1_width": NUMBER, "mcon_pitch": NUMBER, "mcon_offset": NUMBER},
     "wells": {
         "nwell_bottom": NUMBER, "nwell_overhang": NUMBER,
@@ -35,6 +39,10 @@ SCHEMA = {
     "npc": {
         "enclosure": NUMBER, "min_width": NUMBER, "min_space": NUMBER,
         "diffusion_contact_space": NUMBER,
+    },
+    "power_grid": {
+        "strap_width": NUMBER, "met4_pitch": NUMBER, "met4_offset": NUMBER,
+        "met5_pitch": NUMBER, "met5_offset": NUMBER,
     },
     "taps": {
         "distance": NUMBER, "tap_width": NUMBER, "ptap_bottom": NUMBER, "ptap_top": NUMBER,
@@ -134,6 +142,9 @@ def _check_consistency(template):
         raise TemplateError(f"{path}: devices.pfet_unit_width is below devices.min_width")
     if not 0 < template.wells.nwell_bottom < template.site.height:
         raise TemplateError(f"{path}: wells.nwell_bottom lies outside the cell")
+    rows_per_met3 = template.site.height / template.upper_tracks.met3_pitch
+    if abs(rows_per_met3 - round(rows_per_met3)) > 1e-9:
+        raise TemplateError(f"{path}: site.height is not a whole number of met3 pitches")
     bands = template.bands
     if not bands.nfet_bottom < bands.nfet_top < bands.gate_contact_y < bands.pfet_bottom < bands.pfet_top:
         raise TemplateError(f"{path}: [bands] are not in order from the bottom up")

@@ -1,0 +1,6 @@
+VERSION 5.8 ;
+DESIGN cut_short ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 1840 4080 ) ;
+COMPONENTS 1 ;
+    - tap isthmus__tap_1 + FIXED ( 0 0 ) N

@@ -14,7 +14,11 @@ Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 trac
 | isthmus__xor2_1 | X = A ^ B | 7 | drawn, clean in DRC, LVS and abutment, characterised |
 | isthmus__xnor2_1 | Y = !(A ^ B) | 7 | drawn, clean in DRC, LVS and abutment, characterised |
 
-Each CDL file states its cell's topology and transistor sizes. The remaining cells of the plan (buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open, among them the routed block that the first milestone still needs.
+Each CDL file states its cell's topology and transistor sizes. The remaining cells of the plan (buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open.
+
+## Routed test block
+
+The first five cells are placed and routed by OpenROAD in a small block on `isthmus12t`: an 8-bit X = A ^ B bus on xor2_1, per-bit equality on xnor2_1, two xor2_1 parity chains seeded by conb_1, and inv_1 for the odd-parity output. The block is a hand-written structural netlist, `flow/block.v`, which Yosys only reads and flattens. `flow/block.tcl` floorplans it, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, and places and routes it with a fixed seed. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell has no instance in the block. In the run of 2026-12-19 on 8 cores, the whole block, from reading the netlist to the streamed GDS, took 2.0 s of wall time. `doc/block.md` describes the block, the flow and its results.
 
 ## Characterisation
 
@@ -33,25 +37,25 @@ The balance bench, `benches/balance.sp`, gave these figures in `signoff sim sign
 Two commands do all the set-up on a fresh machine. Both create a virtual environment in `.venv` and install the Python packages on the first run.
 
 ```
-make          # the main job: draw every cell, write LEF, extract, characterise and write Verilog
+make          # the main job: draw every cell, write LEF, extract, characterise, write Verilog, route the block
 make test     # unit tests, the list of open items, our own checks, then `signoff run`
 ```
 
-Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `rules` and `crosscheck`. `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
+Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules` and `crosscheck`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
 
 `.ci/run` installs the system packages it needs and runs `make test`.
 
-The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen and KLayout, with the sky130A kit under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
+The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
 
 ## Sign-off
 
-Sign-off is the `signoff` command, which is installed and tested on the machine and which this project does not change. `make test` runs `signoff run signoff/isthmus.toml` over everything that was just built. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints before the run. No release is cut while that list holds a row.
+Sign-off is the `signoff` command, which is installed and tested on the machine and which this project does not change. `make test` builds the cells, their views and the routed block, and runs `signoff run signoff/isthmus.toml` over everything that was just built. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints before the run. No release is cut while that list holds a row.
 
 `make rules` runs our own contact check, `python -m isthmus_slice.contact_rules`, on every cell just built. It is not part of `signoff`. The design review (first review, finding 2) found that neither kit deck checks the nitride poly cut on our cells, so this check holds every poly licon inside npc with 0.1 um all round, keeps npc at least 0.27 um wide and 0.27 um apart, and keeps it 0.09 um from every diffusion licon. The values come from the [npc] section of the template spec. Each violation is printed with its cell and its place in um. The check exits 1 on a violation and 2 when a cell can't be read. `make test` runs it after the unit tests and before `signoff run`.
 
 `make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
 
-`signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the corners' Liberty, the balance bench, the rebuilt views and the planted faults.
+`signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the corners' Liberty, the routed block, the balance bench, the rebuilt views and the planted faults.
 
 ## Faults
 
@@ -64,6 +68,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | met1 spacing cut to 0.125 um between the inner node and the output of xor2_1 and xnor2_1 | `met1_spacing_cut.patch` | `drc:isthmus__xor2_1/m1.2` |
 | npc left off the gate contact of inv_1 | `npc_off.patch` | `make rules`, which names the contact |
 | the delays of a negative-unate arc left unswapped by the characteriser | `negative_arc_unswapped.patch` | the balance cross-check, which names inv_1's rise delay |
+| the cells' mcon and via cuts left out of their LEF | `cuts_left_out_of_lef.patch` | `routed:drc/Magic`, where the router's vias break mcon.2 |
 
 ## Layout
 
@@ -71,11 +76,12 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|
 | `template/` | the template spec |
 | `cells/` | CDL schematics |
-| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer and the characteriser |
+| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the characteriser and the block's driver |
+| `flow/` | the test block's netlist, its Yosys script and its OpenROAD script |
 | `lef/` | generated LEF of every cell and of the site |
 | `lib/` | generated Liberty, one file per corner |
 | `verilog/` | generated Verilog models with specify delays |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `benches/` | ngspice benches |
-| `doc/` | the template, the characterisation and the design review |
+| `doc/` | the template, the characterisation, the routed block and the design review |
 | `tests/` | unit tests, test cases and fault patches |

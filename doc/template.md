@@ -16,6 +16,15 @@ Every isthmus cell is drawn on one 12-track template for sky130A. The template f
 
 The horizontal tracks sit at y = 0.17 + 0.34 n, so tracks 1 to 10 are free for signal routing in met1. There is one vertical track per site, through the site's centre.
 
+A block routes above the cells on the technology LEF's pitches, which the template repeats for the block's flow. The cell height is six met3 pitches, so every row sees the same met3 tracks, and the template spec refuses a met3 pitch that does not divide it.
+
+| Item | Value |
+|---|---|
+| met3 tracks | horizontal, pitch 0.68, first at 0.34 |
+| met4 tracks | vertical, pitch 0.92, first at 0.46 |
+| met5 tracks | horizontal, pitch 3.40, first at 1.70 |
+| Supply straps | 1.6 wide, on met4 every 13.8 from 6.9 and on met5 every 13.6 from 6.8 |
+
 ## Cross-section
 
 The table lists what a cell draws from bottom to top. The rails are shared with the rows above and below, and the well and implant edges run 0.19 past both cell edges as in the kit, so mirrored rows share them.
@@ -61,7 +70,7 @@ We never draw a device narrower than 0.42. The kit's combined models have no bin
 | Well taps | 0.17 wide |
 | Tap distance | no device farther than 15.0 from a tap of its well |
 
-Met2 is reserved for the bit-to-bit signals of the datapath, so cells route internally in li1 and met1 only. A via stack from li1 is one mcon, with one via on top where it reaches met2. Its metal pads are long in y and grown to the minimum area of their layer (0.23 by 0.37 on met1 alone, 0.26 by 0.32 on met1 and met2 when it reaches met2). Within one gate-contact row the npc boxes of neighbouring contacts are joined wherever the gap between them is narrower than 0.27, because the kit forbids a gap that small.
+Met2 is reserved for the bit-to-bit signals of the datapath, so cells route internally in li1 and met1 only. Each cell's LEF carries its mcon and via cuts as obstructions, because a router that can't see them drops its own vias too close to them (see the routed block's description). A via stack from li1 is one mcon, with one via on top where it reaches met2. Its metal pads are long in y and grown to the minimum area of their layer (0.23 by 0.37 on met1 alone, 0.26 by 0.32 on met1 and met2 when it reaches met2). Within one gate-contact row the npc boxes of neighbouring contacts are joined wherever the gap between them is narrower than 0.27, because the kit forbids a gap that small.
 
 ## Why the bands and edges sit where they do
 

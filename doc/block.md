@@ -1,0 +1,57 @@
+# The routed test block
+
+The test block shows that the first five cells place and route as a real block on `isthmus12t`. It is a small compare-and-parity circuit over two 8-bit inputs, written by hand as a structural netlist in `flow/block.v`, because ABC can't map logic onto a library with no NAND or NOR (design review, first review, finding 1). `make block` reads it with Yosys, places and routes it with OpenROAD and streams it to GDS with KLayout, and signoff's routed check then runs DRC and LVS on `build/block/6_final.gds`.
+
+## Function
+
+| port | direction | function | cells |
+|---|---|---|---|
+| A[7:0], B[7:0] | input | operands | |
+| X[7:0] | output | A ^ B | one xor2_1 per bit |
+| E[7:0] | output | A[i] == B[i] | one xnor2_1 per bit |
+| PAR | output | parity of A | a chain of eight xor2_1, seeded low by conb_1 |
+| PAR_N | output | !PAR | inv_1 |
+| PARB_N | output | odd-parity bit of B, !(^B) | a chain of eight xor2_1, seeded high by conb_1 |
+
+Each bit is one instance of the module `isthmus_block_bit`, which holds the four gates of that bit. conb_1 ties the first input of both parity chains, so both of its outputs drive a real gate input. Yosys only reads the netlist and flattens it (`flow/read_block.tcl`). It splits the ports into single bits, so that the flat netlist needs no `assign` statements, and maps nothing.
+
+## Flow
+
+`python -m isthmus_slice.block` runs the three tools in one run folder, `build/block` by default, and stops at the first that fails. OpenROAD runs `flow/block.tcl`, a plain Tcl script, with these steps.
+
+1. Read the kit's technology LEF where it lies under `$PDK_ROOT` (`sky130_fd_sc_hd__nom.tlef`, for its layers and vias), then our site and cell LEF from `build/lef` and the committed tt Liberty.
+2. Floorplan on `isthmus12t` at 45% utilisation. The core is a whole number of rows high and of met4 pitches wide, and its corner lies on the met3 and met4 grids, so that the tracks inside every cell fall on the block's tracks. The tracks of all six routing layers come from the template spec.
+3. Place isthmus__tap_1 with `tapcell` at the template's tap distance of 15 um.
+4. Check that every row cell that was read has an instance, and stop the build, naming the cells, if one has none. This runs before anything is placed.
+5. Build the supply grid: met1 rails on the cell rails, 1.6 um met4 straps every 13.8 um and met5 straps every 13.6 um, with the met5 straps as the VPWR and VGND pins.
+6. Place globally, place the pins on met2 and met3, place in detail, and fill every gap with isthmus__tap_1.
+7. Route globally and in detail, with seed 42. Any violation that the detailed router leaves stops the build.
+8. Write `6_final.odb`, `6_final.def` and `6_final.v`.
+
+KLayout then reads the DEF with the technology and cell LEF and takes every cell's layout from its own GDS in `build/gds`, through the LEF's `FOREIGN` name. A cell whose GDS is missing comes through empty, and the stream stops with its name. The layer map is written into the run folder from the project's layer table.
+
+The fill is a stand-in. fill_1 is not drawn yet, so the gaps are filled with tap_1, which keeps the nwell and the implants continuous along each row. A gap left open breaks the nwell (nwell.2a). The same fill also ties the wells in every gap, so until fill_1 exists the tap rule is met whatever spacing `tapcell` uses. `signoff/pending` says so in the row of fill_1.
+
+## Results
+
+The run of `make block` on 2026-12-19, on 8 cores, gave these figures.
+
+| item | value |
+|---|---|
+| logic cells | 24 xor2_1, 8 xnor2_1, 1 inv_1, 1 conb_1 |
+| taps | 10 from tapcell, 287 as fill |
+| rows | 8 |
+| core | 30.36 by 32.64 um |
+| die | 39.56 by 40.80 um |
+| signal wire | 695 um, on met1 to met3 |
+| wall time, read to stream | 2.0 s |
+
+signoff's routed check on that block found all five row cells in it as now drawn, 324 devices matching in LVS, and no violation in Magic's full rules or the kit's KLayout deck. Magic's full rules include LU.2 and LU.3, the 15 um distance from diffusion to a tap of its well, so the tap rule is judged there.
+
+## Cuts in the cell abstracts
+
+In the first routed runs, Magic found mcon.2 violations and KLayout found ct.1_b and ct.2 violations. In each, the router had dropped an L1M1 via on an output's li1 strip next to the cell's own mcon, which the LEF did not show. The LEF writer now puts every mcon and via cut of a cell into its OBS, and the same run is clean. The fault `cuts_left_out_of_lef` leaves the cuts out again and must fail signoff's routed check with mcon.2.
+
+## Tests
+
+`tests/test_block.py` proves with Yosys's SAT solver that the netlist, on our Verilog cell models, computes the functions in the table above, which are written out in `tests/cases/block/reference.v`. The same proof must fail against a reference with the wrong polarity of PARB_N. signoff's LVS then ties the routed layout to that netlist. The tests also run the flow on the block's netlist with inv_1 taken out, and with conb_1 and inv_1 taken out. Each must stop before placement and name exactly the missing cells. A missing netlist and a garbled one must fail too. The stream is tested on a hand-written DEF of two cells in `tests/cases/block/`, with both cells' GDS, with one missing, and with a missing DEF and garbled ones. One garbled DEF, a point with no closing parenthesis, is read by KLayout without complaint. It stays in as a listed miss (an expected failure), because the stream does not check DEF syntax itself.
