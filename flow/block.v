@@ -1,5 +1,4 @@
-// First-milestone test block on the isthmus cells, one bit slice per bit of A and B.
-// X = A ^ B, E[i] = (A[i] == B[i]), PAR = ^A, PAR_N = !PAR and PARB_N = !(^B).
+// Routed test block of the first-milestone cells; doc/block.md gives its function.
 // conb_1 seeds the two parity chains, low for A and high for B, so that B's chain gives
 // the odd-parity bit directly and A's gets it through inv_1.
 

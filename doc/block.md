@@ -1,6 +1,6 @@
 # The routed test block
 
-The test block shows that the first five cells place and route as a real block on `isthmus12t`. It is a small compare-and-parity circuit over two 8-bit inputs, written by hand as a structural netlist in `flow/block.v`, because ABC can't map logic onto a library with no NAND or NOR (design review, first review, finding 1). `make block` reads it with Yosys, places and routes it with OpenROAD and streams it to GDS with KLayout, and signoff's routed check then runs DRC and LVS on `build/block/6_final.gds`.
+The test block shows that the first five cells place and route as a real block on `isthmus12t`. It is a small compare-and-parity circuit over two 8-bit inputs, written directly as a structural netlist of our cells in `flow/block.v` rather than synthesised, because ABC can't map logic onto a library with no NAND or NOR (design review, first review, finding 1). `make block` reads it with Yosys, places and routes it with OpenROAD and streams it to GDS with KLayout, and signoff's routed check then runs DRC and LVS on `build/block/6_final.gds`.
 
 ## Function
 
