@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
 LIBERTY = ROOT / "lib" / "isthmus__tt_025C_1v80.lib"
 
+
 def without(source, *instances):
     """The block's netlist with the named instance statements taken out."""
     text = source.read_text()
@@ -30,8 +31,7 @@ def run_block(tmp_path, text):
 
 def prove(tmp_path, reference):
     """Runs Yosys's SAT proof of the block's netlist, on our cell models, against a reference."""
-    models = " ".join(str(ROOT / "verilog" / f"isthmus__{name}.v")
-                      for name in ["xor2_1", "xnor2_1", "inv_1", "conb_1"])
+    models = " ".join(str(path) for path in sorted((ROOT / "verilog").glob("*.v")))
     script = tmp_path / "prove.ys"
     script.write_text("\n".join([
         f"read_verilog {ROOT / 'flow' / 'block.v'}",

@@ -18,7 +18,7 @@ Each CDL file states its cell's topology and transistor sizes. The remaining cel
 
 ## Routed test block
 
-The first five cells are placed and routed by OpenROAD in a small block on `isthmus12t`: an 8-bit X = A ^ B bus on xor2_1, per-bit equality on xnor2_1, two xor2_1 parity chains seeded by conb_1, and inv_1 for the odd-parity output. The block is a hand-written structural netlist, `flow/block.v`, which Yosys only reads and flattens. `flow/block.tcl` floorplans it, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, and places and routes it with a fixed seed. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell has no instance in the block. In the run of 2026-12-19 on 8 cores, the whole block, from reading the netlist to the streamed GDS, took 2.0 s of wall time. `doc/block.md` describes the block, the flow and its results.
+The first five cells are placed and routed by OpenROAD in a small block on `isthmus12t`: an 8-bit X = A ^ B bus on xor2_1, per-bit equality on xnor2_1, two xor2_1 parity chains seeded by conb_1, and inv_1 for the odd-parity output. The block is a structural netlist of our cells, `flow/block.v`, written directly rather than synthesised, and Yosys only reads and flattens it. `flow/block.tcl` floorplans it, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, and places and routes it with a fixed seed. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell has no instance in the block. In the run of 2026-12-19 on 8 cores, the whole block, from reading the netlist to the streamed GDS, took 2.0 s of wall time. `doc/block.md` describes the block, the flow and its results.
 
 ## Characterisation
 
