@@ -13,7 +13,8 @@ BACKEND ?= gdstk
 BLOCK := build/block
 THREADS ?= $(shell nproc)
 
-.PHONY: all gds lef extract characterise models views block sizing unit rules crosscheck signoff pending test clean
+.PHONY: all gds lef extract characterise models views block sizing unit rules crosscheck resistance signoff pending test \
+  clean
 
 all: gds lef extract characterise models block
 
@@ -67,10 +68,14 @@ pending:
 crosscheck: models
 	$(RUN) -m isthmus_slice.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
 
+# Worst delays at tt from the c and the rc netlists, and from rc with ideal input nets
+resistance: models
+	$(RUN) -m isthmus_slice.resistance --lib build/lib/isthmus__tt_025C_1v80.lib
+
 signoff: gds lef models block
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit pending rules crosscheck signoff
+test: unit pending rules crosscheck resistance signoff
 
 clean:
 	rm -rf build

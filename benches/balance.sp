@@ -8,35 +8,35 @@ vhigh high 0 {vdd}
 
 * isthmus__inv_1
 vinv_a inv_a 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xinv_a inv_a 0 vpwr inv_a_y isthmus__inv_1
+xinv_a inv_a 0 0 vpwr vpwr inv_a_y isthmus__inv_1
 cinv_a inv_a_y 0 {load}
 
 * isthmus__xor2_1, each input in both states of the other
 vxor_a_b0 xor_a_b0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xxor_a_b0 xor_a_b0 0 0 vpwr xor_a_b0_x isthmus__xor2_1
+xxor_a_b0 xor_a_b0 0 0 0 vpwr vpwr xor_a_b0_x isthmus__xor2_1
 cxor_a_b0 xor_a_b0_x 0 {load}
 vxor_a_b1 xor_a_b1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xxor_a_b1 xor_a_b1 high 0 vpwr xor_a_b1_x isthmus__xor2_1
+xxor_a_b1 xor_a_b1 high 0 0 vpwr vpwr xor_a_b1_x isthmus__xor2_1
 cxor_a_b1 xor_a_b1_x 0 {load}
 vxor_b_a0 xor_b_a0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xxor_b_a0 0 xor_b_a0 0 vpwr xor_b_a0_x isthmus__xor2_1
+xxor_b_a0 0 xor_b_a0 0 0 vpwr vpwr xor_b_a0_x isthmus__xor2_1
 cxor_b_a0 xor_b_a0_x 0 {load}
 vxor_b_a1 xor_b_a1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xxor_b_a1 high xor_b_a1 0 vpwr xor_b_a1_x isthmus__xor2_1
+xxor_b_a1 high xor_b_a1 0 0 vpwr vpwr xor_b_a1_x isthmus__xor2_1
 cxor_b_a1 xor_b_a1_x 0 {load}
 
 * isthmus__xnor2_1, each input in both states of the other
 vxnor_a_b0 xnor_a_b0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xxnor_a_b0 xnor_a_b0 0 0 vpwr xnor_a_b0_y isthmus__xnor2_1
+xxnor_a_b0 xnor_a_b0 0 0 0 vpwr vpwr xnor_a_b0_y isthmus__xnor2_1
 cxnor_a_b0 xnor_a_b0_y 0 {load}
 vxnor_a_b1 xnor_a_b1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xxnor_a_b1 xnor_a_b1 high 0 vpwr xnor_a_b1_y isthmus__xnor2_1
+xxnor_a_b1 xnor_a_b1 high 0 0 vpwr vpwr xnor_a_b1_y isthmus__xnor2_1
 cxnor_a_b1 xnor_a_b1_y 0 {load}
 vxnor_b_a0 xnor_b_a0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xxnor_b_a0 0 xnor_b_a0 0 vpwr xnor_b_a0_y isthmus__xnor2_1
+xxnor_b_a0 0 xnor_b_a0 0 0 vpwr vpwr xnor_b_a0_y isthmus__xnor2_1
 cxnor_b_a0 xnor_b_a0_y 0 {load}
 vxnor_b_a1 xnor_b_a1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
-xxnor_b_a1 high xnor_b_a1 0 vpwr xnor_b_a1_y isthmus__xnor2_1
+xxnor_b_a1 high xnor_b_a1 0 0 vpwr vpwr xnor_b_a1_y isthmus__xnor2_1
 cxnor_b_a1 xnor_b_a1_y 0 {load}
 
 .tran 1p 6.2n

@@ -207,7 +207,9 @@ and our own rule checks in view.
      - medium
      - Body ports go on row cells only. Blocks join each instance's body to the rails in their
        schematics and expose only VPWR and VGND.
-     - ``datapath:tiler`` and ``study:strap_sampler``, not built yet
+     - ``tests/test_body_ports.py`` for the row cells and the tap, and signoff's routed check
+       for the block, whose global connections join the body ports. ``datapath:tiler`` and
+       ``study:strap_sampler`` are not built yet
 
 Template probe
 --------------

@@ -109,6 +109,9 @@ write_db $out/2_floorplan.odb
 # Supply grid
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
 add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+# Body ports join the rails here, since no row cell but the tap ties its wells
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name core -pins {met5}

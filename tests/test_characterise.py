@@ -75,7 +75,7 @@ def test_a_missing_lef_fails():
 
 def test_the_case_netlists_pass():
     checked = netlist.check(INV, CASES / "isthmus__inv_1.spice", MIN_WIDTH)
-    assert checked.ports == ("A", "VGND", "VPWR", "Y") and checked.devices == 2
+    assert checked.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y") and checked.devices == 2
 
 
 def test_a_missing_netlist_fails_naming_the_cell(tmp_path):
@@ -117,7 +117,7 @@ def test_a_netlist_of_another_cell_fails():
 
 def test_a_netlist_without_a_port_fails(tmp_path):
     with pytest.raises(netlist.NetlistError, match="ports"):
-        netlist.check(INV, inverter_variant(tmp_path, "A VGND VPWR Y", "A VGND Y"), MIN_WIDTH)
+        netlist.check(INV, inverter_variant(tmp_path, "A VGND VNB VPB VPWR Y", "A VGND VNB VPWR Y"), MIN_WIDTH)
 
 
 # Session output
@@ -160,7 +160,7 @@ def test_a_garbled_line_in_a_point_fails_the_session():
 
 def synthetic(tt, cell, arc_values):
     """A plan and a Raw for one cell on a 1 by 1 grid at the reference point."""
-    plan = deck.plan(tt, [(cell, netlist.Netlist(cell.name, Path("none"), cell.pins + library.SUPPLIES, 2))])
+    plan = deck.plan(tt, [(cell, netlist.Netlist(cell.name, Path("none"), cell.pins + cell.supplies, 2))])
     key = session.point_key(library.REFERENCE_SLEW, library.REFERENCE_LOAD)
     raw = session.Raw(points={key: {}}, leakage={("0",): {}, ("1",): {}})
     for instance in plan.instances:
@@ -327,7 +327,7 @@ def test_a_missing_netlist_fails_its_cell_only(tt, tmp_path):
 @needs_ngspice
 def test_a_device_below_the_bins_is_named_when_the_session_runs_again_cell_by_cell(tt, tmp_path):
     # The netlist check would stop this cell first, so the session runs it unchecked
-    narrow = netlist.Netlist("isthmus__inv_1", CASES / "narrow_inv_1.spice", ("A", "VGND", "VPWR", "Y"), 2)
+    narrow = netlist.Netlist("isthmus__inv_1", CASES / "narrow_inv_1.spice", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), 2)
     good = netlist.check(XOR, CASES / "isthmus__xor2_1.spice", MIN_WIDTH)
     counter = runner.Counter()
     outcomes = runner.run_cells(tt, [(INV, narrow), (XOR, good)], spice.model_library(), SLEWS, LOADS,
@@ -367,14 +367,14 @@ def test_good_netlists_give_tables_whose_delays_grow_with_load(tt, tmp_path):
 def test_every_input_state_of_every_cell_has_a_leakage_source(tt, name):
     cell = CELLS[name]
     devices = 0 if name == "isthmus__tap_1" else 2
-    plan = deck.plan(tt, [(cell, netlist.Netlist(name, Path("none"), cell.pins + library.SUPPLIES, devices))])
+    plan = deck.plan(tt, [(cell, netlist.Netlist(name, Path("none"), cell.pins + cell.supplies, devices))])
     states = [source.state for source in plan.leakage[name]]
     assert states == ([] if devices == 0 else library.input_states(cell))
 
 
 def test_a_state_that_no_arc_reaches_gets_a_static_bench(tt):
     a21oi = Cell("test__a21oi", ("A1", "A2", "B1"), {"Y": "!((A1&A2) | B1)"})
-    plan = deck.plan(tt, [(a21oi, netlist.Netlist(a21oi.name, Path("none"), a21oi.pins + library.SUPPLIES, 6))])
+    plan = deck.plan(tt, [(a21oi, netlist.Netlist(a21oi.name, Path("none"), a21oi.pins + a21oi.supplies, 6))])
     static = [instance for instance in plan.instances if instance.arc is None]
     assert [instance.levels for instance in static] == [(("A1", 1), ("A2", 1), ("B1", 1))]
     for source in plan.leakage[a21oi.name]:
@@ -393,7 +393,7 @@ def test_a_shared_session_that_fails_while_every_cell_passes_alone_fails_every_c
     monkeypatch.setattr(session, "run", run)
     monkeypatch.setattr(results, "collect",
                         lambda plan, raw, slews, loads: {cell.name: "result" for cell in plan.cells})
-    pairs = [(cell, netlist.Netlist(cell.name, Path("none"), cell.pins + library.SUPPLIES, 2)) for cell in (INV, XOR)]
+    pairs = [(cell, netlist.Netlist(cell.name, Path("none"), cell.pins + cell.supplies, 2)) for cell in (INV, XOR)]
     outcomes = runner.run_cells(tt, pairs, Path("none"), SLEWS, LOADS, tmp_path)
     assert all(isinstance(outcome, session.Failure) and "each cell passed alone" in outcome.message
                for outcome in outcomes.values())

@@ -7,6 +7,8 @@ from .canvas.shapes import nm
 ROUTING_LAYERS = ("li1", "met1", "met2")
 CUT_LAYERS = ("mcon", "via")
 POWER = {"VGND": "GROUND", "VPWR": "POWER"}
+# Body ports on the well layers, as the kit's abstracts give them
+BODIES = {"VNB": ("pwell", "GROUND"), "VPB": ("nwell", "POWER")}
 
 
 def _um(value):
@@ -27,6 +29,12 @@ def _rect_lines(region, indent):
             for box in _rects(region)]
 
 
+def _wells(canvas, nwell):
+    """The nwell as drawn, and the substrate under the cell below it."""
+    cell = kdb.Region(kdb.Box(0, 0, canvas.width, canvas.height))
+    return {"nwell": nwell, "pwell": cell - nwell}
+
+
 def write_site(template, path):
     site = template.site
     text = "\n".join([
@@ -45,7 +53,7 @@ def write_site(template, path):
 
 
 def write_cell(canvas, generator, path):
-    drawn = {layer: kdb.Region() for layer in ROUTING_LAYERS + CUT_LAYERS}
+    drawn = {layer: kdb.Region() for layer in ROUTING_LAYERS + CUT_LAYERS + ("nwell",)}
     for box in canvas.boxes():
         if box.layer in drawn:
             drawn[box.layer].insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
@@ -69,7 +77,15 @@ def write_cell(canvas, generator, path):
     ]
     covered = {layer: kdb.Region() for layer in ROUTING_LAYERS}
     directions = dict(getattr(generator, "PINS", {}))
+    wells = _wells(canvas, drawn["nwell"])
     for net in sorted(pins):
+        if net in BODIES:
+            layer, use = BODIES[net]
+            lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT",
+                      f"      LAYER {layer} ;"]
+            lines += _rect_lines(wells[layer] + pins[net][layer], "        ")
+            lines += ["    END", f"  END {net}"]
+            continue
         if net in POWER:
             direction, use = "INOUT", POWER[net]
         else:

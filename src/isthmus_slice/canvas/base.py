@@ -165,6 +165,14 @@ class Canvas:
                 x += pitch
             self.pin(net, "met1", met1)
 
+        # Body ports at the first track, on the rails' heights as in the kit's cells. The tap
+        # joins the wells to the rails itself, and a VPB label on its nwell would short VPB to VPWR.
+        if not tap_cell:
+            half = nm(template.tracks.li1_width) // 2
+            x = self.column_x(1)
+            for net, layer, y in (("VNB", "pwell", 0), ("VPB", "nwell", height)):
+                self.pin(net, layer, Box(layer, x - half, y - half, x + half, y + half))
+
     # Output
     def write_gds(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
-from .library import (DELAY_THRESHOLD, GROUND, POWER, SLEW_HIGH, SLEW_LOW, arcs, condition, evaluate,
-                      input_states)
+from .library import (BODY_GROUND, BODY_POWER, DELAY_THRESHOLD, GROUND, POWER, SLEW_HIGH, SLEW_LOW, arcs,
+                      condition, evaluate, input_states)
 
 # Timing of each transient. The input rises at START and falls at the edge, one ramp and one hold
 # later. The hold grows with the load so that the slowest cell at the slow corner settles, which
@@ -99,7 +99,7 @@ def plan(corner, cells):
 def _connections(instance, netlist):
     cell = instance.cell
     name = instance.name
-    nodes = {POWER: f"vpwr_{name}", GROUND: "0"}
+    nodes = {POWER: f"vpwr_{name}", GROUND: "0", BODY_POWER: f"vpwr_{name}", BODY_GROUND: "0"}
     levels = dict(instance.arc.side if instance.arc else instance.levels)
     for pin in cell.inputs:
         if instance.arc is not None and pin == instance.arc.pin:

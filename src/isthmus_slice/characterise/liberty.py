@@ -2,7 +2,8 @@ import re
 from bisect import bisect_right
 from dataclasses import dataclass, field
 
-from .library import (DELAY_THRESHOLD, GROUND, LIBRARY, POWER, SLEW_HIGH, SLEW_LOW, area, condition)
+from .library import (BODY_GROUND, BODY_POWER, DELAY_THRESHOLD, GROUND, LIBRARY, POWER, SLEW_HIGH, SLEW_LOW, area,
+                      condition)
 from .results import pin_capacitance, timings
 
 DELAY_TEMPLATE = "delay_7x7"
@@ -54,16 +55,18 @@ def _cell(lines, result, slews, loads, lef_folder):
         if when:
             lines.append(f'            when : "{when}";')
         lines += [f"            value : {_number(value)};", "        }"]
-    lines += [
-        f"        pg_pin ({POWER}) {{",
-        "            pg_type : primary_power;",
-        f"            voltage_name : {POWER};",
-        "        }",
-        f"        pg_pin ({GROUND}) {{",
-        "            pg_type : primary_ground;",
-        f"            voltage_name : {GROUND};",
-        "        }",
-    ]
+    supplies = [(POWER, "primary_power"), (GROUND, "primary_ground")]
+    bias = {}
+    if cell.body:
+        supplies += [(BODY_POWER, "nwell"), (BODY_GROUND, "pwell")]
+        bias = {POWER: BODY_POWER, GROUND: BODY_GROUND}
+    for pin, kind in supplies:
+        lines += [f"        pg_pin ({pin}) {{", f"            pg_type : {kind};"]
+        if kind in ("nwell", "pwell"):
+            lines.append("            physical_connection : device_layer;")
+        if pin in bias:
+            lines.append(f"            related_bias_pin : {bias[pin]};")
+        lines += [f"            voltage_name : {pin};", "        }"]
     for pin in cell.inputs:
         rise, fall = pin_capacitance(result.arcs, pin)
         lines += [
@@ -136,6 +139,8 @@ def text(corner, results, slews, loads, lef_folder):
         f"    default_operating_conditions : {corner.name};",
         f"    voltage_map ({POWER}, {_number(corner.vdd)});",
         f"    voltage_map ({GROUND}, 0);",
+        f"    voltage_map ({BODY_POWER}, {_number(corner.vdd)});",
+        f"    voltage_map ({BODY_GROUND}, 0);",
     ]
     for edge in ("rise", "fall"):
         lines += [

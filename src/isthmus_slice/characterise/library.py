@@ -9,6 +9,10 @@ LIBRARY = "isthmus"
 POWER = "VPWR"
 GROUND = "VGND"
 SUPPLIES = (POWER, GROUND)
+# The nwell and the substrate under a cell's transistors. Only the tap joins them to the rails.
+BODY_POWER = "VPB"
+BODY_GROUND = "VNB"
+BODIES = (BODY_POWER, BODY_GROUND)
 LEF_FOLDER = ROOT / "lef"
 
 # Index grid in Liberty's units, ns of input slew (20% to 80%) by pF of load. The slews reach the
@@ -33,6 +37,11 @@ class Cell:
     name: str
     inputs: tuple
     outputs: dict = field(default_factory=dict)
+    body: bool = True
+
+    @property
+    def supplies(self):
+        return (*SUPPLIES, *BODIES) if self.body else SUPPLIES
 
     @property
     def short(self):
@@ -45,7 +54,7 @@ class Cell:
 
 CELLS = {cell.name: cell for cell in [
     Cell("isthmus__inv_1", ("A",), {"Y": "!A"}),
-    Cell("isthmus__tap_1", ()),
+    Cell("isthmus__tap_1", (), body=False),
     Cell("isthmus__conb_1", (), {"HI": "1", "LO": "0"}),
     Cell("isthmus__xor2_1", ("A", "B"), {"X": "(A&!B) | (!A&B)"}),
     Cell("isthmus__xnor2_1", ("A", "B"), {"Y": "(A&B) | (!A&!B)"}),

@@ -2,7 +2,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..spice import finite
-from .library import SUPPLIES
 
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
@@ -81,7 +80,7 @@ def check(cell, path, min_width):
         fail(f"{path} has no .subckt")
     if not ended:
         fail(f"{path} has no .ends")
-    expected = {*cell.pins, *SUPPLIES}
+    expected = {*cell.pins, *cell.supplies}
     if len(set(ports)) != len(ports) or set(ports) != expected:
         fail(f"ports {' '.join(ports)} are not {' '.join(sorted(expected))}")
     if cell.pins and not devices:

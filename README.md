@@ -14,7 +14,7 @@ Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 trac
 | isthmus__xor2_1 | X = A ^ B | 7 | drawn, clean in DRC, LVS and abutment, characterised |
 | isthmus__xnor2_1 | Y = !(A ^ B) | 7 | drawn, clean in DRC, LVS and abutment, characterised |
 
-Each CDL file states its cell's topology and transistor sizes. The remaining cells of the plan (buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open.
+Each CDL file states its cell's topology and transistor sizes. Every cell but the tap has the body ports VPB (the nwell) and VNB (the substrate) beside VPWR and VGND, as the kit's cells do, in its CDL, layout labels, LEF, Liberty and Verilog. The tap joins the nwell to VPWR and the substrate to VGND, and a block joins its cells' body ports to the rails. The remaining cells of the plan (buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open.
 
 ## Routed test block
 
@@ -22,15 +22,17 @@ The first five cells are placed and routed by OpenROAD in a small block on `isth
 
 ## Characterisation
 
-The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. The run that made the committed Liberty took 49 transients and 2 operating points per corner, with nine arc benches in each transient, and 45 s of wall time for both corners. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the balance bench and how a failing cell is isolated.
+The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. The run of `make test` on 2026-12-19 that made the committed Liberty took 49 transients and 2 operating points per corner, with nine arc benches in each transient, and 237 s of wall time for both corners on 8 cores. With capacitance only, the same grid took 45 s. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the balance bench and how a failing cell is isolated.
 
 | cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
 |---|---|---|
-| isthmus__inv_1 | 12.8% | 3.8% |
-| isthmus__xor2_1 | 1.9% | 3.0% |
-| isthmus__xnor2_1 | 8.5% | 5.7% |
+| isthmus__inv_1 | 14.3% | 2.0% |
+| isthmus__xor2_1 | 1.0% | 3.6% |
+| isthmus__xnor2_1 | 6.1% | 4.4% |
 
-The balance bench, `benches/balance.sp`, gave these figures in `signoff sim signoff/isthmus.toml balance` on 2026-12-19. Each is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF, and all are within the 15% target.
+The balance bench, `benches/balance.sp`, gave these figures on the rc netlists in the `signoff run` of `make test` on 2026-12-19. Each is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF, and all are within the 15% target. inv_1 at tt has the least margin.
+
+Resistance makes every cell slower. `make resistance` gives the worst delays at tt, 50 ps and 10 fF, from the c and the rc netlists, and the table in `doc/characterisation.md` has them cell by cell. In the run of `make test` on 2026-12-19 they rose by 7% to 10%.
 
 ## Building
 
@@ -41,7 +43,7 @@ make          # the main job: draw every cell, write LEF, extract, characterise,
 make test     # unit tests, the list of open items, our own checks, then `signoff run`
 ```
 
-Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules` and `crosscheck`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
+Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules`, `crosscheck` and `resistance`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
 
 `.ci/run` installs the system packages it needs and runs `make test`.
 
@@ -54,6 +56,8 @@ Sign-off is the `signoff` command, which is installed and tested on the machine 
 `make rules` runs our own check of the kit rules that neither sign-off deck judges, `python -m isthmus_slice.uncoded_rules`, on every cell just built and on the routed block. It is not part of `signoff`. The kit's KLayout deck leaves these rules uncoded, or codes them only inside areaid.ce, which we never draw, and Magic's sky130A rules ignore npc and use implants only to type diffusion. The check holds npc around every poly licon (licon.15, licon.18) and away from every gate (npc.4), every poly licon 0.11 um from psdm (licon.9), the implants' enclosure of diffusion and tap and their space to the other type (n/psd.5a, n/psd.5b, n/psd.7, n/psd.9), implant area in the block (n/psd.10a, n/psd.10b), licon size and landing (licon.1, licon.4) and pins inside their drawing (x.5). npc width and space (npc.1, npc.2) and npc's space to diffusion licons (licon.13, which the KLayout deck calls licon.4) are held by the kit's KLayout deck in `signoff run`, so our check leaves them out. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads. Each violation is printed with its rule, its layout and its place in um. The check exits 1 on a violation and 2 when a layout can't be read. `make test` runs it after the unit tests and before `signoff run`. `doc/uncoded_rules.md` lists every rule that the KLayout deck leaves out and says which deck, or our check, holds it.
 
 `make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
+
+`make resistance` runs `python -m isthmus_slice.resistance`. It extracts the timed cells again with capacitance only, through a copy of the configuration that differs in that one setting, and runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
 
 `signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the corners' Liberty, the routed block, the balance bench, the rebuilt views and the planted faults.
 
@@ -79,7 +83,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|
 | `template/` | the template spec |
 | `cells/` | CDL schematics |
-| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the characteriser, the block's driver and our own rule check |
+| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the characteriser, the block's driver, our own rule check and the resistance study |
 | `flow/` | the test block's netlist, its Yosys script and its OpenROAD script |
 | `lef/` | generated LEF of every cell and of the site |
 | `lib/` | generated Liberty, one file per corner |

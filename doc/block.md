@@ -23,7 +23,7 @@ Each bit is one instance of the module `isthmus_block_bit`, which holds the four
 2. Floorplan on `isthmus12t` at 45% utilisation. The core is a whole number of rows high and of met4 pitches wide, and its corner lies on the met3 and met4 grids, so that the tracks inside every cell fall on the block's tracks. The tracks of all six routing layers come from the template spec.
 3. Place isthmus__tap_1 with `tapcell` at the template's tap distance of 15 um.
 4. Check that every row cell that was read has an instance, and stop the build, naming the cells, if one has none. This runs before anything is placed.
-5. Build the supply grid: met1 rails on the cell rails, 1.6 um met4 straps every 13.8 um and met5 straps every 13.6 um, with the met5 straps as the VPWR and VGND pins.
+5. Join every instance's VPWR and VPB to the net VPWR, and its VGND and VNB to VGND, with OpenROAD's global connections. Build the supply grid: met1 rails on the cell rails, 1.6 um met4 straps every 13.8 um and met5 straps every 13.6 um, with the met5 straps as the VPWR and VGND pins. The block exposes no body port, since its taps tie the wells.
 6. Place globally, place the pins on met2 and met3, place in detail, and fill every gap with isthmus__tap_1.
 7. Route globally and in detail, with seed 42. Any violation that the detailed router leaves stops the build.
 8. Write `6_final.odb`, `6_final.def` and `6_final.v`.

@@ -1,12 +1,12 @@
 # Characterisation
 
-The Liberty and Verilog views of the isthmus cells come from our own ngspice runs on the netlists that `signoff extract` writes. We characterise exactly those netlists, because signoff re-simulates them in its arcs check, and another extraction would differ by more than the 5% that the check allows. `make characterise` writes `build/lib/isthmus__CORNER.lib` for tt_025C_1v80 and ss_100C_1v60, and `make models` writes `build/verilog/CELL.v` from the tt Liberty. `make views` copies both over the committed files in `lib/` and `verilog/`, and signoff's rebuilt check keeps the two in step.
+The Liberty and Verilog views of the isthmus cells come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance as well as capacitance (`parasitics = "rc"` in `signoff/isthmus.toml`). We characterise exactly those netlists, because signoff re-simulates them in its arcs check, and another extraction would differ by more than the 5% that the check allows. `make characterise` writes `build/lib/isthmus__CORNER.lib` for tt_025C_1v80 and ss_100C_1v60, and `make models` writes `build/verilog/CELL.v` from the tt Liberty. `make views` copies both over the committed files in `lib/` and `verilog/`, and signoff's rebuilt check keeps the two in step.
 
 ## Sessions
 
 Each corner is one ngspice session, started as its own process with one thread. The session loads the kit's combined models once and holds a bench for every arc of every cell, each with its own supply source, input ramp and load. A `.control` loop then walks the index grid with `alterparam` and `reset` and runs one transient per grid point, in which every bench switches at once. The corners run side by side.
 
-An arc is an input, an output and a side state of the other inputs in which the input switches the output. xor2_1 has four: A with B low (positive unate), A with B high (negative unate), and the same for B. Each bench drives its input up at 0.05 ns and down again one ramp and one hold later. The hold is 0.5 ns plus 60 ps per fF of load, which lets the slowest cell settle at ss. One transient therefore gives the rising and the falling output of every arc.
+An arc is an input, an output and a side state of the other inputs in which the input switches the output. xor2_1 has four: A with B low (positive unate), A with B high (negative unate), and the same for B. Each bench ties the cell's VPB to its own supply and VNB to ground, as a tap would. Each bench drives its input up at 0.05 ns and down again one ramp and one hold later. The hold is 0.5 ns plus 60 ps per fF of load, which lets the slowest cell settle at ss. One transient therefore gives the rising and the falling output of every arc.
 
 | Item | Value |
 |---|---|
@@ -45,16 +45,33 @@ The Liberty of each corner holds every cell that passed, and the command exits 1
 
 ## Runs
 
-`make views` on 2026-12-19 made the committed Liberty. Each corner was one session of 49 transients and 2 operating points, with the nine arc benches of inv_1, xor2_1 and xnor2_1 in every transient and conb_1 in the operating points. Both corners took 45 s of wall time together, on a machine with 8 cores. tap_1 has no transistors, and its Liberty entry holds its area and supply pins.
+`make test` on 2026-12-19 made the committed Liberty, from the rc netlists. Each corner was one session of 49 transients and 2 operating points, with the nine arc benches of inv_1, xor2_1 and xnor2_1 in every transient and conb_1 in the operating points. Both corners took 237 s of wall time together, on a machine with 8 cores. The same grid on the capacitance-only netlists had taken 45 s, and the difference is the resistors' extra nodes, about 50 in each of xor2_1 and xnor2_1. tap_1 has no transistors, and its Liberty entry holds its area and supply pins.
+
+## Resistance
+
+`make resistance` runs `python -m isthmus_slice.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only, through a copy of `signoff/isthmus.toml` in `build/resistance` that differs only in `parasitics = "c"`, and then extracts them with rc again. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
+
+The run of `make test` on 2026-12-19 gave these delays, in ps. It took 42 s.
+
+| Cell | Edge | c | rc | Change | rc, inputs ideal |
+|---|---|---|---|---|---|
+| inv_1 | rise | 80.8 | 88.5 | +9.6% | 87.9 |
+| inv_1 | fall | 71.1 | 76.7 | +8.0% | 76.3 |
+| xor2_1 | rise | 183.3 | 199.3 | +8.8% | 198.7 |
+| xor2_1 | fall | 179.5 | 196.9 | +9.7% | 192.0 |
+| xnor2_1 | rise | 164.0 | 175.9 | +7.2% | 174.2 |
+| xnor2_1 | fall | 150.7 | 165.5 | +9.8% | 162.4 |
+
+Resistance adds 7% to 10% to every worst delay. Making the inputs ideal takes back only 0.4 to 4.9 ps, so most of the added delay comes from the resistance of the other nets, the output, the rails and the inner nodes. The inputs of xor2_1 and xnor2_1 carry the poly bridges that join their second A and B gates. From A's pin to its farthest gate the study finds 1645 ohm in xor2_1 and 1632 ohm in xnor2_1, and 2132 ohm and 1888 ohm from B's. The hand figure in the template's notes is 1.6 kohm for A in xor2_1. The input nets of these two cells cost at most 4.9 ps (xor2_1 falling) and 3.1 ps (xnor2_1 falling), which is an upper bound on what the bridges take, because the input net also holds the gate contact and the poly over the diffusion. The hand estimate was an RC product of about 4 ps for A in xor2_1. inv_1, which has no bridge and 408 ohm on its input, gets 0.6 ps back.
 
 ## Balance
 
-The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1 and xnor2_1 in every side state with a 50 ps ramp into 10 fF. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners. The figures below come from `signoff sim signoff/isthmus.toml balance` on 2026-12-19, and all three cells meet the 15% target.
+The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1 and xnor2_1 in every side state with a 50 ps ramp into 10 fF. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners. The figures below come from the `signoff run` of `make test` on 2026-12-19, on the rc netlists, and all three cells meet the 15% target. With capacitance only they had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt now has the least margin.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| inv_1 | 12.8% | 3.8% |
-| xor2_1 | 1.9% | 3.0% |
-| xnor2_1 | 8.5% | 5.7% |
+| inv_1 | 14.3% | 2.0% |
+| xor2_1 | 1.0% | 3.6% |
+| xnor2_1 | 6.1% | 4.4% |
 
-`make crosscheck` compares inv_1's figure at tt with the same figure from the tt Liberty, interpolated at 50 ps and 10 fF. Each delay must agree within 5% and the imbalance within 10% of the bench's. Swapping rise and fall would move each delay by about 13%, and a factor of two in either delay moves the imbalance far more than 10%. In `make test` on 2026-12-19, the bench gave 80.77 ps rising and 71.08 ps falling, and the tables gave 80.76 ps and 71.07 ps.
+`make crosscheck` compares inv_1's figure at tt with the same figure from the tt Liberty, interpolated at 50 ps and 10 fF. Each delay must agree within 5% and the imbalance within 10% of the bench's. Swapping rise and fall would move each delay by about 13%, and a factor of two in either delay moves the imbalance far more than 10%. In `make test` on 2026-12-19, the bench gave 88.55 ps rising and 76.76 ps falling, and the tables gave 88.54 ps and 76.75 ps.

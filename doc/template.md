@@ -42,6 +42,8 @@ The table lists what a cell draws from bottom to top. The rails are shared with 
 | ntap in the tap cell | 2.23 to 3.76 |
 | VPWR rail, as VGND | 4.08 |
 
+Every cell but the tap has two body ports beside its rails, as the kit's cells do. VPB is labelled on the nwell (64/5, with a 64/16 pin shape) and VNB on the pwell label layer (64/59, with a 122/16 pin shape), each at 0.23 on its rail's centre line. The schematic puts every pfet's body on VPB and every nfet's on VNB, and the LEF gives VPB as the drawn nwell and VNB as the rest of the cell. Without these ports nothing in a tapless layout joins a body to anything, and Magic's resistance extraction refuses the cell. The tap joins the nwell to VPWR and the substrate to VGND itself, so it labels neither, because a VPB label on a tapped nwell would short VPB to VPWR. For the same reason a block that holds its own taps exposes only VPWR and VGND and joins its instances' body ports to them in its schematic.
+
 Diffusion stays 0.145 from the cell's side edges, so that two abutted cells keep the kit's 0.27 between diffusions (difftap.3). The canvas refuses a transistor that comes closer. The tap cell is the one exception to the implant edges above. It keeps the row's implant at each rail and stops its own implants one implant space (0.38) short of the row's, so that nsdm and psdm never meet across a shared rail and neither meets its own kind at a neighbour's corner.
 
 ## Devices
@@ -168,7 +170,7 @@ The gate-contact row is where most of the trouble is. Two poly pads on neighbour
 - Where two neighbouring gates need a contact each, as in conb_1, both contacts move 0.04 away from each other. The poly pads are then 0.21 apart and the li1 pads 0.17 apart, which are both the kit's spacings. `Canvas.gate_contact` takes the shift, and npc between the two is merged as usual.
 - A second gate of the same input is joined to the first in poly, outside the diffusion. In xor2_1 and xnor2_1, A on columns 3 and 9 is joined under the nfets and B on columns 5 and 11 over the pfets. The gates in between stop at their end caps, and the bridge keeps 0.21 from them. The bridges stay at least 0.105 from the cell's top and bottom edges, so that mirrored rows keep poly.2 across a shared rail. This limits the nfets to about 0.66 and the pfets to about 1.63 in cells that use bridges.
 
-A bridge is resistive, and we estimated how much by hand. In xor2_1 the poly from the pad of A down to the bridge, across it and up to the middle of the far pfet gate runs about 4.9 um at 0.15 wide. That is about 32 squares, or 1.6 kohm at the 48.2 ohm per square of Magic's sky130A technology file. The far nfet and pfet together have about 0.30 um2 of gate oxide, or about 2.5 fF at 8.3 fF per um2, so the RC product is about 4 ps, and the delay it adds is less than that, since the load is spread along the line. This resistance is in no netlist that we simulate. signoff extracts capacitance only on these cells, because Magic's resistance extraction fails on a cell that has no well tap of its own.
+A bridge is resistive, and we estimated how much by hand. In xor2_1 the poly from the pad of A down to the bridge, across it and up to the middle of the far pfet gate runs about 4.9 um at 0.15 wide. That is about 32 squares, or 1.6 kohm at the 48.2 ohm per square of Magic's sky130A technology file. The far nfet and pfet together have about 0.30 um2 of gate oxide, or about 2.5 fF at 8.3 fF per um2, so the RC product is about 4 ps, and the delay it adds is less than that, since the load is spread along the line. The netlists that we characterise now carry this resistance, since signoff extracts every cell with rc. In them the least resistance from A's pin to its farthest gate in xor2_1 is 1645 ohm, close to the hand figure. The characterisation notes give what the bridges cost in delay.
 
 Inside a row, the node between two series transistors gets no contact (`open_columns` of `Canvas.mos`). That saves the li1 strip, which would otherwise block a link or a crossing, and it takes capacitance off the node.
 
