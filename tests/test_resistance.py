@@ -57,6 +57,12 @@ def test_input_resistors_go_and_the_net_becomes_one_node():
     assert ".subckt isthmus__inv_1 A VGND VNB VPB VPWR Y" in text
 
 
+def test_a_garbled_resistor_fails_when_inputs_are_made_ideal():
+    text = CASE.read_text().replace("Rw1 A__label4xn0 A__label4xt1 148", "Rw1 A__label4xn0 A__label4xt1")
+    with pytest.raises(resistance.StudyError, match="line 7: cannot read 'Rw1"):
+        resistance.without_input_resistance(text, {"A"})
+
+
 def test_a_resistor_between_two_inputs_fails():
     text = CASE.read_text().replace("Rw5 Y Y__label5xt0 220", "Rw5 A B__label2xt0 220")
     with pytest.raises(resistance.StudyError, match="joins two inputs"):

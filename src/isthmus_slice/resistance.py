@@ -32,33 +32,36 @@ def _net(node):
     return node.split("__", 1)[0]
 
 
+def _resistor(line, number):
+    """(name, first node, second node, ohms) of a resistor line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0].lower() != "r":
+        return None
+    value = spice.finite(words[3]) if len(words) == 4 else None
+    if value is None or value < 0:
+        raise StudyError(f"line {number}: cannot read {line.strip()!r} as a resistor")
+    return words[0], words[1], words[2], value
+
+
 def resistors(text):
-    """(name, first node, second node, ohms) of each resistor in an extracted netlist."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0].lower() != "r":
-            continue
-        value = spice.finite(words[3]) if len(words) == 4 else None
-        if value is None or value < 0:
-            raise StudyError(f"line {number}: cannot read {line.strip()!r} as a resistor")
-        found.append((words[0], words[1], words[2], value))
-    return found
+    """Each resistor in an extracted netlist."""
+    found = [_resistor(line, number) for number, line in enumerate(text.splitlines(), 1)]
+    return [resistor for resistor in found if resistor is not None]
 
 
 def without_input_resistance(text, inputs):
     """The netlist with each input net one node again: its resistors dropped and its pieces renamed
     to the port, so that the input carries the capacitance of rc extraction and none of its resistance."""
     lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0].lower() == "r":
-            if len(words) != 4:
-                raise StudyError(f"cannot read {line.strip()!r} as a resistor")
-            if _net(words[1]) in inputs and _net(words[2]) in inputs:
-                if _net(words[1]) != _net(words[2]):
-                    raise StudyError(f"{words[0]} joins two inputs, {_net(words[1])} and {_net(words[2])}")
+    for number, line in enumerate(text.splitlines(), 1):
+        resistor = _resistor(line, number)
+        if resistor is not None:
+            name, first, second, _ = resistor
+            if _net(first) in inputs and _net(second) in inputs:
+                if _net(first) != _net(second):
+                    raise StudyError(f"{name} joins two inputs, {_net(first)} and {_net(second)}")
                 continue
+        words = line.split()
         if words and not words[0].startswith(("*", ".")):
             words = [words[0]] + [_net(word) if _net(word) in inputs else word for word in words[1:]]
             line = " ".join(words)
@@ -121,8 +124,8 @@ def worst(cell_result):
 
 def measure(corner, folders, work, models, min_width, ngspice):
     figures = {}
+    cells = [CELLS[name] for name in TIMED]
     for variant, folder in folders.items():
-        cells = [CELLS[name] for name in TIMED]
         run = runner.characterise_corner(corner, cells, runner.netlist_paths(cells, folder), Path(work) / variant,
                                          models, (REFERENCE_SLEW,), (REFERENCE_LOAD,), min_width, ngspice)
         for name, outcome in run.outcomes.items():
@@ -166,16 +169,20 @@ def extract_capacitance_only(config, out):
     out.mkdir(parents=True, exist_ok=True)
     copy = out.parent / "isthmus_c.toml"
     copy.write_text(text.replace(RC_SETTING, C_SETTING))
+    # The rc netlists are written back even when the c run fails, so that no later step reads c ones
     try:
-        for settings in (copy, config):
-            completed = subprocess.run(["signoff", "extract", str(settings), *TIMED], capture_output=True, text=True)
-            if completed.returncode != 0:
-                raise StudyError(f"signoff extract {settings} failed: {(completed.stdout + completed.stderr).strip()}")
-            if settings == copy:
-                for name in TIMED:
-                    shutil.copy(Path("build/extracted") / f"{name}.spice", out / f"{name}.spice")
+        _extract(copy)
+        for name in TIMED:
+            shutil.copy(Path("build/extracted") / f"{name}.spice", out / f"{name}.spice")
     finally:
         copy.unlink(missing_ok=True)
+        _extract(config)
+
+
+def _extract(settings):
+    completed = subprocess.run(["signoff", "extract", str(settings), *TIMED], capture_output=True, text=True)
+    if completed.returncode != 0:
+        raise StudyError(f"signoff extract {settings} failed: {(completed.stdout + completed.stderr).strip()}")
 
 
 def main(argv=None):
