@@ -1,7 +1,7 @@
-* Rise and fall balance of the logic cells, 50 ps input slew and 10 fF load
+* Rise and fall balance of the logic cells, 50 ps input slew, 10 fF load on a _1 cell and 20 fF on a _2 cell
 
 * Each input rises at 0.2 ns and falls at 3.2 ns on a straight ramp of 50 ps from 20% to 80%
-.param slew=50p ramp={slew/0.6} start=0.2n edge=3.2n load=10f half={vdd/2}
+.param slew=50p ramp={slew/0.6} start=0.2n edge=3.2n load=10f load2=20f half={vdd/2}
 
 vpwr vpwr 0 {vdd}
 vhigh high 0 {vdd}
@@ -39,6 +39,28 @@ vxnor_b_a1 xnor_b_a1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+r
 xxnor_b_a1 high xnor_b_a1 0 0 vpwr vpwr xnor_b_a1_y isthmus__xnor2_1
 cxnor_b_a1 xnor_b_a1_y 0 {load}
 
+* isthmus__a21oi_1, A1 and A2 each with the other high, B1 in its three side states
+va21oi_a1_a21b10 a21oi_a1_a21b10 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xa21oi_a1_a21b10 a21oi_a1_a21b10 high 0 0 0 vpwr vpwr a21oi_a1_a21b10_y isthmus__a21oi_1
+ca21oi_a1_a21b10 a21oi_a1_a21b10_y 0 {load}
+va21oi_a2_a11b10 a21oi_a2_a11b10 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xa21oi_a2_a11b10 high a21oi_a2_a11b10 0 0 0 vpwr vpwr a21oi_a2_a11b10_y isthmus__a21oi_1
+ca21oi_a2_a11b10 a21oi_a2_a11b10_y 0 {load}
+va21oi_b1_a10a20 a21oi_b1_a10a20 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xa21oi_b1_a10a20 0 0 a21oi_b1_a10a20 0 0 vpwr vpwr a21oi_b1_a10a20_y isthmus__a21oi_1
+ca21oi_b1_a10a20 a21oi_b1_a10a20_y 0 {load}
+va21oi_b1_a10a21 a21oi_b1_a10a21 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xa21oi_b1_a10a21 0 high a21oi_b1_a10a21 0 0 vpwr vpwr a21oi_b1_a10a21_y isthmus__a21oi_1
+ca21oi_b1_a10a21 a21oi_b1_a10a21_y 0 {load}
+va21oi_b1_a11a20 a21oi_b1_a11a20 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xa21oi_b1_a11a20 high 0 a21oi_b1_a11a20 0 0 vpwr vpwr a21oi_b1_a11a20_y isthmus__a21oi_1
+ca21oi_b1_a11a20 a21oi_b1_a11a20_y 0 {load}
+
+* isthmus__buf_2
+vbuf_a buf_a 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xbuf_a buf_a 0 0 vpwr vpwr buf_a_x isthmus__buf_2
+cbuf_a buf_a_x 0 {load2}
+
 .tran 1p 6.2n
 
 * Output edges at 50% of the supply. A negative arc's output falls on the input's rising edge.
@@ -60,5 +82,17 @@ cxnor_b_a1 xnor_b_a1_y 0 {load}
 .meas tran xnor2_1_b_a0_rise trig v(xnor_b_a0) val=half fall=1 targ v(xnor_b_a0_y) val=half rise=1
 .meas tran xnor2_1_b_a1_rise trig v(xnor_b_a1) val=half rise=1 targ v(xnor_b_a1_y) val=half rise=1
 .meas tran xnor2_1_b_a1_fall trig v(xnor_b_a1) val=half fall=1 targ v(xnor_b_a1_y) val=half fall=1
+.meas tran a21oi_1_a1_a21b10_fall trig v(a21oi_a1_a21b10) val=half rise=1 targ v(a21oi_a1_a21b10_y) val=half fall=1
+.meas tran a21oi_1_a1_a21b10_rise trig v(a21oi_a1_a21b10) val=half fall=1 targ v(a21oi_a1_a21b10_y) val=half rise=1
+.meas tran a21oi_1_a2_a11b10_fall trig v(a21oi_a2_a11b10) val=half rise=1 targ v(a21oi_a2_a11b10_y) val=half fall=1
+.meas tran a21oi_1_a2_a11b10_rise trig v(a21oi_a2_a11b10) val=half fall=1 targ v(a21oi_a2_a11b10_y) val=half rise=1
+.meas tran a21oi_1_b1_a10a20_fall trig v(a21oi_b1_a10a20) val=half rise=1 targ v(a21oi_b1_a10a20_y) val=half fall=1
+.meas tran a21oi_1_b1_a10a20_rise trig v(a21oi_b1_a10a20) val=half fall=1 targ v(a21oi_b1_a10a20_y) val=half rise=1
+.meas tran a21oi_1_b1_a10a21_fall trig v(a21oi_b1_a10a21) val=half rise=1 targ v(a21oi_b1_a10a21_y) val=half fall=1
+.meas tran a21oi_1_b1_a10a21_rise trig v(a21oi_b1_a10a21) val=half fall=1 targ v(a21oi_b1_a10a21_y) val=half rise=1
+.meas tran a21oi_1_b1_a11a20_fall trig v(a21oi_b1_a11a20) val=half rise=1 targ v(a21oi_b1_a11a20_y) val=half fall=1
+.meas tran a21oi_1_b1_a11a20_rise trig v(a21oi_b1_a11a20) val=half fall=1 targ v(a21oi_b1_a11a20_y) val=half rise=1
+.meas tran buf_2_a_rise trig v(buf_a) val=half rise=1 targ v(buf_a_x) val=half rise=1
+.meas tran buf_2_a_fall trig v(buf_a) val=half fall=1 targ v(buf_a_x) val=half fall=1
 
 .end

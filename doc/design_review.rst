@@ -57,9 +57,10 @@ First review
      - high
      - Every side state of every multi-input arc is characterised and written with ``when`` or
        as the slowest state.
-     - signoff's arcs check on xor2_1 and xnor2_1, whose arcs carry one side state each, and
-       the characteriser's tests of the slowest-state picker on a three-state arc; a21oi_1
-       itself is ``cell:isthmus__a21oi_1``, not drawn yet
+     - signoff's arcs check on a21oi_1, whose B1 arc is characterised in its three side
+       states and written as the slowest of them with a ``when`` that allows all three, and
+       the characteriser's tests ``test_slowest_takes_the_greater_value_in_either_order`` and
+       ``test_side_states_of_one_sense_share_a_group_with_their_when``
    * - 6
      - The planted li.5 fault is missed when the narrowed strip is long on its other axis,
        because li.5 holds when either axis has 0.08 um on both sides. A 0.29 by 0.80 um strip is
@@ -154,7 +155,10 @@ so each rule is recorded in the pending row of that part.
      - medium
      - The routed block gets a separate group with its own ports for the cells that the
        datapath does not use, left out of the comparison.
-     - ``block:spare_group``, not built yet
+     - the check in ``flow/block.tcl`` that every row cell has an instance, run before
+       placement and again after the fill, and signoff's routed check. buf_2 drives only GT,
+       after the last bit, so it loads no bit more than another. The block is not the
+       datapath's netlist yet, and ``block:spare_group`` stays open until it is
 
 Third review
 ------------

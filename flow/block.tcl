@@ -8,8 +8,9 @@ proc setting {name} {
   return $::env($name)
 }
 
-# Every row cell that was read must have an instance, before anything is placed
-proc check_row_cells {site} {
+# Every row cell that was read must have an instance. Before placement the fill cell, whose
+# type is left out, has none yet.
+proc check_row_cells {site {left_out {}}} {
   set used [dict create]
   foreach inst [[ord::get_db_block] getInsts] {
     dict set used [[$inst getMaster] getName] 1
@@ -18,7 +19,8 @@ proc check_row_cells {site} {
   foreach lib [[ord::get_db] getLibs] {
     foreach master [$lib getMasters] {
       set master_site [$master getSite]
-      if {$master_site ne "NULL" && [$master_site getName] eq $site} {
+      if {$master_site ne "NULL" && [$master_site getName] eq $site
+          && [lsearch -exact $left_out [$master getType]] < 0} {
         lappend row_cells [$master getName]
       }
     }
@@ -103,7 +105,7 @@ puts "block: $rows rows, core [to_microns $core_width] by [to_microns $core_heig
 
 # Taps
 tapcell -tapcell_master $tap_cell -distance $tap_distance
-check_row_cells $site
+check_row_cells $site {CORE_SPACER}
 write_db $out/2_floorplan.odb
 
 # Supply grid
@@ -130,8 +132,9 @@ global_placement -skip_io
 place_pins -hor_layers met3 -ver_layers met2
 global_placement
 detailed_placement
-filler_placement $tap_cell
+filler_placement $fill_cell
 check_placement -verbose
+check_row_cells $site
 write_db $out/3_place.odb
 
 # Routing

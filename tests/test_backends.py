@@ -110,9 +110,11 @@ def test_planted_offset_is_caught(template, tmp_path):
                                cwd=tmp_path, env=environment, capture_output=True, text=True)
         assert built.returncode == 0, built.stderr
 
+    # fill_1 places no device or tap, so the offset leaves it as it was
     for short_name in cells.NAMES:
         name = gds_name(template, short_name)
-        assert xor.xor_files(tmp_path / "gdstk" / name, tmp_path / "laygo2" / name), short_name
+        differences = xor.xor_files(tmp_path / "gdstk" / name, tmp_path / "laygo2" / name)
+        assert bool(differences) == (short_name != "fill_1"), short_name
 
 
 # XOR check

@@ -14,6 +14,13 @@ XOR_DELAYS = {"xor2_1_a_b0_rise": 180e-12, "xor2_1_a_b0_fall": 170e-12, "xor2_1_
               "xor2_1_a_b1_fall": 119e-12, "xor2_1_b_a0_rise": 175e-12, "xor2_1_b_a0_fall": 160e-12,
               "xor2_1_b_a1_rise": 115e-12, "xor2_1_b_a1_fall": 116e-12}
 
+# B1 switches Y in three side states, the all-low one much the fastest
+A21OI_DELAYS = {"a21oi_1_a1_a21b10_rise": 138e-12, "a21oi_1_a1_a21b10_fall": 123e-12,
+                "a21oi_1_a2_a11b10_rise": 140e-12, "a21oi_1_a2_a11b10_fall": 127e-12,
+                "a21oi_1_b1_a10a20_rise": 92e-12, "a21oi_1_b1_a10a20_fall": 71e-12,
+                "a21oi_1_b1_a10a21_rise": 117e-12, "a21oi_1_b1_a10a21_fall": 71e-12,
+                "a21oi_1_b1_a11a20_rise": 150e-12, "a21oi_1_b1_a11a20_fall": 71e-12}
+
 
 # The bench and its figure
 
@@ -48,6 +55,15 @@ def test_the_figure_is_the_slowest_rise_against_the_slowest_fall():
     assert figure == pytest.approx(10 / 175 * 100)
 
 
+def test_the_slowest_of_three_side_states_counts_in_either_order():
+    figure, rise, _ = balance.cell_figure(A21OI_DELAYS, "isthmus__a21oi_1")
+    assert rise == ("a21oi_1_b1_a11a20_rise", 150e-12)
+    assert figure == pytest.approx(23 / 138.5 * 100)
+    swapped = dict(A21OI_DELAYS, a21oi_1_b1_a10a20_rise=150e-12, a21oi_1_b1_a11a20_rise=92e-12)
+    _, rise, _ = balance.cell_figure(swapped, "isthmus__a21oi_1")
+    assert rise == ("a21oi_1_b1_a10a20_rise", 150e-12)
+
+
 def test_a_missing_delay_fails():
     values = dict(XOR_DELAYS)
     del values["xor2_1_b_a1_fall"]
@@ -68,10 +84,14 @@ def test_a_complete_log_prints_every_figure(tmp_path, capsys):
     lines = [f"{name} = {value:g} targ= 1e-10 trig= 1e-10" for name, value in XOR_DELAYS.items()]
     lines += ["inv_1_a_rise = 8.1e-11", "inv_1_a_fall = 7.1e-11"]
     lines += [f"{name.replace('xor2_1', 'xnor2_1')} = {value:g}" for name, value in XOR_DELAYS.items()]
+    lines += [f"{name} = {value:g}" for name, value in A21OI_DELAYS.items()]
+    lines += ["buf_2_a_rise = 1.07e-10", "buf_2_a_fall = 1.15e-10"]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     assert balance.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert re.search(r"^inv_1_imbalance_pct = 13\.\d+$", printed, re.MULTILINE)
+    assert re.search(r"^a21oi_1_imbalance_pct = 16\.\d+$", printed, re.MULTILINE)
+    assert re.search(r"^buf_2_imbalance_pct = 7\.\d+$", printed, re.MULTILINE)
 
 
 # The second method, from the Liberty tables

@@ -8,7 +8,7 @@ from .characterise.library import CELLS, arcs
 from .spice import SpiceError
 
 # Cells with a balance row in the library's limits that are drawn so far
-BALANCED = ("isthmus__inv_1", "isthmus__xor2_1", "isthmus__xnor2_1")
+BALANCED = ("isthmus__inv_1", "isthmus__xor2_1", "isthmus__xnor2_1", "isthmus__a21oi_1", "isthmus__buf_2")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 

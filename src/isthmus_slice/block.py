@@ -50,6 +50,7 @@ def settings(template):
         f"set site {template.site.name}",
         f"set row_height {template.site.height}",
         f"set tap_cell {template.cell_name('tap_1')}",
+        f"set fill_cell {template.cell_name('fill_1')}",
         f"set tap_distance {template.taps.distance}",
         f"set rail_width {template.rails.met1_width}",
         f"set strap_width {power.strap_width}",

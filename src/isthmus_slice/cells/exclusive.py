@@ -8,6 +8,7 @@ two-input gate and the parallel pair of the complex gate.
 """
 
 from ..canvas.shapes import Box, nm
+from .wiring import horizontal, middle, vertical, via_pads
 
 SITES = 7
 
@@ -89,13 +90,13 @@ def draw(canvas, output, rail_row, rail_width_um, stack_width_um):
     # Output, from the rail row up or down to the stack row in met1
     rail_output = rail_devices.strip(f"c{RAIL_ROW_OUTPUT}")
     stack_output = stack_devices.strip(f"c{STACK_ROW_OUTPUT}")
-    rail_y = _middle(rail_output)
-    stack_y = _middle(stack_output)
+    rail_y = middle(rail_output)
+    stack_y = middle(stack_output)
     rail_column, stack_column = _column(RAIL_ROW_OUTPUT), _column(STACK_ROW_OUTPUT)
     output_boxes = [rail_output, stack_output]
-    output_boxes += _via_pads(canvas, [(rail_column, rail_y), (stack_column, stack_y)])
-    output_boxes.append(_vertical(canvas, rail_column, rail_y, stack_y, wire))
-    output_boxes.append(_horizontal(canvas, stack_column, rail_column, stack_y, wire))
+    output_boxes += via_pads(canvas, [(rail_column, rail_y), (stack_column, stack_y)])
+    output_boxes.append(vertical(canvas, rail_column, rail_y, stack_y, wire))
+    output_boxes.append(horizontal(canvas, stack_column, rail_column, stack_y, wire))
     for box in output_boxes:
         canvas.pin(output, box.layer, box)
 
@@ -104,14 +105,14 @@ def draw(canvas, output, rail_row, rail_width_um, stack_width_um):
     crossing_x = canvas.column_x(INNER_CROSSING)
     canvas.rect(Box("li1", pad.x0, pad.y0, crossing_x + li1 // 2, pad.y1))
     row_y = (pad.y0 + pad.y1) // 2
-    rail_inner_y = _middle(rail_devices.strip(f"c{RAIL_ROW_INNER}"))
-    stack_inner_y = _middle(stack_devices.strip(f"c{STACK_ROW_INNER}"))
+    rail_inner_y = middle(rail_devices.strip(f"c{RAIL_ROW_INNER}"))
+    stack_inner_y = middle(stack_devices.strip(f"c{STACK_ROW_INNER}"))
     rail_inner_column, stack_inner_column = _column(RAIL_ROW_INNER), _column(STACK_ROW_INNER)
-    _via_pads(canvas, [(INNER_CROSSING, row_y), (rail_inner_column, rail_inner_y),
-                       (stack_inner_column, stack_inner_y)])
-    _vertical(canvas, INNER_CROSSING, rail_inner_y, stack_inner_y, wire)
-    _horizontal(canvas, INNER_CROSSING, rail_inner_column, rail_inner_y, wire)
-    _horizontal(canvas, INNER_CROSSING, stack_inner_column, stack_inner_y, wire)
+    via_pads(canvas, [(INNER_CROSSING, row_y), (rail_inner_column, rail_inner_y),
+                      (stack_inner_column, stack_inner_y)])
+    vertical(canvas, INNER_CROSSING, rail_inner_y, stack_inner_y, wire)
+    horizontal(canvas, INNER_CROSSING, rail_inner_column, rail_inner_y, wire)
+    horizontal(canvas, INNER_CROSSING, stack_inner_column, stack_inner_y, wire)
 
     # Input pins on the pads of the outer gates
     canvas.pin("A", "li1", pads[A_COLUMNS[0]])
@@ -122,21 +123,3 @@ def draw(canvas, output, rail_row, rail_width_um, stack_width_um):
 def _column(contact):
     return FIRST_CONTACT + 2 * contact
 
-
-def _middle(strip):
-    return (strip.y0 + strip.y1) // 2 // 5 * 5
-
-
-def _via_pads(canvas, points):
-    return [canvas.via_stack(column, y, "met1").strip("met1") for column, y in points]
-
-
-def _vertical(canvas, column, y0, y1, wire):
-    x = canvas.column_x(column)
-    low, high = sorted((y0, y1))
-    return canvas.rect(Box("met1", x - wire // 2, low - wire // 2, x + wire // 2, high + wire // 2))
-
-
-def _horizontal(canvas, first, last, y, wire):
-    low, high = sorted((canvas.column_x(first), canvas.column_x(last)))
-    return canvas.rect(Box("met1", low - wire // 2, y - wire // 2, high + wire // 2, y + wire // 2))

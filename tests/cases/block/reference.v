@@ -1,5 +1,5 @@
 // Behaviour of the routed test block, as doc/block.md states it
-module reference (A, B, X, E, PAR, PAR_N, PARB_N);
+module reference (A, B, X, E, PAR, PAR_N, PARB_N, GT);
   input [7:0] A;
   input [7:0] B;
   output [7:0] X;
@@ -7,10 +7,12 @@ module reference (A, B, X, E, PAR, PAR_N, PARB_N);
   output PAR;
   output PAR_N;
   output PARB_N;
+  output GT;
 
   assign X = A ^ B;
   assign E = ~(A ^ B);
   assign PAR = ^A;
   assign PAR_N = ~^A;
   assign PARB_N = ~^B;
+  assign GT = A > B;
 endmodule

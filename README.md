@@ -13,26 +13,31 @@ Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 trac
 | isthmus__conb_1 | HI = 1, LO = 0 | 4 | drawn, clean in DRC, LVS and abutment, characterised; one site wider than the kit's |
 | isthmus__xor2_1 | X = A ^ B | 7 | drawn, clean in DRC, LVS and abutment, characterised |
 | isthmus__xnor2_1 | Y = !(A ^ B) | 7 | drawn, clean in DRC, LVS and abutment, characterised |
+| isthmus__a21oi_1 | Y = !((A1 & A2) \| B1) | 5 | drawn, clean in DRC, LVS and abutment, characterised; one site wider than the kit's |
+| isthmus__buf_2 | X = A | 5 | drawn, clean in DRC, LVS and abutment, characterised; one site wider than the kit's |
+| isthmus__fill_1 | no device | 1 | drawn, clean in DRC, LVS and abutment, in the Liberty with its area |
 
-Each CDL file states its cell's topology and transistor sizes. Every cell but the tap has the body ports VPB (the nwell) and VNB (the substrate) beside VPWR and VGND, as the kit's cells do, in its CDL, layout labels, LEF, Liberty and Verilog. The tap joins the nwell to VPWR and the substrate to VGND, and a block joins its cells' body ports to the rails. The remaining cells of the plan (buf_2, xor2_2, xnor2_2, xor3_1, a21oi_1 and fill_1) are not drawn yet. `signoff/pending` lists them with everything else that is open.
+Each CDL file states its cell's topology and transistor sizes. Every cell but the tap has the body ports VPB (the nwell) and VNB (the substrate) beside VPWR and VGND, as the kit's cells do, in its CDL, layout labels, LEF, Liberty and Verilog. The tap joins the nwell to VPWR and the substrate to VGND, and a block joins its cells' body ports to the rails. The remaining cells of the plan (xor2_2, xnor2_2 and xor3_1) are not drawn yet. `signoff/pending` lists them with everything else that is open.
 
 ## Routed test block
 
-The first five cells are placed and routed by OpenROAD in a small block on `isthmus12t`: an 8-bit X = A ^ B bus on xor2_1, per-bit equality on xnor2_1, two xor2_1 parity chains seeded by conb_1, and inv_1 for the odd-parity output. The block is a structural netlist of our cells, `flow/block.v`, written directly rather than synthesised, and Yosys only reads and flattens it. `flow/block.tcl` floorplans it, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, and places and routes it with a fixed seed. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell has no instance in the block. In the run of 2026-12-19 on 8 cores, the whole block, from reading the netlist to the streamed GDS, took 2.0 s of wall time. `doc/block.md` describes the block, the flow and its results.
+Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`: an 8-bit X = A ^ B bus on xor2_1, per-bit equality on xnor2_1, two xor2_1 parity chains seeded by conb_1, inv_1 for the odd-parity output, and GT = A > B from a ripple of a21oi_1 stages with buf_2 on its output. The block is a structural netlist of our cells, `flow/block.v`, written directly rather than synthesised, and Yosys only reads and flattens it. `flow/block.tcl` floorplans it, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, places it, fills its gaps with isthmus__fill_1 and routes it with a fixed seed. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell other than fill_1 has no instance in the block, and again after the fill if fill_1 has none. In the run of 2026-12-20 on 8 cores, the whole block, from reading the netlist to the streamed GDS, took 9.0 s of wall time. `doc/block.md` describes the block, the flow and its results.
 
 ## Characterisation
 
-The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. The run of `make test` on 2026-12-19 that made the committed Liberty took 49 transients and 2 operating points per corner, with nine arc benches in each transient, and 237 s of wall time for both corners on 8 cores. With capacitance only, the same grid took 45 s. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the balance bench and how a failing cell is isolated.
+The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. The run of `make test` on 2026-12-20 that made the committed Liberty took 49 transients and 2 operating points per corner, with fifteen arc benches in each transient, and 439 s of wall time for both corners on 8 cores. a21oi_1 adds five benches, three of them for B1's side states, and buf_2 one. Before those two cells, the nine benches of the first milestone took 237 s, and 45 s with capacitance only. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the balance bench and how a failing cell is isolated.
 
 | cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
 |---|---|---|
 | isthmus__inv_1 | 14.3% | 2.0% |
 | isthmus__xor2_1 | 1.0% | 3.6% |
 | isthmus__xnor2_1 | 6.1% | 4.4% |
+| isthmus__a21oi_1 | 11.8% | 10.8% |
+| isthmus__buf_2 | 2.6% | 4.8% |
 
-The balance bench, `benches/balance.sp`, gave these figures on the rc netlists in the `signoff run` of `make test` on 2026-12-19. Each is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF, and all are within the 15% target. inv_1 at tt has the least margin.
+The balance bench, `benches/balance.sp`, gave these figures on the rc netlists in the `signoff run` of `make test` on 2026-12-20. Each is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF on a _1 cell and 20 fF on buf_2, and all are within the 15% target. inv_1 at tt has the least margin. a21oi_1 is out of balance in opposite directions at the two corners, rise slower at tt and fall slower at ss, and no sizing narrows both (see `doc/template.md`).
 
-Resistance makes every cell slower. `make resistance` gives the worst delays at tt, 50 ps and 10 fF, from the c and the rc netlists, and the table in `doc/characterisation.md` has them cell by cell. In the run of `make test` on 2026-12-19 they rose by 7% to 10%.
+Resistance makes every cell slower. `make resistance` gives the worst delays at tt, 50 ps and 10 fF, from the c and the rc netlists, and the table in `doc/characterisation.md` has them cell by cell. In the run of `make test` on 2026-12-20 they rose by 6.8% to 10.4%.
 
 ## Building
 
@@ -76,6 +81,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | nsdm run up to 1.725 um by the template spec, 0.125 um from the pfet band | `nsdm_top_high.patch` | `make rules`, which names n/psd.7 on inv_1 |
 | the delays of a negative-unate arc left unswapped by the characteriser | `negative_arc_unswapped.patch` | the balance cross-check, which names inv_1's rise delay |
 | the cells' mcon and via cuts left out of their LEF | `cuts_left_out_of_lef.patch` | `routed:drc/Magic`, where the router's vias break mcon.2 |
+| labels of inputs A1 and B1 of a21oi_1 swapped in the generator only | `a21oi_labels_swapped.patch` | `lvs:isthmus__a21oi_1` |
+| inputs A1 and B1 of a21oi_1 swapped in the schematic and the generator together | `a21oi_inputs_swapped.patch` | `logic:isthmus__a21oi_1`, since layout and schematic still agree |
 
 ## Layout
 

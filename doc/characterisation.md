@@ -29,7 +29,7 @@ Leakage is read before the grid from two operating points. In the first every sw
 
 ## Side states in Liberty
 
-Arcs of one input, one output and one sense share a timing group. If a single side state has that sense, the group's `when` names it, so xor2_1 gets `when : "!B"` on its positive A arc and `when : "B"` on its negative one. If several side states share a sense, the group takes the slowest of them at each grid point, and its `when` allows exactly those states. That way each delay is that of the slowest side state that its `when` allows, which is what signoff's arcs check asks. The current cells have one side state per group. a21oi_1's B1 arc will be the first with three.
+Arcs of one input, one output and one sense share a timing group. If a single side state has that sense, the group's `when` names it, so xor2_1 gets `when : "!B"` on its positive A arc and `when : "B"` on its negative one. If several side states share a sense, the group takes the slowest of them at each grid point, and its `when` allows exactly those states. That way each delay is that of the slowest side state that its `when` allows, which is what signoff's arcs check asks. a21oi_1's B1 arc is the first with three. It switches Y with A1 A2 = 00, 01 and 10, so its group takes the slowest of the three and has `when : "!A1&!A2 | !A1&A2 | A1&!A2"`. Every other group of the current cells has one side state.
 
 The Verilog models take their `specify` delays from the tt tables at the reference point. A group with a `when` becomes a state-dependent path, for example `if (!B) (A => X) = (0.1834, 0.1794);`.
 
@@ -45,13 +45,13 @@ The Liberty of each corner holds every cell that passed, and the command exits 1
 
 ## Runs
 
-`make test` on 2026-12-19 made the committed Liberty, from the rc netlists. Each corner was one session of 49 transients and 2 operating points, with the nine arc benches of inv_1, xor2_1 and xnor2_1 in every transient and conb_1 in the operating points. Both corners took 237 s of wall time together, on a machine with 8 cores. The same grid on the capacitance-only netlists had taken 45 s, and the difference is the resistors' extra nodes, about 50 in each of xor2_1 and xnor2_1. tap_1 has no transistors, and its Liberty entry holds its area and supply pins.
+`make test` on 2026-12-20 made the committed Liberty, from the rc netlists. Each corner was one session of 49 transients and 2 operating points, with the fifteen arc benches of inv_1, xor2_1, xnor2_1, a21oi_1 and buf_2 in every transient and conb_1 in the operating points. Both corners took 439 s of wall time together, on a machine with 8 cores. Before a21oi_1 and buf_2, the nine benches of the first three cells took 237 s, and 45 s on the capacitance-only netlists. The difference is the resistors' extra nodes, about 50 in each of xor2_1 and xnor2_1. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
 
 ## Resistance
 
 `make resistance` runs `python -m isthmus_slice.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only, through a copy of `signoff/isthmus.toml` in `build/resistance` that differs only in `parasitics = "c"`, and then extracts them with rc again. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
 
-The run of `make test` on 2026-12-19 gave these delays, in ps. It took 42 s.
+The run of `make test` on 2026-12-20 gave these delays, in ps. buf_2 is run at 10 fF here like the others, not at the 20 fF of its balance row.
 
 | Cell | Edge | c | rc | Change | rc, inputs ideal |
 |---|---|---|---|---|---|
@@ -61,17 +61,25 @@ The run of `make test` on 2026-12-19 gave these delays, in ps. It took 42 s.
 | xor2_1 | fall | 179.5 | 196.9 | +9.7% | 192.0 |
 | xnor2_1 | rise | 164.0 | 175.9 | +7.2% | 174.2 |
 | xnor2_1 | fall | 150.7 | 165.5 | +9.8% | 162.4 |
+| a21oi_1 | rise | 132.8 | 141.9 | +6.8% | 140.3 |
+| a21oi_1 | fall | 118.7 | 126.7 | +6.8% | 126.0 |
+| buf_2 | rise | 97.2 | 107.3 | +10.4% | 106.7 |
+| buf_2 | fall | 105.0 | 114.6 | +9.2% | 113.9 |
 
-Resistance adds 7% to 10% to every worst delay. Making the inputs ideal takes back only 0.4 to 4.9 ps, so most of the added delay comes from the resistance of the other nets, the output, the rails and the inner nodes. The inputs of xor2_1 and xnor2_1 carry the poly bridges that join their second A and B gates. From A's pin to its farthest gate the study finds 1645 ohm in xor2_1 and 1632 ohm in xnor2_1, and 2132 ohm and 1888 ohm from B's. The hand figure in the template's notes is 1.6 kohm for A in xor2_1. The input nets of these two cells cost at most 4.9 ps (xor2_1 falling) and 3.1 ps (xnor2_1 falling), which is an upper bound on what the bridges take, because the input net also holds the gate contact and the poly over the diffusion. The hand estimate was an RC product of about 4 ps for A in xor2_1. inv_1, which has no bridge and 408 ohm on its input, gets 0.6 ps back.
+Resistance adds 6.8% to 10.4% to every worst delay. Making the inputs ideal takes back only 0.4 to 4.9 ps, so most of the added delay comes from the resistance of the other nets, the output, the rails and the inner nodes. The inputs of xor2_1 and xnor2_1 carry the poly bridges that join their second A and B gates. From A's pin to its farthest gate the study finds 1645 ohm in xor2_1 and 1632 ohm in xnor2_1, and 2132 ohm and 1888 ohm from B's. The hand figure in the template's notes is 1.6 kohm for A in xor2_1. The input nets of these two cells cost at most 4.9 ps (xor2_1 falling) and 3.1 ps (xnor2_1 falling), which is an upper bound on what the bridges take, because the input net also holds the gate contact and the poly over the diffusion. The hand estimate was an RC product of about 4 ps for A in xor2_1. inv_1, which has no bridge and 408 ohm on its input, gets 0.6 ps back. a21oi_1's A1 runs along the gate-contact row to a contact beyond the diffusion, and has 554 ohm to its farthest gate against 508 ohm on A2 and B1.
 
 ## Balance
 
-The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1 and xnor2_1 in every side state with a 50 ps ramp into 10 fF. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners. The figures below come from the `signoff run` of `make test` on 2026-12-19, on the rc netlists, and all three cells meet the 15% target. With capacitance only they had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt now has the least margin.
+The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1, xnor2_1, a21oi_1 and buf_2 in every side state with a 50 ps ramp, into 10 fF on the _1 cells and 20 fF on buf_2. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners. The figures below come from the `signoff run` of `make test` on 2026-12-20, on the rc netlists, and all five cells meet the 15% target. With capacitance only, the first three had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt now has the least margin.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | inv_1 | 14.3% | 2.0% |
 | xor2_1 | 1.0% | 3.6% |
 | xnor2_1 | 6.1% | 4.4% |
+| a21oi_1 | 11.8% | 10.8% |
+| buf_2 | 2.6% | 4.8% |
 
-`make crosscheck` compares inv_1's figure at tt with the same figure from the tt Liberty, interpolated at 50 ps and 10 fF. Each delay must agree within 5% and the imbalance within 10% of the bench's. Swapping rise and fall would move each delay by about 13%, and a factor of two in either delay moves the imbalance far more than 10%. In `make test` on 2026-12-19, the bench gave 88.55 ps rising and 76.76 ps falling, and the tables gave 88.54 ps and 76.75 ps.
+a21oi_1's slowest rise and slowest fall are both A2's, with A1 high, at both corners. Its rise is the slower at tt and its fall at ss.
+
+`make crosscheck` compares inv_1's figure at tt with the same figure from the tt Liberty, interpolated at 50 ps and 10 fF. Each delay must agree within 5% and the imbalance within 10% of the bench's. Swapping rise and fall would move each delay by about 13%, and a factor of two in either delay moves the imbalance far more than 10%. In `make test` on 2026-12-20, the bench gave 88.55 ps rising and 76.76 ps falling, and the tables gave 88.54 ps and 76.75 ps.

@@ -162,12 +162,13 @@ The NAND2-like nfet stack misses the target at tt_025C_1v80, with 34.4%. Folded 
 
 ## Cells with several gates
 
-A finger is one site wide, so a cell of n sites has room for n - 2 gate columns in one row of diffusion. The first contact sits on column 2 and the last on column 2n - 2, which keeps the diffusion 0.145 from both sides. xor2_1 and xnor2_1 use all five gate columns of their seven sites, and conb_1 uses two of its four.
+A finger is one site wide, so a cell of n sites has room for n - 2 gate columns in one row of diffusion. The first contact sits on column 2 and the last on column 2n - 2, which keeps the diffusion 0.145 from both sides. xor2_1 and xnor2_1 use all five gate columns of their seven sites, and conb_1 uses two of its four. a21oi_1 and buf_2 have three gates in a row, so they take five sites where the kit's take four. The kit fits three gates into 1.84 because its contacted pitch is not tied to a site, and ours is.
 
 The gate-contact row is where most of the trouble is. Two poly pads on neighbouring gate columns are only 0.13 apart, and poly.2 asks for 0.21. The generators use three ways round this.
 
 - Gate contacts on the row are at least two gate columns (0.92) apart. In xor2_1 and xnor2_1 the contacts sit on columns 3, 7 and 11, and the row's li1 is free at columns 5 and 9 for a vertical li1 wire.
 - Where two neighbouring gates need a contact each, as in conb_1, both contacts move 0.04 away from each other. The poly pads are then 0.21 apart and the li1 pads 0.17 apart, which are both the kit's spacings. `Canvas.gate_contact` takes the shift, and npc between the two is merged as usual.
+- Where three neighbouring gates need a contact each, as in a21oi_1, the last gate is led along the gate-contact row in poly to a contact beyond the end of the diffusion. The poly run is as tall as the contact's pad, so that no notch is left between gate and pad. The contact sits 0.09 back from column 2n - 1, which keeps its npc 0.135 from the cell's side, half of npc.2, for a mirrored neighbour. The other two contacts then move apart by -0.07 and +0.01, as far as the led-out gate allows. buf_2 uses the same run to join both gates of its second stage to one contact, because its output crosses the gate-contact row in li1 between them.
 - A second gate of the same input is joined to the first in poly, outside the diffusion. In xor2_1 and xnor2_1, A on columns 3 and 9 is joined under the nfets and B on columns 5 and 11 over the pfets. The gates in between stop at their end caps, and the bridge keeps 0.21 from them. The bridges stay at least 0.105 from the cell's top and bottom edges, so that mirrored rows keep poly.2 across a shared rail. This limits the nfets to about 0.66 and the pfets to about 1.63 in cells that use bridges.
 
 A bridge is resistive, and we estimated how much by hand. In xor2_1 the poly from the pad of A down to the bridge, across it and up to the middle of the far pfet gate runs about 4.9 um at 0.15 wide. That is about 32 squares, or 1.6 kohm at the 48.2 ohm per square of Magic's sky130A technology file. The far nfet and pfet together have about 0.30 um2 of gate oxide, or about 2.5 fF at 8.3 fF per um2, so the RC product is about 4 ps, and the delay it adds is less than that, since the load is spread along the line. The netlists that we characterise now carry this resistance, since signoff extracts every cell with rc. In them the least resistance from A's pin to its farthest gate in xor2_1 is 1645 ohm, close to the hand figure. The characterisation notes give what the bridges cost in delay.
@@ -175,3 +176,24 @@ A bridge is resistive, and we estimated how much by hand. In xor2_1 the poly fro
 Inside a row, the node between two series transistors gets no contact (`open_columns` of `Canvas.mos`). That saves the li1 strip, which would otherwise block a link or a crossing, and it takes capacitance off the node.
 
 Connections from the nfet row to the pfet row that can't cross the gate-contact row in li1 go in met1. A via stack on each contact strip is joined by a 0.14 wide met1 wire, with the vertical run on a contact column. In the drawn xor2_1 and xnor2_1 this met1 comes no closer than 0.265 to an input pad, which leaves room for an mcon and its met1 on each pad. Whether OpenROAD finds that access is tested only once the routed block exists. Input pins stay on li1 over the gate contacts. An output pin is its li1 strips together with the met1 that joins them.
+
+## a21oi_1 and buf_2
+
+a21oi_1 draws its three gates in the order B1, A2, A1. The nfet row runs Y, B1, VGND, A2, open, A1, Y, so A1 and A2 are in series with A1 next to the output, as in the kit's cell. The pfet row runs Y, B1, P, A2, VPWR, A1, P, where P is the node between B1 and the two parallel pfets. The rail straps between them leave li1 no way round, so the output's three contacts and P's two are joined in met1. The output's vertical run is on column 1, left of the B1 pad, so that an mcon on each input pad keeps its met1 clear of it.
+
+Every rise and every fall of a21oi_1 passes a two-high stack, except those through B1's nfet. Both networks are therefore sized as stacks. A schematic sweep of the cell in ngspice on 2026-12-20, at both corners with 10 fF and a 50 ps ramp over all five arcs, chose the widths. Each diffusion was given the area and perimeter of a contacted one 0.29 long, as in the template's sweep. The sweep was a one-off script and is not kept in the project. Each row has one width, since a row is one diffusion. The worst fall is A2 rising with A1 high, and the worst rise is A2 falling with A1 high. At tt the pull-up is the weaker side and at ss the pull-down, and no single sizing moves the two corners more than about 24 points apart, so the best sizing leaves each corner about 12% out of balance, in opposite directions.
+
+| nfets | pfets | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
+|---|---|---|---|
+| 0.52 | 1.1 | 30.2% | 6.7% |
+| 0.60 | 1.6 | 8.9% | 14.8% |
+| 0.65 | 1.55 | 21.3% | 1.3% |
+| 0.65 | 1.7 | 12.4% | 10.6% |
+| 0.66 | 1.75 | 11.4% | 11.6% |
+| 0.70 | 1.8 | 15.3% | 7.3% |
+
+The jump between 0.60 and 0.65 is the model bins of nfet_01v8. The cell is drawn with nfets of 0.65 and pfets of 1.72. Its extracted rc netlist gave 11.8% at tt and 10.8% at ss in the same kind of run. The figures that count are those of the balance bench in the characterisation notes.
+
+buf_2 is an inverter of the unit widths driving an inverter of two unit fingers. Both rows run N, A, rail, N, X, N, rail, where N is the first stage's output. N climbs past the A pad in li1 on column 1, and reaches its gate contact in met1 along the horizontal track at 2.21. The output crosses the gate-contact row in li1 on column 6, over the poly run that joins the second stage's gates.
+
+fill_1 is one site of wells, implants and rails with the body ports VPB and VNB and no device. The routed block fills its gaps with it, and its tap rule is then judged on the spacing that tapcell gives.
