@@ -98,6 +98,16 @@ def test_every_unused_cell_is_named(tmp_path):
         run_block(tmp_path, text)
 
 
+def test_a_fill_that_leaves_out_fill_1_fails_before_routing(tmp_path, monkeypatch):
+    settings = block.settings
+    monkeypatch.setattr(block, "settings", lambda template: settings(template).replace(
+        "set fill_cell isthmus__fill_1", "set fill_cell isthmus__tap_1"))
+    with pytest.raises(block.BlockError, match=r"row cells unused in the block: isthmus__fill_1 "):
+        run_block(tmp_path, (ROOT / "flow" / "block.v").read_text())
+    assert (tmp_path / "run" / "2_floorplan.odb").exists()
+    assert not (tmp_path / "run" / "3_place.odb").exists()
+
+
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(block.BlockError, match="no such file"):
         block.run(tmp_path / "none.v", ROOT / "lef", tmp_path, LIBERTY, tmp_path / "run", template.load())

@@ -67,4 +67,4 @@ In the first routed runs, Magic found mcon.2 violations and KLayout found ct.1_b
 
 ## Tests
 
-`tests/test_block.py` proves with Yosys's SAT solver that the netlist, on our Verilog cell models, computes the functions in the table above, which are written out in `tests/cases/block/reference.v`. The same proof must fail against a reference with the wrong polarity of PARB_N, and against one with GT = B > A. signoff's LVS then ties the routed layout to that netlist. The tests also run the flow on the block's netlist with inv_1 taken out, and with conb_1 and inv_1 taken out. Each must stop before placement and name exactly the missing cells. A missing netlist and a garbled one must fail too. The stream is tested on a hand-written DEF of two cells in `tests/cases/block/`, with both cells' GDS, with one missing, and with a missing DEF and garbled ones. One garbled DEF, a point with no closing parenthesis, is read by KLayout without complaint. It stays in as a listed miss (an expected failure), because the stream does not check DEF syntax itself.
+`tests/test_block.py` proves with Yosys's SAT solver that the netlist, on our Verilog cell models, computes the functions in the table above, which are written out in `tests/cases/block/reference.v`. The same proof must fail against a reference with the wrong polarity of PARB_N, and against one with GT = B > A. signoff's LVS then ties the routed layout to that netlist. The tests also run the flow on the block's netlist with inv_1 taken out, and with conb_1 and inv_1 taken out. Each must stop before placement and name exactly the missing cells. A run that fills its gaps with tap_1 instead must stop after the fill, before routing, and name fill_1. A missing netlist and a garbled one must fail too. The stream is tested on a hand-written DEF of two cells in `tests/cases/block/`, with both cells' GDS, with one missing, and with a missing DEF and garbled ones. One garbled DEF, a point with no closing parenthesis, is read by KLayout without complaint. It stays in as a listed miss (an expected failure), because the stream does not check DEF syntax itself.
