@@ -28,5 +28,6 @@ def poly_run(canvas, column, contact):
     half_gate = nm(rules.poly_width) // 2
     half_pad = nm(rules.licon_size) // 2 + nm(rules.licon_poly_enclosure)
     row = nm(canvas.template.bands.gate_contact_y)
-    x0, x1 = sorted((canvas.column_x(column) - half_gate, contact.x("pad")))
+    gate, pad = canvas.column_x(column), contact.x("pad")
+    x0, x1 = (gate - half_gate, pad) if pad > gate else (pad, gate + half_gate)
     return canvas.rect(Box("poly", x0, row - half_pad, x1, row + half_pad))
