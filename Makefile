@@ -12,11 +12,19 @@ BACKEND ?= gdstk
 
 BLOCK := build/block
 THREADS ?= $(shell nproc)
+# make test runs its steps side by side on these many jobs. The corners take two cores while they are
+# characterised, so the fine runs of the accuracy check get the rest.
+JOBS ?= $(shell nproc)
+WORKERS ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
-.PHONY: all gds lef extract characterise models views block sizing unit rules crosscheck resistance signoff pending test \
-  clean
+.PHONY: all main gds lef extract characterise models views block sizing unit rules crosscheck resistance fine accuracy \
+  profile signoff pending test steps clean
 
-all: gds lef extract characterise models block
+# The main job, with the routed block built while the corners are characterised
+all:
+	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target main
+
+main: gds lef extract characterise models block
 
 $(INSTALLED): pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -68,14 +76,34 @@ pending:
 crosscheck: models
 	$(RUN) -m isthmus_slice.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
 
-# Worst delays at tt from the c and the rc netlists, and from rc with ideal input nets
+# Worst delays at tt from the c and the rc netlists, and from rc with ideal input nets. The c netlists
+# are extracted in a project folder of its own under build/resistance.
 resistance: models
 	$(RUN) -m isthmus_slice.resistance --lib build/lib/isthmus__tt_025C_1v80.lib
+
+# The characteriser's time step against sessions at a fine fixed step, one per corner and cell
+fine: extract
+	$(RUN) -m isthmus_slice.characterise.accuracy run --fine build/accuracy --workers $(WORKERS)
+
+accuracy: fine characterise
+	$(RUN) -m isthmus_slice.characterise.accuracy compare --fine build/accuracy --lib build/lib
+
+# Where the time of one corner goes: the whole session, then each timed cell in a session of its own
+profile: extract
+	$(RUN) -m isthmus_slice.characterise.profile --corner tt_025C_1v80 --work build/profile
 
 signoff: gds lef models block
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit pending rules crosscheck resistance signoff
+# make test runs its steps side by side through a second make with JOBS jobs, and each step writes
+# folders of its own. The unit tests, the routed block and our rule check run while the corners are
+# characterised, and the fine runs start once the netlists are extracted. signoff run waits for every
+# other step, because its faults copy the project and build/ with it. A step that fails stops make
+# test, and make names it.
+test:
+	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target steps
+
+steps: pending .WAIT unit rules crosscheck resistance accuracy .WAIT signoff
 
 clean:
 	rm -rf build

@@ -122,12 +122,16 @@ def test_a_netlist_without_a_port_fails(tmp_path):
 
 # Session output
 
+EFFORT = ["Transient timepoints = 1055", "Transient analysis time = 5.96299"]
+
+
 def session_text(body):
-    return "\n".join(["Circuit: test", *body, deck.DONE, ""])
+    return "\n".join(["Circuit: test", "Total elapsed time (seconds) = 8.189 ", *body, deck.DONE, ""])
 
 
 def test_a_failed_measurement_inside_a_point_is_only_missing():
     raw = session.parse(session_text([
+        *EFFORT,
         "point begin 1e-11 4e-15",
         "k0_delay_first = 1.5e-11 targ= 1e-10 trig= 8e-11",
         "Error: measure  k0_delay_second  trig(TARG) : out of interval",
@@ -147,13 +151,40 @@ def test_any_other_error_fails_the_session(line):
 
 def test_output_that_stops_early_fails_the_session():
     with pytest.raises(session.SessionError, match="stopped before the end"):
-        session.parse("point begin 1e-11 4e-15\npoint end 1e-11 4e-15\n", "test")
+        session.parse("\n".join([*EFFORT, "point begin 1e-11 4e-15", "point end 1e-11 4e-15", ""]), "test")
 
 
 def test_a_garbled_line_in_a_point_fails_the_session():
     with pytest.raises(session.SessionError, match="unexpected line"):
-        session.parse(session_text(["point begin 1e-11 4e-15", "k0_delay_first = nan", "point end 1e-11 4e-15"]),
-                      "test")
+        session.parse(session_text([*EFFORT, "point begin 1e-11 4e-15", "k0_delay_first = nan",
+                                    "point end 1e-11 4e-15"]), "test")
+
+
+def test_each_point_keeps_the_time_steps_and_seconds_of_its_transient():
+    raw = session.parse(session_text([
+        *EFFORT, "point begin 1e-11 4e-15", "point end 1e-11 4e-15",
+        "Transient timepoints = 682", "Transient analysis time = 4.79", "point begin 5e-11 4e-15",
+        "point end 5e-11 4e-15"]), "test")
+    assert raw.effort == {("1e-11", "4e-15"): (1055, 5.96299), ("5e-11", "4e-15"): (682, 4.79)}
+    assert raw.elapsed == [8.189]
+
+
+@pytest.mark.parametrize("missing", EFFORT)
+def test_a_point_without_its_transient_counts_fails_the_session(missing):
+    lines = [line for line in EFFORT if line != missing]
+    with pytest.raises(session.SessionError, match="no time steps or transient time"):
+        session.parse(session_text([*lines, "point begin 1e-11 4e-15", "point end 1e-11 4e-15"]), "test")
+
+
+@pytest.mark.parametrize("line", ["Transient analysis time = nan", "Total elapsed time (seconds) = -1"])
+def test_a_garbled_count_fails_the_session(line):
+    with pytest.raises(session.SessionError, match="unexpected line"):
+        session.parse(session_text([line]), "test")
+
+
+def test_a_session_without_its_elapsed_time_fails():
+    with pytest.raises(session.SessionError, match="no elapsed time"):
+        session.parse("\n".join(["Circuit: test", deck.DONE, ""]), "test")
 
 
 # Tables from measurements
@@ -349,9 +380,14 @@ def test_a_crossing_outside_the_run_fails_its_cell_with_the_arc_and_point(tt, tm
     assert run.sessions == 1
 
 
+@pytest.fixture(scope="module")
+def good_run(tt, tmp_path_factory):
+    return characterise(tt, tmp_path_factory.mktemp("good"), good_paths())
+
+
 @needs_ngspice
-def test_good_netlists_give_tables_whose_delays_grow_with_load(tt, tmp_path):
-    run = characterise(tt, tmp_path, good_paths())
+def test_good_netlists_give_tables_whose_delays_grow_with_load(good_run):
+    run = good_run
     assert not run.failures
     assert run.transients == len(SLEWS) * len(LOADS) and run.operating_points == 2
     for result in run.results:
@@ -359,6 +395,23 @@ def test_good_netlists_give_tables_whose_delays_grow_with_load(tt, tmp_path):
             for row in arc.tables["cell_rise"]:
                 assert row[0] < row[1]
             assert all(value > 0 for value in result.leakage.values())
+
+
+@needs_ngspice
+def test_each_transient_takes_about_its_window_over_the_largest_step(good_run):
+    # By hand at 10 ps and 4 fF: a 16.7 ps ramp and a 0.74 ns hold, twice, after 50 ps and before
+    # 20 ps, is 1.583 ns, and the step of 1 ps plus 0.25 ps per fF is 2 ps, so about 792 steps. A few
+    # more come from the ramps' corners, where ngspice cuts its step.
+    steps, seconds = good_run.counter.effort[session.point_key(0.01, 0.004)]
+    assert 792 <= steps <= 792 * 1.05
+    assert seconds > 0
+    for (slew, load), (steps, _) in good_run.counter.effort.items():
+        slew, load = float(slew), float(load)
+        duration = deck.START + 2 * deck.window(slew, load) + deck.TAIL
+        step = max(deck.STEP.base + deck.STEP.per_farad * load, deck.STEP.base + deck.STEP.per_second * slew)
+        assert duration / step <= steps <= duration / step * 1.05
+    assert good_run.counter.time_steps == sum(steps for steps, _ in good_run.counter.effort.values())
+    assert 0 < good_run.counter.reading_seconds < good_run.counter.session_seconds
 
 
 # Leakage states
@@ -389,7 +442,7 @@ def test_a_shared_session_that_fails_while_every_cell_passes_alone_fails_every_c
     def run(plan, *arguments):
         if len(plan.cells) > 1:
             raise session.SessionError("ngspice stopped before the end of the deck")
-        return session.Raw()
+        return session.Raw(elapsed=[8.0])
     monkeypatch.setattr(session, "run", run)
     monkeypatch.setattr(results, "collect",
                         lambda plan, raw, slews, loads: {cell.name: "result" for cell in plan.cells})

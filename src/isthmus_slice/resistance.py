@@ -1,5 +1,6 @@
 import argparse
 import heapq
+import os
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,8 @@ from .characterise.library import CELLS, REFERENCE_LOAD, REFERENCE_SLEW, arcs
 from .characterise.session import Failure
 
 CONFIG = Path("signoff/isthmus.toml")
+# What signoff extract reads besides the configuration
+LINKED = ("cells", "lef", "verilog", "build/gds", "signoff/isthmus.limits.toml")
 RC_SETTING = 'parasitics = "rc"'
 C_SETTING = 'parasitics = "c"'
 # Cells whose delay the study reports, those with arcs
@@ -156,33 +159,43 @@ def against_tables(figures, library_group):
 
 # Extraction
 
-def extract_capacitance_only(config, out):
-    """Netlists from signoff extract with parasitics "c", by a copy of the configuration in the
-    output folder that differs in that one line. build/extracted is written again with rc afterwards."""
+def extract_capacitance_only(config, out, root=Path(".")):
+    """Netlists from signoff extract with parasitics "c". signoff extract writes build/extracted under
+    the folder it runs in, so it runs in a project folder of its own under the output folder, which
+    links to the layouts and views and holds a copy of the configuration that differs in that one line.
+    The rc netlists in build/extracted are never touched, and other steps may read them meanwhile."""
     try:
-        text = config.read_text()
+        text = Path(config).read_text()
     except OSError as error:
         raise StudyError(f"cannot read {config} ({error.strerror})") from None
     if text.count(RC_SETTING) != 1:
         raise StudyError(f"{config} must set {RC_SETTING} exactly once, for the library")
+    root = Path(root).resolve()
     out = Path(out)
+    project = out.parent / "project"
+    shutil.rmtree(project, ignore_errors=True)
+    (project / "build").mkdir(parents=True)
+    for entry in LINKED:
+        target = root / entry
+        if not target.exists():
+            raise StudyError(f"{target} does not exist")
+        link = project / entry
+        link.parent.mkdir(parents=True, exist_ok=True)
+        # Relative links, so that a copy of the project points into its own tree
+        link.symlink_to(os.path.relpath(target, link.parent.resolve()))
+    (project / CONFIG).write_text(text.replace(RC_SETTING, C_SETTING))
+    _extract(CONFIG, project)
     out.mkdir(parents=True, exist_ok=True)
-    copy = out.parent / "isthmus_c.toml"
-    copy.write_text(text.replace(RC_SETTING, C_SETTING))
-    # The rc netlists are written back even when the c run fails, so that no later step reads c ones
-    try:
-        _extract(copy)
-        for name in TIMED:
-            shutil.copy(Path("build/extracted") / f"{name}.spice", out / f"{name}.spice")
-    finally:
-        copy.unlink(missing_ok=True)
-        _extract(config)
+    for name in TIMED:
+        shutil.copy(project / "build" / "extracted" / f"{name}.spice", out / f"{name}.spice")
 
 
-def _extract(settings):
-    completed = subprocess.run(["signoff", "extract", str(settings), *TIMED], capture_output=True, text=True)
+def _extract(settings, folder):
+    completed = subprocess.run(["signoff", "extract", str(settings), *TIMED], cwd=folder, capture_output=True,
+                               text=True)
     if completed.returncode != 0:
-        raise StudyError(f"signoff extract {settings} failed: {(completed.stdout + completed.stderr).strip()}")
+        raise StudyError(f"signoff extract {settings} failed in {folder}: "
+                         f"{(completed.stdout + completed.stderr).strip()}")
 
 
 def main(argv=None):

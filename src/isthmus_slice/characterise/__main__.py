@@ -16,6 +16,7 @@ def main(argv=None):
     parser.add_argument("--work", default="build/characterise", help="run folders, one per corner")
     parser.add_argument("--lef", default=str(library.LEF_FOLDER), help="folder of the cells' LEF, for areas")
     parser.add_argument("--cells", nargs="*", default=list(library.CELLS))
+    parser.add_argument("--corners", nargs="+", help="corners of the limits by name, all of them by default")
     parser.add_argument("--limits", default=str(spice.LIMITS_PATH))
     arguments = parser.parse_args(argv)
 
@@ -29,6 +30,12 @@ def main(argv=None):
         if ngspice is None:
             raise spice.SpiceError("ngspice is not on the PATH")
         corners = spice.corners(spice.read_limits(arguments.limits))
+        if arguments.corners is not None:
+            known = {corner.name: corner for corner in corners}
+            unknown = [name for name in arguments.corners if name not in known]
+            if unknown:
+                raise spice.SpiceError(f"the limits have no corner {', '.join(unknown)}")
+            corners = [known[name] for name in arguments.corners]
         models = spice.model_library()
         min_width = template_module.load().devices.min_width
     except (spice.SpiceError, template_module.TemplateError) as error:
@@ -51,13 +58,18 @@ def main(argv=None):
         except library.CellError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
-        print(f"{run.corner.name}: {len(run.results)} of {len(cells)} cells, {run.transients} transients and "
-              f"{run.operating_points} operating points in {run.sessions} ngspice "
-              f"{'session' if run.sessions == 1 else 'sessions'}; wrote {path}")
+        counter = run.counter
+        print(f"{run.corner.name}: {len(run.results)} of {len(cells)} cells, {counter.transients} transients and "
+              f"{counter.operating_points} operating points in {counter.sessions} ngspice "
+              f"{'session' if counter.sessions == 1 else 'sessions'}; wrote {path}")
+        if counter.sessions:
+            print(f"{run.corner.name}: {counter.session_seconds:.0f} s in ngspice, {counter.reading_seconds:.1f} s of "
+                  f"it reading the deck and models and {counter.transient_seconds:.0f} s in transients of "
+                  f"{counter.time_steps} time steps")
         for failure in run.failures:
             failed = True
             print(f"error: {run.corner.name}: {failure.message}", file=sys.stderr)
-    print(f"characterised {len(runs)} corners in {seconds:.0f} s of wall time")
+    print(f"characterised {len(runs)} {'corner' if len(runs) == 1 else 'corners'} in {seconds:.0f} s of wall time")
     return 1 if failed else 0
 
 

@@ -9,11 +9,21 @@ from .library import (BODY_GROUND, BODY_POWER, DELAY_THRESHOLD, GROUND, POWER, S
 START = 0.05e-9
 HOLD_BASE = 0.5e-9
 HOLD_PER_FARAD = 6e4
-# Largest time step. Heavy loads, whose edges are slow, take a longer step. Against a run at 0.25 ps,
-# these keep every delay and slew of a 3 by 3 grid at both corners within 0.3%, where 3 ps and
-# 0.5 ps per fF were 2.7% off on the fastest edge.
-STEP_BASE = 1e-12
-STEP_PER_FARAD = 250.0
+
+
+@dataclass(frozen=True)
+class Step:
+    """Largest time step of a transient, in s. It follows the slower of two edges, the output's under
+    its load and the input's ramp, each with a step that grows in proportion."""
+    base: float
+    per_farad: float
+    per_second: float
+
+
+# Against runs at FINE_STEP, these keep every delay and slew of a 3 by 3 grid at both corners within
+# 0.3%, which the accuracy check holds
+STEP = Step(1e-12, 250.0, 1e-3)
+FINE_STEP = Step(0.25e-12, 0.0, 0.0)
 # The run goes on a little past the last measurement, which ngspice can't read at the final point
 TAIL = 20e-12
 
@@ -140,13 +150,15 @@ def _measurements(instance, vdd):
     ]
 
 
-def text(plan, netlists, models, slews, loads):
+def text(plan, netlists, models, slews, loads, step=STEP):
     corner = plan.corner
     vdd = corner.vdd
     lines = [
         f"* isthmus characterisation at {corner.name}",
         f'.lib "{models}" {corner.process}',
         f".temp {corner.temperature:g}",
+        # KLU gives the same figures as Sparse, the default, in about three quarters of the time
+        ".options klu",
         f".param vdd={vdd:g} flip=0 ramp={slews[0] / (SLEW_HIGH - SLEW_LOW) * 1e-9:.6g} "
         f"edge=1e-9 load={loads[0] * 1e-12:.6g}",
     ]
@@ -177,7 +189,9 @@ def text(plan, netlists, models, slews, loads):
     # Leakage in both input levels, then the grid. The default gmin of 1e-12 S adds some pW to each
     # off path, more than the subthreshold current of a cell whose pfets are off, so the operating
     # points take a smaller one and the transients the default.
-    lines += ["", ".control", "set num_threads=1", f"option gmin={LEAKAGE_GMIN:g}"]
+    # rusage prints ngspice's elapsed time, here that of reading the deck and the models, and after
+    # each transient its time steps and seconds
+    lines += ["", ".control", "rusage", "set num_threads=1", f"option gmin={LEAKAGE_GMIN:g}"]
     for flip in (0, 1):
         if flip:
             lines += ["alterparam flip = 1", "reset"]
@@ -195,7 +209,11 @@ def text(plan, netlists, models, slews, loads):
         f"    let hold = {HOLD_BASE:g} + $load * {HOLD_PER_FARAD:g}",
         f"    let edge = {START:.6g} + ramp + hold",
         "    let finish = edge + ramp + hold",
-        f"    let step = {STEP_BASE:g} + $load * {STEP_PER_FARAD:g}",
+        f"    let step = {step.base:g} + $load * {step.per_farad:g}",
+        f"    let ramp_step = {step.base:g} + $slew * {step.per_second:g}",
+        "    if ramp_step > step",
+        "      let step = ramp_step",
+        "    end",
         f"    let stop = finish + {TAIL:g}",
         "    set edge_time = \"$&edge\"",
         "    set finish_time = \"$&finish\"",
@@ -204,6 +222,7 @@ def text(plan, netlists, models, slews, loads):
         "    alterparam load = $load",
         "    reset",
         "    tran $&step $&stop",
+        "    rusage tranpoints trantime",
         f'    echo "{POINT_BEGIN} $slew $load"',
     ]
     for instance in measured:

@@ -1,4 +1,5 @@
 import shutil
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,9 +15,19 @@ from .session import Failure, SessionError
 class CornerRun:
     corner: object
     outcomes: dict
-    transients: int
-    operating_points: int
-    sessions: int
+    counter: object
+
+    @property
+    def transients(self):
+        return self.counter.transients
+
+    @property
+    def operating_points(self):
+        return self.counter.operating_points
+
+    @property
+    def sessions(self):
+        return self.counter.sessions
 
     @property
     def results(self):
@@ -28,26 +39,45 @@ class CornerRun:
 
 
 class Counter:
+    """What the sessions of one corner cost, from ngspice's own counts and the wall clock."""
+
     def __init__(self):
         self.transients = 0
         self.operating_points = 0
         self.sessions = 0
+        self.time_steps = 0
+        self.transient_seconds = 0.0
+        self.reading_seconds = 0.0
+        self.session_seconds = 0.0
+        self.effort = {}
+
+    def add(self, raw, seconds):
+        self.transients += len(raw.points)
+        self.operating_points += len(raw.leakage)
+        self.session_seconds += seconds
+        self.reading_seconds += raw.elapsed[0]
+        for key, (steps, transient_seconds) in raw.effort.items():
+            self.time_steps += steps
+            self.transient_seconds += transient_seconds
+            before = self.effort.get(key, (0, 0.0))
+            self.effort[key] = (before[0] + steps, before[1] + transient_seconds)
 
 
-def _session(corner, checked, models, slews, loads, folder, ngspice, counter):
+def _session(corner, checked, models, slews, loads, folder, ngspice, counter, step):
     plan = deck_module.plan(corner, checked)
     netlists = {cell.name: netlist for cell, netlist in checked}
     if not plan.instances:
         raw = session.Raw()
     else:
         counter.sessions += 1
-        raw = session.run(plan, netlists, models, slews, loads, folder, ngspice)
-        counter.transients += len(raw.points)
-        counter.operating_points += len(raw.leakage)
+        began = time.monotonic()
+        raw = session.run(plan, netlists, models, slews, loads, folder, ngspice, step)
+        counter.add(raw, time.monotonic() - began)
     return results_module.collect(plan, raw, slews, loads)
 
 
-def run_cells(corner, checked, models, slews, loads, folder, ngspice="ngspice", counter=None):
+def run_cells(corner, checked, models, slews, loads, folder, ngspice="ngspice", counter=None,
+              step=deck_module.STEP):
     """All checked cells in one session. If the session fails, each cell runs again alone, so that
     the failure names its cell and no other cell's results are lost."""
     counter = counter or Counter()
@@ -55,14 +85,14 @@ def run_cells(corner, checked, models, slews, loads, folder, ngspice="ngspice", 
     if not checked:
         return {}
     try:
-        return _session(corner, checked, models, slews, loads, folder / "all", ngspice, counter)
+        return _session(corner, checked, models, slews, loads, folder / "all", ngspice, counter, step)
     except SessionError as error:
         shared = error
     outcomes = {}
     for cell, netlist in checked:
         try:
             outcomes.update(_session(corner, [(cell, netlist)], models, slews, loads, folder / cell.name,
-                                     ngspice, counter))
+                                     ngspice, counter, step))
         except SessionError as error:
             outcomes[cell.name] = Failure(cell.name, f"{cell.name}: ngspice fails on this cell alone at "
                                                      f"{corner.name}: {error}")
@@ -78,7 +108,8 @@ def netlist_paths(cells, folder):
     return {cell.name: Path(folder) / f"{cell.name}.spice" for cell in cells}
 
 
-def characterise_corner(corner, cells, paths, folder, models, slews, loads, min_width, ngspice="ngspice"):
+def characterise_corner(corner, cells, paths, folder, models, slews, loads, min_width, ngspice="ngspice",
+                        step=deck_module.STEP):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -90,10 +121,10 @@ def characterise_corner(corner, cells, paths, folder, models, slews, loads, min_
         except netlist_module.NetlistError as error:
             failures[cell.name] = Failure(cell.name, str(error))
     counter = Counter()
-    outcomes = run_cells(corner, checked, models, slews, loads, folder, ngspice, counter)
+    outcomes = run_cells(corner, checked, models, slews, loads, folder, ngspice, counter, step)
     outcomes.update(failures)
     ordered = {cell.name: outcomes[cell.name] for cell in cells}
-    return CornerRun(corner, ordered, counter.transients, counter.operating_points, counter.sessions)
+    return CornerRun(corner, ordered, counter)
 
 
 def characterise(corners, cells, paths, folder, models, slews, loads, min_width, ngspice="ngspice"):

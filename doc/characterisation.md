@@ -4,7 +4,7 @@ The Liberty and Verilog views of the isthmus cells come from our own ngspice run
 
 ## Sessions
 
-Each corner is one ngspice session, started as its own process with one thread. The session loads the kit's combined models once and holds a bench for every arc of every cell, each with its own supply source, input ramp and load. A `.control` loop then walks the index grid with `alterparam` and `reset` and runs one transient per grid point, in which every bench switches at once. The corners run side by side.
+Each corner is one ngspice session, started as its own process with one thread. The session loads the kit's combined models once and holds a bench for every arc of every cell, each with its own supply source, input ramp and load. A `.control` loop then walks the index grid with `alterparam` and `reset` and runs one transient per grid point, in which every bench switches at once. The corners run side by side. The session solves its matrix with KLU, which gives the same delays and slews as ngspice's default solver in less time (see Profile below).
 
 An arc is an input, an output and a side state of the other inputs in which the input switches the output. xor2_1 has four: A with B low (positive unate), A with B high (negative unate), and the same for B. Each bench ties the cell's VPB to its own supply and VNB to ground, as a tap would. Each bench drives its input up at 0.05 ns and down again one ramp and one hold later. The hold is 0.5 ns plus 60 ps per fF of load, which lets the slowest cell settle at ss. One transient therefore gives the rising and the falling output of every arc.
 
@@ -14,10 +14,16 @@ An arc is an input, an output and a side state of the other inputs in which the 
 | Loads | 0.5, 1.5, 4, 10, 20, 40, 80 fF |
 | Delay threshold | 50% of the supply, input and output |
 | Slew thresholds | 20% and 80% of the supply |
-| Largest time step | 1 ps plus 0.25 ps per fF of load |
+| Largest time step | 1 ps plus 0.25 ps per fF of load, or 1 ps plus 1 ps per ns of input slew, whichever is larger |
 | Reference point, for Verilog delays and pin capacitance | 50 ps and 10 fF |
 
-The slews reach the kit's 1.5 ns transition limit, and the loads reach about eight of our inputs and a few hundred um of route. The largest time step was chosen against a run at 0.25 ps, on a 3 by 3 grid (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF) of inv_1, xor2_1 and xnor2_1 at both corners. With the step in the table, every delay and slew came within 0.25% of it. A step of 3 ps plus 0.5 ps per fF, which was tried first, put the fastest fall slew of inv_1 2.7% off. These comparison runs were scratch runs and are not committed.
+The slews reach the kit's 1.5 ns transition limit, and the loads reach about eight of our inputs and a few hundred um of route. The largest time step follows the slower of two edges. A heavy load slows the output edge, and a slow input ramp slows it too, though far less. With the step of the load alone, a 1.5 ns ramp into 0.5 fF took 2472 steps, against 1055 for a 10 ps ramp. ngspice's own truncation-error control does not lengthen the step between edges here, because the charges of these small nodes lie below its default `chgtol`, so the fixed step sets the count of every transient.
+
+## Accuracy of the time step
+
+`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`.
+
+In the `make test` run of 2026-12-20 below, the worst figure at tt was buf_2's fall slew at 1.5 ns and 80 fF, 0.273% off (267.70 ps against 266.97 ps), and at ss a21oi_1's B1 fall delay at 50 ps and 80 fF, 0.203% off. 468 figures were compared at each corner. The heavy loads have the least margin. Their step is as it was before the slew term came in, and the slew term was chosen where it leaves them alone. In scratch runs on the 3 by 3 grid at tt, which are not committed, a step that added the slew's share to the load's, rather than taking the larger, moved that buf_2 slew to 0.33% at 1 ps per ns and 0.29% at 1.5 ps per ns. Error here does not grow smoothly with the step, because it depends on where the time points fall against the 20% and 80% crossings. Against the same fine runs, 2 ps per ns on its own put xnor2_1's fall slew at 1.5 ns and 0.5 fF 0.43% off, and the step of the load alone gave 0.16% there and 0.27% for the buf_2 slew. Neither `method=gear` nor a 20 ps step under ngspice's truncation-error control with a tighter `chgtol`, `trtol` or `reltol` kept every figure within 0.3% in fewer steps.
 
 ## What each transient measures
 
