@@ -408,7 +408,7 @@ def test_each_transient_takes_about_its_window_over_the_largest_step(good_run):
     for (slew, load), (steps, _) in good_run.counter.effort.items():
         slew, load = float(slew), float(load)
         duration = deck.START + 2 * deck.window(slew, load) + deck.TAIL
-        step = max(deck.STEP.base + deck.STEP.per_farad * load, deck.STEP.base + deck.STEP.per_second * slew)
+        step = max(deck.STEP.base + deck.STEP.per_farad * load, deck.STEP.base + deck.STEP.per_slew * slew)
         assert duration / step <= steps <= duration / step * 1.05
     assert good_run.counter.time_steps == sum(steps for steps, _ in good_run.counter.effort.values())
     assert 0 < good_run.counter.reading_seconds < good_run.counter.session_seconds

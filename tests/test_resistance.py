@@ -128,3 +128,13 @@ def test_a_configuration_without_the_rc_setting_fails(tmp_path):
 def test_a_missing_configuration_fails(tmp_path):
     with pytest.raises(resistance.StudyError, match="cannot read .*nokit.toml"):
         resistance.extract_capacitance_only(tmp_path / "nokit.toml", tmp_path / "c")
+
+
+def test_a_project_without_its_layouts_fails_before_extracting(tmp_path):
+    config = tmp_path / "isthmus.toml"
+    config.write_text('[library]\nparasitics = "rc"\n')
+    for entry in ("cells", "lef", "verilog"):
+        (tmp_path / entry).mkdir()
+    with pytest.raises(resistance.StudyError, match="build/gds does not exist"):
+        resistance.extract_capacitance_only(config, tmp_path / "work" / "c", root=tmp_path)
+    assert not (tmp_path / "build" / "extracted").exists()

@@ -161,7 +161,7 @@ def against_tables(figures, library_group):
 
 def extract_capacitance_only(config, out, root=Path(".")):
     """Netlists from signoff extract with parasitics "c". signoff extract writes build/extracted under
-    the folder it runs in, so it runs in a project folder of its own under the output folder, which
+    the folder it runs in, so it runs in a project folder of its own beside the output folder, which
     links to the layouts and views and holds a copy of the configuration that differs in that one line.
     The rc netlists in build/extracted are never touched, and other steps may read them meanwhile."""
     try:

@@ -14,10 +14,11 @@ HOLD_PER_FARAD = 6e4
 @dataclass(frozen=True)
 class Step:
     """Largest time step of a transient, in s. It follows the slower of two edges, the output's under
-    its load and the input's ramp, each with a step that grows in proportion."""
+    its load and the input's ramp: base plus per_farad times the load in F, or base plus per_slew
+    times the input slew in s, whichever is larger."""
     base: float
     per_farad: float
-    per_second: float
+    per_slew: float
 
 
 # Against runs at FINE_STEP, these keep every delay and slew of a 3 by 3 grid at both corners within
@@ -210,7 +211,7 @@ def text(plan, netlists, models, slews, loads, step=STEP):
         f"    let edge = {START:.6g} + ramp + hold",
         "    let finish = edge + ramp + hold",
         f"    let step = {step.base:g} + $load * {step.per_farad:g}",
-        f"    let ramp_step = {step.base:g} + $slew * {step.per_second:g}",
+        f"    let ramp_step = {step.base:g} + $slew * {step.per_slew:g}",
         "    if ramp_step > step",
         "      let step = ramp_step",
         "    end",

@@ -89,7 +89,10 @@ def main(argv=None):
     except (ProfileError, spice.SpiceError, template_module.TemplateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print(f"Characterisation at {corner.name} with the largest step of {deck.STEP}")
+    step = deck.STEP
+    print(f"Characterisation at {corner.name}, the largest step {step.base * 1e12:g} ps plus "
+          f"{step.per_farad * 1e-3:g} ps per fF or {step.base * 1e12:g} ps plus {step.per_slew * 1e3:g} ps per ns "
+          f"of slew, whichever is larger")
     print("\n".join(lines))
     return 0
 

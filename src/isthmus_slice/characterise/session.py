@@ -12,7 +12,8 @@ from .deck import DONE, LEAKAGE_BEGIN, LEAKAGE_END, POINT_BEGIN, POINT_END
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 MEASURE_ERROR = re.compile(r"^Error: measure\s+(\w+)\s")
 MEASURE_FAILED = re.compile(r"^\s*meas\s+tran\s+(\w+)\s.*failed!\s*$")
-# ngspice's own counts, printed by rusage before each point's block and at the ends of the session
+# ngspice's own counts, which rusage prints after each transient and, for the elapsed time, before
+# the first operating point
 TIME_STEPS = re.compile(r"^Transient timepoints = (\d+)\s*$")
 TRANSIENT_SECONDS = re.compile(r"^Transient analysis time = (\S+)\s*$")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$")

@@ -25,7 +25,7 @@ Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`
 
 ## Characterisation
 
-The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. The run of `make test` on 2026-12-20 that made the committed Liberty took 49 transients and 2 operating points per corner, with fifteen arc benches in each transient, and 439 s of wall time for both corners on 8 cores. a21oi_1 adds five benches, three of them for B1's side states, and buf_2 one. Before those two cells, the nine benches of the first milestone took 237 s, and 45 s with capacitance only. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the balance bench and how a failing cell is isolated.
+The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. In the `.ci/run` of a clean clone on 2026-12-20, whose Liberty is the committed one, both corners took 229 s of wall time on 8 cores, with 49 transients and 2 operating points per corner and 17 benches in each transient. That misses our target of 200 s, which stays open in `signoff/pending`. The previous Liberty, with a time step that followed the load alone and ngspice's default solver, took 439 s. `make profile` shows where the time of one corner goes, and `make accuracy` holds every delay and slew of a 3 by 3 grid within 0.3% of runs at a fine fixed step. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the profile, the time step's accuracy, the balance bench and how a failing cell is isolated.
 
 | cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
 |---|---|---|
@@ -45,12 +45,14 @@ Two commands do all the set-up on a fresh machine. Both create a virtual environ
 
 ```
 make          # the main job: draw every cell, write LEF, extract, characterise, write Verilog, route the block
-make test     # unit tests, the list of open items, our own checks, then `signoff run`
+make test     # the list of open items, unit tests, our own checks, then `signoff run`
 ```
 
-Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules`, `crosscheck` and `resistance`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
+Both run their steps side by side through a second make with `JOBS` jobs (all cores by default), and every step writes folders of its own. In `make test` the unit tests, the routed block and the rule check run while the two corners are characterised, and the fine runs of the accuracy check start once the netlists are extracted, on `WORKERS` cores (all but two by default). `signoff run` starts only when every other step has passed, because its faults copy the project with its build folder. make's output comes step by step as each one ends, and a step that fails stops `make test` with make's line naming it, such as `make[1]: *** [Makefile:65: unit] Error 1`.
 
-`.ci/run` installs the system packages it needs and runs `make test`.
+Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
+
+`.ci/run` installs the system packages it needs and runs `make test`. On a clean clone of main on 2026-12-20, with `shared/` beside it and an empty HOME, it took 7 min 27 s on 8 cores. The corners' characterisation took 229 s of that and `signoff run` 148 s, of which its faults took 114 s.
 
 The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
 
@@ -58,11 +60,13 @@ The project needs these tools on the machine, where they are already installed: 
 
 Sign-off is the `signoff` command, which is installed and tested on the machine and which this project does not change. `make test` builds the cells, their views and the routed block, and runs `signoff run signoff/isthmus.toml` over everything that was just built. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints before the run. No release is cut while that list holds a row.
 
-`make rules` runs our own check of the kit rules that neither sign-off deck judges, `python -m isthmus_slice.uncoded_rules`, on every cell just built and on the routed block. It is not part of `signoff`. The kit's KLayout deck leaves these rules uncoded, or codes them only inside areaid.ce, which we never draw, and Magic's sky130A rules ignore npc and use implants only to type diffusion. The check holds npc around every poly licon (licon.15, licon.18) and away from every gate (npc.4), every poly licon 0.11 um from psdm (licon.9), the implants' enclosure of diffusion and tap and their space to the other type (n/psd.5a, n/psd.5b, n/psd.7, n/psd.9), implant area in the block (n/psd.10a, n/psd.10b), licon size and landing (licon.1, licon.4) and pins inside their drawing (x.5). npc width and space (npc.1, npc.2) and npc's space to diffusion licons (licon.13, which the KLayout deck calls licon.4) are held by the kit's KLayout deck in `signoff run`, so our check leaves them out. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads. Each violation is printed with its rule, its layout and its place in um. The check exits 1 on a violation and 2 when a layout can't be read. `make test` runs it after the unit tests and before `signoff run`. `doc/uncoded_rules.md` lists every rule that the KLayout deck leaves out and says which deck, or our check, holds it.
+`make rules` runs our own check of the kit rules that neither sign-off deck judges, `python -m isthmus_slice.uncoded_rules`, on every cell just built and on the routed block. It is not part of `signoff`. The kit's KLayout deck leaves these rules uncoded, or codes them only inside areaid.ce, which we never draw, and Magic's sky130A rules ignore npc and use implants only to type diffusion. The check holds npc around every poly licon (licon.15, licon.18) and away from every gate (npc.4), every poly licon 0.11 um from psdm (licon.9), the implants' enclosure of diffusion and tap and their space to the other type (n/psd.5a, n/psd.5b, n/psd.7, n/psd.9), implant area in the block (n/psd.10a, n/psd.10b), licon size and landing (licon.1, licon.4) and pins inside their drawing (x.5). npc width and space (npc.1, npc.2) and npc's space to diffusion licons (licon.13, which the KLayout deck calls licon.4) are held by the kit's KLayout deck in `signoff run`, so our check leaves them out. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads. Each violation is printed with its rule, its layout and its place in um. The check exits 1 on a violation and 2 when a layout can't be read. `make test` runs it once the routed block is built, and before `signoff run`. `doc/uncoded_rules.md` lists every rule that the KLayout deck leaves out and says which deck, or our check, holds it.
 
 `make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
 
-`make resistance` runs `python -m isthmus_slice.resistance`. It extracts the timed cells again with capacitance only, through a copy of the configuration that differs in that one setting, and runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
+`make resistance` runs `python -m isthmus_slice.resistance`. It extracts the timed cells again with capacitance only, in a project folder of its own under `build/resistance` that holds a copy of the configuration differing in that one setting, so that the rc netlists in `build/extracted` are never touched. It runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
+
+`make accuracy` runs `python -m isthmus_slice.characterise.accuracy compare`. It compares every delay and slew of the Liberty just built, on a 3 by 3 grid of the index at both corners, with the same figures from runs at a fixed 0.25 ps step that `make fine` makes, and exits 1 when any lies more than 0.3% apart. It exits 2 when a file or a timing group is missing or can't be read. It is our own check of the characteriser's time step, not part of `signoff`, and `make test` runs it before `signoff run`.
 
 `signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the corners' Liberty, the routed block, the balance bench, the rebuilt views and the planted faults.
 
@@ -79,7 +83,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | npc drawn 0.085 um around every poly licon by the template spec | `npc_enclosure_under_kit.patch` | `make rules`, which names licon.15 on inv_1 |
 | psdm started at 1.72 um by the template spec, 0.105 um from the poly licons | `psdm_bottom_low.patch` | `make rules`, which names licon.9 on inv_1 |
 | nsdm run up to 1.725 um by the template spec, 0.125 um from the pfet band | `nsdm_top_high.patch` | `make rules`, which names n/psd.7 on inv_1 |
-| the delays of a negative-unate arc left unswapped by the characteriser | `negative_arc_unswapped.patch` | the balance cross-check, which names inv_1's rise delay |
+| the delays of a negative-unate arc left unswapped by the characteriser, which the fault's build runs on inv_1 at tt alone | `negative_arc_unswapped.patch` | the balance cross-check, which names inv_1's rise delay |
 | the cells' mcon and via cuts left out of their LEF | `cuts_left_out_of_lef.patch` | `routed:drc/Magic`, where the router's vias break mcon.2 |
 | labels of inputs A1 and B1 of a21oi_1 swapped in the generator only | `a21oi_labels_swapped.patch` | `lvs:isthmus__a21oi_1` |
 | inputs A1 and B1 of a21oi_1 swapped in the schematic and the generator together | `a21oi_inputs_swapped.patch` | `logic:isthmus__a21oi_1`, since layout and schematic still agree |
@@ -90,7 +94,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|
 | `template/` | the template spec |
 | `cells/` | CDL schematics |
-| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the characteriser, the block's driver, our own rule check and the resistance study |
+| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the characteriser with its accuracy check and profile, the block's driver, our own rule check and the resistance study |
 | `flow/` | the test block's netlist, its Yosys script and its OpenROAD script |
 | `lef/` | generated LEF of every cell and of the site |
 | `lib/` | generated Liberty, one file per corner |

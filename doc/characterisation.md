@@ -17,13 +17,7 @@ An arc is an input, an output and a side state of the other inputs in which the 
 | Largest time step | 1 ps plus 0.25 ps per fF of load, or 1 ps plus 1 ps per ns of input slew, whichever is larger |
 | Reference point, for Verilog delays and pin capacitance | 50 ps and 10 fF |
 
-The slews reach the kit's 1.5 ns transition limit, and the loads reach about eight of our inputs and a few hundred um of route. The largest time step follows the slower of two edges. A heavy load slows the output edge, and a slow input ramp slows it too, though far less. With the step of the load alone, a 1.5 ns ramp into 0.5 fF took 2472 steps, against 1055 for a 10 ps ramp. ngspice's own truncation-error control does not lengthen the step between edges here, because the charges of these small nodes lie below its default `chgtol`, so the fixed step sets the count of every transient.
-
-## Accuracy of the time step
-
-`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`.
-
-In the `make test` run of 2026-12-20 below, the worst figure at tt was buf_2's fall slew at 1.5 ns and 80 fF, 0.273% off (267.70 ps against 266.97 ps), and at ss a21oi_1's B1 fall delay at 50 ps and 80 fF, 0.203% off. 468 figures were compared at each corner. The heavy loads have the least margin. Their step is as it was before the slew term came in, and the slew term was chosen where it leaves them alone. In scratch runs on the 3 by 3 grid at tt, which are not committed, a step that added the slew's share to the load's, rather than taking the larger, moved that buf_2 slew to 0.33% at 1 ps per ns and 0.29% at 1.5 ps per ns. Error here does not grow smoothly with the step, because it depends on where the time points fall against the 20% and 80% crossings. Against the same fine runs, 2 ps per ns on its own put xnor2_1's fall slew at 1.5 ns and 0.5 fF 0.43% off, and the step of the load alone gave 0.16% there and 0.27% for the buf_2 slew. Neither `method=gear` nor a 20 ps step under ngspice's truncation-error control with a tighter `chgtol`, `trtol` or `reltol` kept every figure within 0.3% in fewer steps.
+The slews reach the kit's 1.5 ns transition limit, and the loads reach about eight of our inputs and a few hundred um of route. The largest time step follows the slower of two edges. A heavy load slows the output edge, and a slow input ramp slows it too, though far less. With the step of the load alone, a 1.5 ns ramp into 0.5 fF took 2472 steps, against 1055 for a 10 ps ramp. ngspice's own truncation-error control never asks for a shorter step here, because the charges of these small nodes lie below its default `chgtol`, so the largest step sets the count of every transient.
 
 ## What each transient measures
 
@@ -51,13 +45,58 @@ The Liberty of each corner holds every cell that passed, and the command exits 1
 
 ## Runs
 
-`make test` on 2026-12-20 made the committed Liberty, from the rc netlists. Each corner was one session of 49 transients and 2 operating points, with the fifteen arc benches of inv_1, xor2_1, xnor2_1, a21oi_1 and buf_2 in every transient and conb_1 in the operating points. Both corners took 439 s of wall time together, on a machine with 8 cores. Before a21oi_1 and buf_2, the nine benches of the first three cells took 237 s, and 45 s on the capacitance-only netlists. The difference is the resistors' extra nodes, about 50 in each of xor2_1 and xnor2_1. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
+The `.ci/run` of a clean clone of main on 2026-12-20, on a machine with 8 cores, built the Liberty that is committed, byte for byte. Each corner was one session of 49 transients and 2 operating points. Every transient holds 17 benches, which are the fifteen arcs of inv_1, xor2_1, xnor2_1, a21oi_1 and buf_2, conb_1's static bench and a21oi_1's bench for A1 = A2 = B1 = 1. Both corners took 229 s of wall time together. The tt session spent 17.2 s reading the deck and models and 189 s in transients of 51571 time steps, and the ss session 16.3 s and 194 s. The other steps of `make test` ran beside them, and the same tt session took 206 s on an idle machine (see Profile). The previous Liberty, made with the step of the load alone and ngspice's default solver, took 439 s in the `make test` run of 2026-12-20 that made it. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
+
+Our target for both corners is 200 s, and it is not met. It stays open in `signoff/pending`.
+
+## Profile
+
+`make profile` runs the tt session as `make characterise` does, then each cell that has benches in a session of its own, and prints where the time goes. The run of 2026-12-20 on an idle machine with 8 cores gave these figures. The whole session took 206.0 s. Of that, 9.6 s went to reading the deck and the kit's models, 179.5 s to 49 transients of 51571 time steps (3.48 ms a step), and 16.9 s to the operating points, the resets between transients and the measurements.
+
+| Cell | Benches | Transients alone | Per bench |
+|---|---|---|---|
+| inv_1 | 1 | 1.4 s | 1.37 s |
+| conb_1 | 1 | 1.4 s | 1.41 s |
+| xor2_1 | 4 | 31.5 s | 7.87 s |
+| xnor2_1 | 4 | 34.1 s | 8.53 s |
+| a21oi_1 | 6 | 29.6 s | 4.93 s |
+| buf_2 | 1 | 3.8 s | 3.78 s |
+
+Each transient takes its window over the largest step, with a few more steps at the ramps' corners, whoever is in the session. The counts of the whole session are below, by input slew (ns) down and load (fF) across.
+
+| Slew | 0.5 | 1.5 | 4 | 10 | 20 | 40 | 80 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 1055 | 954 | 811 | 682 | 605 | 561 | 532 |
+| 0.025 | 1099 | 990 | 837 | 696 | 613 | 562 | 532 |
+| 0.05 | 1173 | 1052 | 879 | 720 | 627 | 570 | 536 |
+| 0.1 | 1321 | 1172 | 961 | 768 | 655 | 584 | 544 |
+| 0.25 | 1590 | 1536 | 1211 | 910 | 737 | 630 | 568 |
+| 0.6 | 1976 | 2051 | 1795 | 1244 | 933 | 736 | 624 |
+| 1.5 | 2472 | 2520 | 2640 | 2100 | 1433 | 1008 | 766 |
+
+Most of each window is the hold, in which the outputs have settled and the step stays at its largest. The hold is still needed. In a scratch run at ss, the slowest output ended its window 0.38% of the supply from its rail at 80 fF and 0.18% at 0.5 fF, where the settle check allows 2%, and xor3_1, which is slower than any cell today, must settle in the same window.
+
+The profile points at the shared session. Apart, the cells spend 101.8 s in transients of the same steps, and together 179.5 s, 1.76 times as long. In scratch runs on the 3 by 3 grid of the accuracy check, the shared circuit took 6% more Newton iterations than each of xor2_1, xnor2_1 and a21oi_1 apart, and about a third more time per iteration in evaluating its devices than those three together. One session per corner, which reads the models once, is the rule we keep, so that time stays. By the figures above, sessions of their own would take about 102 s of transients at tt, plus 6 to 8 s of reading the models for every cell.
+
+These changes were made where the profile points, and were compared in scratch runs on the 3 by 3 grid at tt, which are not committed:
+
+- KLU, in place of ngspice's default Sparse solver, gave the same delays and slews to every printed digit and took 51 s of transients against 70 s.
+- The largest step follows slow input ramps as well as heavy loads (see Accuracy of the time step), which took the steps of a corner from 58604 to 51571.
+- Replacing `alterparam` and `reset` by `alter` on each source and load made the transients 11% slower, so the resets stay.
+
+## Accuracy of the time step
+
+`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`.
+
+In the `.ci/run` of 2026-12-20 above, 468 figures were compared at each corner. The worst at tt was buf_2's fall slew at 1.5 ns and 80 fF, 0.273% off (267.70 ps against 266.97 ps), and at ss a21oi_1's B1 fall delay at 50 ps and 80 fF, 0.203% off (463.54 ps against 464.48 ps). The fine runs took 10 sessions and 1153 s of ngspice time, in 3.5 minutes of wall time beside the characterisation.
+
+The heavy loads have the least margin, and the slew's share of the step leaves them as they were. In the scratch runs on the 3 by 3 grid at tt, a step that added the slew's share to the load's, rather than taking the larger, put that buf_2 slew 0.33% off at 1 ps per ns and 0.29% off at 1.5 ps per ns. The error does not grow smoothly with the step, because it depends on where the time points fall against the 20% and 80% crossings. 2 ps per ns put xnor2_1's fall slew at 1.5 ns and 0.5 fF 0.43% off, where the step of the load alone gave 0.16%. With a largest step of 20 ps and a smaller `chgtol`, ngspice's truncation-error control came within 0.3% only with a tighter `reltol` as well, 0.30% off in 8731 steps for the nine points at 3e-4 and 0.20% off in 12706 at 1e-4, where our step takes about 10000. `method=gear` came 0.8% off.
 
 ## Resistance
 
-`make resistance` runs `python -m isthmus_slice.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only, through a copy of `signoff/isthmus.toml` in `build/resistance` that differs only in `parasitics = "c"`, and then extracts them with rc again. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
+`make resistance` runs `python -m isthmus_slice.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only. `signoff extract` writes `build/extracted` under the folder it runs in, so the study runs it in a project folder of its own, `build/resistance/project`, which links to the layouts and views and holds a copy of `signoff/isthmus.toml` that differs only in `parasitics = "c"`. The rc netlists in `build/extracted` are never touched, and the other steps of `make test` read them meanwhile. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
 
-The run of `make test` on 2026-12-20 gave these delays, in ps. buf_2 is run at 10 fF here like the others, not at the 20 fF of its balance row.
+The `make test` run of 2026-12-20 that made the table gave these delays, in ps, and the `.ci/run` of the same day under Runs gave the same. buf_2 is run at 10 fF here like the others, not at the 20 fF of its balance row.
 
 | Cell | Edge | c | rc | Change | rc, inputs ideal |
 |---|---|---|---|---|---|
