@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from isthmus_slice import spice
+from isthmus_slice.characterise import __main__ as command
 from isthmus_slice.characterise import deck, library, liberty, netlist, results, runner, session, verilog
 from isthmus_slice.characterise.library import CELLS, Cell
 
@@ -450,3 +451,12 @@ def test_a_shared_session_that_fails_while_every_cell_passes_alone_fails_every_c
     outcomes = runner.run_cells(tt, pairs, Path("none"), SLEWS, LOADS, tmp_path)
     assert all(isinstance(outcome, session.Failure) and "each cell passed alone" in outcome.message
                for outcome in outcomes.values())
+
+
+# Command line
+
+def test_a_corner_that_the_limits_do_not_hold_fails_before_any_session(tmp_path, capsys):
+    assert command.main(["--corners", "tt_025C_1v80", "nokit_corner", "--out", str(tmp_path / "lib"),
+                 "--work", str(tmp_path / "work")]) == 2
+    assert "the limits have no corner nokit_corner" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()

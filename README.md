@@ -25,7 +25,7 @@ Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`
 
 ## Characterisation
 
-The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. In the `.ci/run` of a clean clone on 2026-12-20, whose Liberty is the committed one, both corners took 229 s of wall time on 8 cores, with 49 transients and 2 operating points per corner and 17 benches in each transient. That misses our target of 200 s, which stays open in `signoff/pending`. The previous Liberty, with a time step that followed the load alone and ngspice's default solver, took 439 s. `make profile` shows where the time of one corner goes, and `make accuracy` holds every delay and slew of a 3 by 3 grid within 0.3% of runs at a fine fixed step. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the profile, the time step's accuracy, the balance bench and how a failing cell is isolated.
+The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. In two runs of `.ci/run` on clean clones on 2026-12-20, of commits 8c73f71 and 429c368, both corners took 229 s and 304 s of wall time on 8 cores, with 49 transients and 2 operating points per corner and 17 benches in each transient. Both built the committed Liberty. The machine ran about a third slower in the second run, which took 260 s at tt for the same 51571 time steps that took 189 s in the first. Both miss our target of 200 s, which stays open in `signoff/pending`. The previous Liberty, with a time step that followed the load alone and ngspice's default solver, took 439 s. `make profile` shows where the time of one corner goes, and `make accuracy` holds every delay and slew of a 3 by 3 grid within 0.3% of runs at a fine fixed step. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the profile, the time step's accuracy, the balance bench and how a failing cell is isolated.
 
 | cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
 |---|---|---|
@@ -52,7 +52,7 @@ Both run their steps side by side through a second make with `JOBS` jobs (all co
 
 Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
 
-`.ci/run` installs the system packages it needs and runs `make test`. On a clean clone of main on 2026-12-20, with `shared/` beside it and an empty HOME, it took 7 min 27 s on 8 cores. The corners' characterisation took 229 s of that and `signoff run` 148 s, of which its faults took 114 s.
+`.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores. The corners' characterisation took 229 s and 304 s of that, and `signoff run` 148 s and 145 s, of which its faults took 114 s and 107 s. In a `.ci/run` of commit 07eb447 on the same day, before the negative-arc fault's build was narrowed to inv_1 at tt, the faults took 565 s, most of it in that build's characterisation of every cell at both corners.
 
 The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
 

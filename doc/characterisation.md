@@ -45,9 +45,9 @@ The Liberty of each corner holds every cell that passed, and the command exits 1
 
 ## Runs
 
-The `.ci/run` of a clean clone of main on 2026-12-20, on a machine with 8 cores, built the Liberty that is committed, byte for byte. Each corner was one session of 49 transients and 2 operating points. Every transient holds 17 benches, which are the fifteen arcs of inv_1, xor2_1, xnor2_1, a21oi_1 and buf_2, conb_1's static bench and a21oi_1's bench for A1 = A2 = B1 = 1. Both corners took 229 s of wall time together. The tt session spent 17.2 s reading the deck and models and 189 s in transients of 51571 time steps, and the ss session 16.3 s and 194 s. The other steps of `make test` ran beside them, and the same tt session took 206 s on an idle machine (see Profile). The previous Liberty, made with the step of the load alone and ngspice's default solver, took 439 s in the `make test` run of 2026-12-20 that made it. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
+The `.ci/run` of a clean clone of commit 8c73f71 on 2026-12-20, on a machine with 8 cores, built the Liberty that is committed, byte for byte. Each corner was one session of 49 transients and 2 operating points. Every transient holds 17 benches, which are the fifteen arcs of inv_1, xor2_1, xnor2_1, a21oi_1 and buf_2, conb_1's static bench and a21oi_1's bench for A1 = A2 = B1 = 1. Both corners took 229 s of wall time together. The tt session spent 17.2 s reading the deck and models and 189 s in transients of 51571 time steps, and the ss session 16.3 s and 194 s. The other steps of `make test` ran beside them, and the same tt session took 206 s on an idle machine (see Profile). A second `.ci/run`, of commit 429c368 on the same day, took 304 s for both corners, and 260 s of transients at tt for the same steps. The machine ran about a third slower then, as the unit tests show too (170 s against 137 s). The previous Liberty, made with the step of the load alone and ngspice's default solver, took 439 s in the `make test` run of 2026-12-20 that made it. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
 
-Our target for both corners is 200 s, and it is not met. It stays open in `signoff/pending`.
+Our target for both corners is 200 s, and neither run met it. It stays open in `signoff/pending`.
 
 ## Profile
 
@@ -88,7 +88,7 @@ These changes were made where the profile points, and were compared in scratch r
 
 `make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`.
 
-In the `.ci/run` of 2026-12-20 above, 468 figures were compared at each corner. The worst at tt was buf_2's fall slew at 1.5 ns and 80 fF, 0.273% off (267.70 ps against 266.97 ps), and at ss a21oi_1's B1 fall delay at 50 ps and 80 fF, 0.203% off (463.54 ps against 464.48 ps). The fine runs took 10 sessions and 1153 s of ngspice time, in 3.5 minutes of wall time beside the characterisation.
+In both `.ci/run` runs above, 468 figures were compared at each corner, with the same result. The worst at tt was buf_2's fall slew at 1.5 ns and 80 fF, 0.273% off (267.70 ps against 266.97 ps), and at ss a21oi_1's B1 fall delay at 50 ps and 80 fF, 0.203% off (463.54 ps against 464.48 ps). In the first run the fine runs took 10 sessions and 1153 s of ngspice time, in 3.5 minutes of wall time beside the characterisation.
 
 The heavy loads have the least margin, and the slew's share of the step leaves them as they were. In the scratch runs on the 3 by 3 grid at tt, a step that added the slew's share to the load's, rather than taking the larger, put that buf_2 slew 0.33% off at 1 ps per ns and 0.29% off at 1.5 ps per ns. The error does not grow smoothly with the step, because it depends on where the time points fall against the 20% and 80% crossings. 2 ps per ns put xnor2_1's fall slew at 1.5 ns and 0.5 fF 0.43% off, where the step of the load alone gave 0.16%. With a largest step of 20 ps and a smaller `chgtol`, ngspice's truncation-error control came within 0.3% only with a tighter `reltol` as well, 0.30% off in 8731 steps for the nine points at 3e-4 and 0.20% off in 12706 at 1e-4, where our step takes about 10000. `method=gear` came 0.8% off.
 
