@@ -460,3 +460,11 @@ def test_a_corner_that_the_limits_do_not_hold_fails_before_any_session(tmp_path,
                  "--work", str(tmp_path / "work")]) == 2
     assert "the limits have no corner nokit_corner" in capsys.readouterr().err
     assert not (tmp_path / "work").exists()
+
+
+def test_corners_by_name_come_in_the_order_given(tt):
+    corners = spice.corners(spice.read_limits())
+    names = [corner.name for corner in corners]
+    assert [corner.name for corner in spice.named(corners, names[::-1])] == names[::-1]
+    with pytest.raises(spice.SpiceError, match="no corner nokit_corner"):
+        spice.named(corners, ["nokit_corner"])

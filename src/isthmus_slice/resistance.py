@@ -10,7 +10,7 @@ from pathlib import Path
 from . import spice, template as template_module
 from .balance_check import CheckError, liberty_delays
 from .characterise import liberty, runner
-from .characterise.library import CELLS, REFERENCE_LOAD, REFERENCE_SLEW, arcs
+from .characterise.library import CELLS, REFERENCE_LOAD, REFERENCE_SLEW, TIMED
 from .characterise.session import Failure
 
 CONFIG = Path("signoff/isthmus.toml")
@@ -18,8 +18,6 @@ CONFIG = Path("signoff/isthmus.toml")
 LINKED = ("cells", "lef", "verilog", "build/gds", "signoff/isthmus.limits.toml")
 RC_SETTING = 'parasitics = "rc"'
 C_SETTING = 'parasitics = "c"'
-# Cells whose delay the study reports, those with arcs
-TIMED = [name for name, cell in CELLS.items() if arcs(cell)]
 # The rc figures must equal the characteriser's tables within this, as signoff's arcs check asks
 TABLE_TOLERANCE_PCT = 5.0
 VARIANTS = ("c", "rc", "rc_ideal_inputs")

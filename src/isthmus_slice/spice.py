@@ -57,6 +57,15 @@ def corners(limits):
         raise SpiceError(f"the limits' [[corner]] tables are incomplete ({error})") from None
 
 
+def named(corners, names):
+    """The corners of these names, in the order given."""
+    known = {corner.name: corner for corner in corners}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise SpiceError(f"the limits have no corner {', '.join(unknown)}")
+    return [known[name] for name in names]
+
+
 # Kit and simulator
 
 def model_library(pdk_root=None, kit=KIT):

@@ -31,11 +31,7 @@ def main(argv=None):
             raise spice.SpiceError("ngspice is not on the PATH")
         corners = spice.corners(spice.read_limits(arguments.limits))
         if arguments.corners is not None:
-            known = {corner.name: corner for corner in corners}
-            unknown = [name for name in arguments.corners if name not in known]
-            if unknown:
-                raise spice.SpiceError(f"the limits have no corner {', '.join(unknown)}")
-            corners = [known[name] for name in arguments.corners]
+            corners = spice.named(corners, arguments.corners)
         models = spice.model_library()
         min_width = template_module.load().devices.min_width
     except (spice.SpiceError, template_module.TemplateError) as error:

@@ -17,7 +17,6 @@ SLEWS = (0.01, 0.05, 1.5)
 LOADS = (0.0005, 0.01, 0.08)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TOLERANCE_PCT = 0.3
-TIMED = [name for name, cell in library.CELLS.items() if library.arcs(cell)]
 
 
 class AccuracyError(RuntimeError):
@@ -99,7 +98,7 @@ def _groups(library_group, cell_name, where):
     return found
 
 
-def deviations(corner_name, fine, characterised, cells=TIMED):
+def deviations(corner_name, fine, characterised, cells=library.TIMED):
     """Every delay and slew of the fine Liberty against the characteriser's at the same grid point."""
     found = []
     for cell_name in cells:
@@ -173,7 +172,7 @@ def main(argv=None):
             ngspice = shutil.which("ngspice")
             if ngspice is None:
                 raise AccuracyError("ngspice is not on the PATH")
-            cells = [library.CELLS[name] for name in TIMED]
+            cells = [library.CELLS[name] for name in library.TIMED]
             fine_runs(corners, cells, arguments.netlists, arguments.fine, spice.model_library(),
                       template_module.load().devices.min_width, ngspice, arguments.workers)
             return 0

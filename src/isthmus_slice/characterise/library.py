@@ -141,6 +141,10 @@ def input_states(cell):
     return states(cell.inputs)
 
 
+# Cells with arcs, whose delays the studies and checks of the time step report
+TIMED = [name for name, cell in CELLS.items() if arcs(cell)]
+
+
 # Area from the committed LEF
 
 SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.MULTILINE)

@@ -75,10 +75,7 @@ def main(argv=None):
         ngspice = shutil.which("ngspice")
         if ngspice is None:
             raise ProfileError("ngspice is not on the PATH")
-        corners = {corner.name: corner for corner in spice.corners(spice.read_limits())}
-        if arguments.corner not in corners:
-            raise ProfileError(f"the limits have no corner {arguments.corner}")
-        corner = corners[arguments.corner]
+        [corner] = spice.named(spice.corners(spice.read_limits()), [arguments.corner])
         models = spice.model_library()
         min_width = template_module.load().devices.min_width
         work = Path(arguments.work)
