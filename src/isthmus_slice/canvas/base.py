@@ -124,7 +124,7 @@ class Canvas:
         self.labels.append(Label(net, layer, (box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2))
 
     # Cell frame
-    def frame(self, tap_cell=False):
+    def frame(self, tap_cell=False, psdm_notches=(), notch_half_width=0):
         template = self.template
         width, height = self.width, self.height
         self.rect(Box("boundary", 0, 0, width, height))
@@ -148,7 +148,7 @@ class Canvas:
             self.rect(Box("psdm", 0, height - over, width, height + over))
         else:
             self.rect(Box("nsdm", 0, -over, width, nsdm_top))
-            self.rect(Box("psdm", 0, psdm_bottom, width, height + over))
+            self._psdm(psdm_bottom, height + over, sorted(psdm_notches), notch_half_width)
 
         rails = template.rails
         half_met1 = nm(rails.met1_width) // 2
@@ -172,6 +172,22 @@ class Canvas:
             x = self.column_x(1)
             for net, layer, y in (("VNB", "pwell", 0), ("VPB", "nwell", height)):
                 self.pin(net, layer, Box(layer, x - half, y - half, x + half, y + half))
+
+    def _psdm(self, bottom, top, notches, half_width):
+        """psdm over the pfets, cut back from the top over each (x, y) of notches, where a poly
+        licon above the pfets needs it kept away."""
+        if not notches:
+            self.rect(Box("psdm", 0, bottom, self.width, top))
+            return
+        floor = min(y for _, y in notches)
+        self.rect(Box("psdm", 0, bottom, self.width, floor))
+        left = 0
+        for x, y in notches:
+            self.rect(Box("psdm", left, floor, x - half_width, top))
+            if y > floor:
+                self.rect(Box("psdm", x - half_width, floor, x + half_width, y))
+            left = x + half_width
+        self.rect(Box("psdm", left, floor, self.width, top))
 
     # Output
     def write_gds(self, path):
