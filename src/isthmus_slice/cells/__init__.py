@@ -1,6 +1,6 @@
 from importlib import import_module
 
-NAMES = ["inv_1", "tap_1", "conb_1", "xor2_1", "xnor2_1", "a21oi_1", "buf_2", "fill_1"]
+NAMES = ["inv_1", "tap_1", "conb_1", "xor2_1", "xnor2_1", "a21oi_1", "buf_2", "fill_1", "xor2_2", "xnor2_2"]
 
 
 def generator(short_name):

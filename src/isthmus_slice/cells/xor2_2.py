@@ -1,0 +1,13 @@
+from . import exclusive_double
+
+SITES = exclusive_double.SITES
+PINS = {"A": "INPUT", "B": "INPUT", "X": "OUTPUT"}
+
+# Both rows are wider than in xor2_1, because the single NOR2 drives the doubled output stage.
+# Widths from the schematic study in doc/template.md.
+NFET_WIDTH = 0.65
+PFET_WIDTH = 1.4
+
+
+def draw(canvas):
+    return exclusive_double.draw(canvas, "X", "n", NFET_WIDTH, PFET_WIDTH)
