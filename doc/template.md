@@ -162,7 +162,7 @@ The NAND2-like nfet stack misses the target at tt_025C_1v80, with 34.4%. Folded 
 
 ## Cells with several gates
 
-A finger is one site wide, so a cell of n sites has room for n - 2 gate columns in one row of diffusion. The first contact sits on column 2 and the last on column 2n - 2, which keeps the diffusion 0.145 from both sides. xor2_1 and xnor2_1 use all five gate columns of their seven sites, and conb_1 uses two of its four. a21oi_1 and buf_2 have three gates in a row, so they take five sites where the kit's take four. The kit fits three gates into 1.84 because its contacted pitch is not tied to a site, and ours is.
+A finger is one site wide, so a cell of n sites has room for n - 2 gate columns in one row of diffusion. The first contact sits on column 2 and the last on column 2n - 2, which keeps the diffusion 0.145 from both sides. xor2_1 and xnor2_1 use all five gate columns of their seven sites, xor2_2 and xnor2_2 all eight of their ten, and conb_1 uses two of its four. a21oi_1 and buf_2 have three gates in a row, so they take five sites where the kit's take four. The kit fits three gates into 1.84 because its contacted pitch is not tied to a site, and ours is.
 
 The gate-contact row is where most of the trouble is. Two poly pads on neighbouring gate columns are only 0.13 apart, and poly.2 asks for 0.21. The generators use three ways round this.
 
@@ -197,3 +197,36 @@ The jump between 0.60 and 0.65 is the model bins of nfet_01v8. The cell is drawn
 buf_2 is an inverter of the unit widths driving an inverter of two unit fingers. Both rows run N, A, rail, N, X, N, rail, where N is the first stage's output. N climbs past the A pad in li1 on column 1, and reaches its gate contact in met1 along the horizontal track at 2.21. The output crosses the gate-contact row in li1 on column 6, over the poly run that joins the second stage's gates.
 
 fill_1 is one site of wells, implants and rails with the body ports VPB and VNB and no device. The routed block fills its gaps with it, and its tap rule is then judged on the spacing that tapcell gives.
+
+## xor2_2 and xnor2_2
+
+The drive-2 cells keep the circuits of xor2_1 and xnor2_1 and double the output stage in fingers. The two-input gate N (the NOR2 of the XOR, the NAND2 of the XNOR) stays single, and the AOI21 or OAI21 gets two fingers of each device. That makes sixteen transistors in one row of eight gates on each side, ten sites wide, where the kit's cells take thirteen. The gates run B, A, N, B, A, A, B, N from column 3 to column 17. The nfet row of xor2_2 runs VGND, B, N, A, VGND, N, X, B, open, A, VGND, A, open, B, X, N, VGND, so the NOR2's parallel pair comes first and the two series pairs of the AOI21 are mirrored about the middle rail contact. The pfet row runs N, B, open, A, VPWR, N, P, B, X, A, P, A, X, B, P, N, VPWR, where P is the node between the pfets of N and the parallel pfets of A and B. xnor2_2 is the dual, with the two rows swapped and the rails exchanged.
+
+We call the row with the rail contacts the rail row and the other the stack row, as in the _1 cells. N and both halves of the output cross between them in li1, each straight along its own contact column. N leaves its rail-row contact on column 4 and meets its stack-row contact on column 2 along that contact's inner end, and the pad of the first N gate (column 7) runs to it along the gate-contact row. The output's stack-row contacts on columns 10 and 14 each cross over the rail row's open column below or above them and meet the rail-row output contact beside them, on column 8 or 16. The two halves of the output are joined in met1 across the rail row, and the second N gate (column 17) is reached in met1 along the track two tracks off the gate-contact row into the stack row, at 2.21 in xor2_2 and 0.85 in xnor2_2. P is joined in li1 around the ends of the output strips, as in the _1 cells.
+
+The crossings on columns 4, 10 and 14 leave no room for a contact on the gates beside them. A's gates (columns 5, 11 and 13) are joined under the nfets, and its contact sits on column 12, on a poly run across the gates of columns 11 and 13. B's gates (columns 3, 9 and 15) are joined over the pfets, and its contact is led along the gate-contact row in poly to the left of its first gate, 0.09 in from column 1, so that its npc keeps 0.135 from the cell's side. B's bridge spans twelve columns, and the resistance study, run with `python -m isthmus_slice.resistance` on 2026-12-20, gives 2578 ohm from B's pin to its farthest gate in xor2_2, against 2132 ohm in xor2_1. The met1 of both cells comes no closer than 0.41 to an input pad, which leaves room for an mcon and its met1 on each pad.
+
+A schematic study of both cells in ngspice on 2026-12-20 chose the widths, at both corners with 20 fF and a 50 ps ramp over all eight arcs and side states. Each diffusion was given the area and perimeter of a contacted one 0.29 long, as in the template's sweep. The study was a one-off script and is not kept in the project. Each row has one width, since a row is one diffusion. The single two-input gate drives twice the gate load of the _1 cell, and its output N is on every slowest path, so we widened both rows beyond the _1 widths to speed it up. The bridges allow nfets up to 0.66 and pfets up to 1.63. The table gives the worst rise and fall in ps.
+
+| cell | nfets | pfets | rise tt | fall tt | imbalance tt | rise ss | fall ss | imbalance ss |
+|---|---|---|---|---|---|---|---|---|
+| xor2_2 | 0.52 | 1.5 | 194.2 | 202.0 | 3.9% | 273.1 | 294.2 | 7.5% |
+| xor2_2 | 0.60 | 1.4 | 193.1 | 195.1 | 1.1% | 267.9 | 280.1 | 4.5% |
+| xor2_2 | 0.65 | 1.3 | 197.4 | 192.9 | 2.3% | 270.2 | 276.0 | 2.1% |
+| xor2_2 (drawn) | 0.65 | 1.4 | 190.5 | 191.5 | 0.5% | 263.4 | 274.1 | 4.0% |
+| xor2_2 | 0.65 | 1.5 | 186.1 | 190.6 | 2.4% | 258.0 | 272.7 | 5.6% |
+| xnor2_2 | 0.60 | 1.1 | 166.5 | 162.0 | 2.7% | 237.1 | 242.2 | 2.1% |
+| xnor2_2 | 0.65 | 1.2 | 156.9 | 155.2 | 1.1% | 228.1 | 230.2 | 0.9% |
+| xnor2_2 (drawn) | 0.65 | 1.3 | 153.5 | 154.0 | 0.3% | 226.2 | 229.0 | 1.2% |
+| xnor2_2 | 0.65 | 1.4 | 152.0 | 153.1 | 0.8% | 225.2 | 228.2 | 1.3% |
+
+The first row of each cell has the _1 cell's widths. Doubling the two-input gate as well would take twelve sites. With xor2_1's widths, that xor2_2 had a worst delay of 179.3 ps at tt, about 6% less than the 191.5 ps of the drawn one.
+
+On the rc netlists that `signoff extract signoff/isthmus.toml` wrote on 2026-12-20, a deck of the balance bench's conditions (50 ps ramp, 20 fF, every arc and side state) gave the figures below with ngspice-45. The deck was written for this check and is not kept. The same deck, with xor2_1 and xnor2_1 at 10 fF, gave their figures of the characterisation notes to the tenth of a percent. The balance bench has no bench for the drive-2 cells yet, so their rows stay open in sign-off.
+
+| cell | worst rise tt | worst fall tt | imbalance tt | worst rise ss | worst fall ss | imbalance ss |
+|---|---|---|---|---|---|---|
+| isthmus__xor2_2 | 220.4 ps | 224.9 ps | 2.0% | 293.5 ps | 314.1 ps | 6.8% |
+| isthmus__xnor2_2 | 181.0 ps | 180.8 ps | 0.1% | 259.9 ps | 260.3 ps | 0.1% |
+
+In xor2_2 both worst edges pass the NOR2, with B rising while A is low for the rise and A falling while B is low for the fall. In xnor2_2 both pass the NAND2, with A rising while B is high for the rise and B falling while A is high for the fall.
