@@ -61,6 +61,72 @@ vbuf_a buf_a 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
 xbuf_a buf_a 0 0 vpwr vpwr buf_a_x isthmus__buf_2
 cbuf_a buf_a_x 0 {load2}
 
+* isthmus__xor2_2, each input in both states of the other
+vxor2_2_a_b0 xor2_2_a_b0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor2_2_a_b0 xor2_2_a_b0 0 0 0 vpwr vpwr xor2_2_a_b0_x isthmus__xor2_2
+cxor2_2_a_b0 xor2_2_a_b0_x 0 {load2}
+vxor2_2_a_b1 xor2_2_a_b1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor2_2_a_b1 xor2_2_a_b1 high 0 0 vpwr vpwr xor2_2_a_b1_x isthmus__xor2_2
+cxor2_2_a_b1 xor2_2_a_b1_x 0 {load2}
+vxor2_2_b_a0 xor2_2_b_a0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor2_2_b_a0 0 xor2_2_b_a0 0 0 vpwr vpwr xor2_2_b_a0_x isthmus__xor2_2
+cxor2_2_b_a0 xor2_2_b_a0_x 0 {load2}
+vxor2_2_b_a1 xor2_2_b_a1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor2_2_b_a1 high xor2_2_b_a1 0 0 vpwr vpwr xor2_2_b_a1_x isthmus__xor2_2
+cxor2_2_b_a1 xor2_2_b_a1_x 0 {load2}
+
+* isthmus__xnor2_2, each input in both states of the other
+vxnor2_2_a_b0 xnor2_2_a_b0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxnor2_2_a_b0 xnor2_2_a_b0 0 0 0 vpwr vpwr xnor2_2_a_b0_y isthmus__xnor2_2
+cxnor2_2_a_b0 xnor2_2_a_b0_y 0 {load2}
+vxnor2_2_a_b1 xnor2_2_a_b1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxnor2_2_a_b1 xnor2_2_a_b1 high 0 0 vpwr vpwr xnor2_2_a_b1_y isthmus__xnor2_2
+cxnor2_2_a_b1 xnor2_2_a_b1_y 0 {load2}
+vxnor2_2_b_a0 xnor2_2_b_a0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxnor2_2_b_a0 0 xnor2_2_b_a0 0 0 vpwr vpwr xnor2_2_b_a0_y isthmus__xnor2_2
+cxnor2_2_b_a0 xnor2_2_b_a0_y 0 {load2}
+vxnor2_2_b_a1 xnor2_2_b_a1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxnor2_2_b_a1 high xnor2_2_b_a1 0 0 vpwr vpwr xnor2_2_b_a1_y isthmus__xnor2_2
+cxnor2_2_b_a1 xnor2_2_b_a1_y 0 {load2}
+
+* isthmus__xor3_1, each input in all four states of the other two
+vxor3_a_b0c0 xor3_a_b0c0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_a_b0c0 xor3_a_b0c0 0 0 0 0 vpwr vpwr xor3_a_b0c0_x isthmus__xor3_1
+cxor3_a_b0c0 xor3_a_b0c0_x 0 {load}
+vxor3_a_b0c1 xor3_a_b0c1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_a_b0c1 xor3_a_b0c1 0 high 0 0 vpwr vpwr xor3_a_b0c1_x isthmus__xor3_1
+cxor3_a_b0c1 xor3_a_b0c1_x 0 {load}
+vxor3_a_b1c0 xor3_a_b1c0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_a_b1c0 xor3_a_b1c0 high 0 0 0 vpwr vpwr xor3_a_b1c0_x isthmus__xor3_1
+cxor3_a_b1c0 xor3_a_b1c0_x 0 {load}
+vxor3_a_b1c1 xor3_a_b1c1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_a_b1c1 xor3_a_b1c1 high high 0 0 vpwr vpwr xor3_a_b1c1_x isthmus__xor3_1
+cxor3_a_b1c1 xor3_a_b1c1_x 0 {load}
+vxor3_b_a0c0 xor3_b_a0c0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_b_a0c0 0 xor3_b_a0c0 0 0 0 vpwr vpwr xor3_b_a0c0_x isthmus__xor3_1
+cxor3_b_a0c0 xor3_b_a0c0_x 0 {load}
+vxor3_b_a0c1 xor3_b_a0c1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_b_a0c1 0 xor3_b_a0c1 high 0 0 vpwr vpwr xor3_b_a0c1_x isthmus__xor3_1
+cxor3_b_a0c1 xor3_b_a0c1_x 0 {load}
+vxor3_b_a1c0 xor3_b_a1c0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_b_a1c0 high xor3_b_a1c0 0 0 0 vpwr vpwr xor3_b_a1c0_x isthmus__xor3_1
+cxor3_b_a1c0 xor3_b_a1c0_x 0 {load}
+vxor3_b_a1c1 xor3_b_a1c1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_b_a1c1 high xor3_b_a1c1 high 0 0 vpwr vpwr xor3_b_a1c1_x isthmus__xor3_1
+cxor3_b_a1c1 xor3_b_a1c1_x 0 {load}
+vxor3_c_a0b0 xor3_c_a0b0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_c_a0b0 0 0 xor3_c_a0b0 0 0 vpwr vpwr xor3_c_a0b0_x isthmus__xor3_1
+cxor3_c_a0b0 xor3_c_a0b0_x 0 {load}
+vxor3_c_a0b1 xor3_c_a0b1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_c_a0b1 0 high xor3_c_a0b1 0 0 vpwr vpwr xor3_c_a0b1_x isthmus__xor3_1
+cxor3_c_a0b1 xor3_c_a0b1_x 0 {load}
+vxor3_c_a1b0 xor3_c_a1b0 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_c_a1b0 high 0 xor3_c_a1b0 0 0 vpwr vpwr xor3_c_a1b0_x isthmus__xor3_1
+cxor3_c_a1b0 xor3_c_a1b0_x 0 {load}
+vxor3_c_a1b1 xor3_c_a1b1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {edge+ramp} 0)
+xxor3_c_a1b1 high high xor3_c_a1b1 0 0 vpwr vpwr xor3_c_a1b1_x isthmus__xor3_1
+cxor3_c_a1b1 xor3_c_a1b1_x 0 {load}
+
 .tran 1p 6.2n
 
 * Output edges at 50% of the supply. A negative arc's output falls on the input's rising edge.
@@ -94,5 +160,45 @@ cbuf_a buf_a_x 0 {load2}
 .meas tran a21oi_1_b1_a11a20_rise trig v(a21oi_b1_a11a20) val=half fall=1 targ v(a21oi_b1_a11a20_y) val=half rise=1
 .meas tran buf_2_a_rise trig v(buf_a) val=half rise=1 targ v(buf_a_x) val=half rise=1
 .meas tran buf_2_a_fall trig v(buf_a) val=half fall=1 targ v(buf_a_x) val=half fall=1
+.meas tran xor2_2_a_b0_rise trig v(xor2_2_a_b0) val=half rise=1 targ v(xor2_2_a_b0_x) val=half rise=1
+.meas tran xor2_2_a_b0_fall trig v(xor2_2_a_b0) val=half fall=1 targ v(xor2_2_a_b0_x) val=half fall=1
+.meas tran xor2_2_a_b1_fall trig v(xor2_2_a_b1) val=half rise=1 targ v(xor2_2_a_b1_x) val=half fall=1
+.meas tran xor2_2_a_b1_rise trig v(xor2_2_a_b1) val=half fall=1 targ v(xor2_2_a_b1_x) val=half rise=1
+.meas tran xor2_2_b_a0_rise trig v(xor2_2_b_a0) val=half rise=1 targ v(xor2_2_b_a0_x) val=half rise=1
+.meas tran xor2_2_b_a0_fall trig v(xor2_2_b_a0) val=half fall=1 targ v(xor2_2_b_a0_x) val=half fall=1
+.meas tran xor2_2_b_a1_fall trig v(xor2_2_b_a1) val=half rise=1 targ v(xor2_2_b_a1_x) val=half fall=1
+.meas tran xor2_2_b_a1_rise trig v(xor2_2_b_a1) val=half fall=1 targ v(xor2_2_b_a1_x) val=half rise=1
+.meas tran xnor2_2_a_b0_fall trig v(xnor2_2_a_b0) val=half rise=1 targ v(xnor2_2_a_b0_y) val=half fall=1
+.meas tran xnor2_2_a_b0_rise trig v(xnor2_2_a_b0) val=half fall=1 targ v(xnor2_2_a_b0_y) val=half rise=1
+.meas tran xnor2_2_a_b1_rise trig v(xnor2_2_a_b1) val=half rise=1 targ v(xnor2_2_a_b1_y) val=half rise=1
+.meas tran xnor2_2_a_b1_fall trig v(xnor2_2_a_b1) val=half fall=1 targ v(xnor2_2_a_b1_y) val=half fall=1
+.meas tran xnor2_2_b_a0_fall trig v(xnor2_2_b_a0) val=half rise=1 targ v(xnor2_2_b_a0_y) val=half fall=1
+.meas tran xnor2_2_b_a0_rise trig v(xnor2_2_b_a0) val=half fall=1 targ v(xnor2_2_b_a0_y) val=half rise=1
+.meas tran xnor2_2_b_a1_rise trig v(xnor2_2_b_a1) val=half rise=1 targ v(xnor2_2_b_a1_y) val=half rise=1
+.meas tran xnor2_2_b_a1_fall trig v(xnor2_2_b_a1) val=half fall=1 targ v(xnor2_2_b_a1_y) val=half fall=1
+.meas tran xor3_1_a_b0c0_rise trig v(xor3_a_b0c0) val=half rise=1 targ v(xor3_a_b0c0_x) val=half rise=1
+.meas tran xor3_1_a_b0c0_fall trig v(xor3_a_b0c0) val=half fall=1 targ v(xor3_a_b0c0_x) val=half fall=1
+.meas tran xor3_1_a_b0c1_fall trig v(xor3_a_b0c1) val=half rise=1 targ v(xor3_a_b0c1_x) val=half fall=1
+.meas tran xor3_1_a_b0c1_rise trig v(xor3_a_b0c1) val=half fall=1 targ v(xor3_a_b0c1_x) val=half rise=1
+.meas tran xor3_1_a_b1c0_fall trig v(xor3_a_b1c0) val=half rise=1 targ v(xor3_a_b1c0_x) val=half fall=1
+.meas tran xor3_1_a_b1c0_rise trig v(xor3_a_b1c0) val=half fall=1 targ v(xor3_a_b1c0_x) val=half rise=1
+.meas tran xor3_1_a_b1c1_rise trig v(xor3_a_b1c1) val=half rise=1 targ v(xor3_a_b1c1_x) val=half rise=1
+.meas tran xor3_1_a_b1c1_fall trig v(xor3_a_b1c1) val=half fall=1 targ v(xor3_a_b1c1_x) val=half fall=1
+.meas tran xor3_1_b_a0c0_rise trig v(xor3_b_a0c0) val=half rise=1 targ v(xor3_b_a0c0_x) val=half rise=1
+.meas tran xor3_1_b_a0c0_fall trig v(xor3_b_a0c0) val=half fall=1 targ v(xor3_b_a0c0_x) val=half fall=1
+.meas tran xor3_1_b_a0c1_fall trig v(xor3_b_a0c1) val=half rise=1 targ v(xor3_b_a0c1_x) val=half fall=1
+.meas tran xor3_1_b_a0c1_rise trig v(xor3_b_a0c1) val=half fall=1 targ v(xor3_b_a0c1_x) val=half rise=1
+.meas tran xor3_1_b_a1c0_fall trig v(xor3_b_a1c0) val=half rise=1 targ v(xor3_b_a1c0_x) val=half fall=1
+.meas tran xor3_1_b_a1c0_rise trig v(xor3_b_a1c0) val=half fall=1 targ v(xor3_b_a1c0_x) val=half rise=1
+.meas tran xor3_1_b_a1c1_rise trig v(xor3_b_a1c1) val=half rise=1 targ v(xor3_b_a1c1_x) val=half rise=1
+.meas tran xor3_1_b_a1c1_fall trig v(xor3_b_a1c1) val=half fall=1 targ v(xor3_b_a1c1_x) val=half fall=1
+.meas tran xor3_1_c_a0b0_rise trig v(xor3_c_a0b0) val=half rise=1 targ v(xor3_c_a0b0_x) val=half rise=1
+.meas tran xor3_1_c_a0b0_fall trig v(xor3_c_a0b0) val=half fall=1 targ v(xor3_c_a0b0_x) val=half fall=1
+.meas tran xor3_1_c_a0b1_fall trig v(xor3_c_a0b1) val=half rise=1 targ v(xor3_c_a0b1_x) val=half fall=1
+.meas tran xor3_1_c_a0b1_rise trig v(xor3_c_a0b1) val=half fall=1 targ v(xor3_c_a0b1_x) val=half rise=1
+.meas tran xor3_1_c_a1b0_fall trig v(xor3_c_a1b0) val=half rise=1 targ v(xor3_c_a1b0_x) val=half fall=1
+.meas tran xor3_1_c_a1b0_rise trig v(xor3_c_a1b0) val=half fall=1 targ v(xor3_c_a1b0_x) val=half rise=1
+.meas tran xor3_1_c_a1b1_rise trig v(xor3_c_a1b1) val=half rise=1 targ v(xor3_c_a1b1_x) val=half rise=1
+.meas tran xor3_1_c_a1b1_fall trig v(xor3_c_a1b1) val=half fall=1 targ v(xor3_c_a1b1_x) val=half fall=1
 
 .end

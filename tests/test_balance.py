@@ -1,3 +1,4 @@
+import itertools
 import re
 from pathlib import Path
 
@@ -21,6 +22,23 @@ A21OI_DELAYS = {"a21oi_1_a1_a21b10_rise": 138e-12, "a21oi_1_a1_a21b10_fall": 123
                 "a21oi_1_b1_a10a21_rise": 117e-12, "a21oi_1_b1_a10a21_fall": 71e-12,
                 "a21oi_1_b1_a11a20_rise": 150e-12, "a21oi_1_b1_a11a20_fall": 71e-12}
 
+# Each pin's worst delay in each group of xor3_1's side states, keyed by how many of the other two
+# inputs are high. The spreads are 3, 4 and 2 ps, so the figure is 4 ps, C against B.
+XOR3_WORST = {0: {"A": 250e-12, "B": 253e-12, "C": 251e-12},
+              1: {"A": 262e-12, "B": 259e-12, "C": 263e-12},
+              2: {"A": 248e-12, "B": 249e-12, "C": 247e-12}}
+
+
+def xor3_delays(worst=XOR3_WORST):
+    """Bench delays in which each pin reaches its worst rising, in the first state of its group."""
+    values = {}
+    for count, pins in balance.side_groups().items():
+        for pin, members in pins.items():
+            for index, arc in enumerate(members):
+                values[balance.measurement(arc, "rise")] = worst[count][pin] - index * 4e-12
+                values[balance.measurement(arc, "fall")] = worst[count][pin] - 6e-12
+    return values
+
 
 # The bench and its figure
 
@@ -35,6 +53,14 @@ def test_a_negative_arc_measures_its_fall_on_the_rising_input():
     assert re.search(r"^\.meas tran inv_1_a_fall trig v\(inv_a\) val=half rise=1 targ v\(inv_a_y\) val=half fall=1",
                      text, re.MULTILINE)
     assert re.search(r"^\.meas tran xor2_1_a_b1_fall trig v\(xor_a_b1\) val=half rise=1 ", text, re.MULTILINE)
+    assert re.search(r"^\.meas tran xor3_1_a_b0c1_fall trig v\(xor3_a_b0c1\) val=half rise=1 ", text, re.MULTILINE)
+
+
+def test_each_cell_drives_the_load_of_its_drive_strength():
+    text = DECK.read_text()
+    for short, load in (("xor2_2", "load2"), ("xnor2_2", "load2"), ("xor3", "load")):
+        loads = re.findall(rf"^c{short}_\w+ \w+ 0 \{{(\w+)\}}$", text, re.MULTILINE)
+        assert loads and set(loads) == {load}
 
 
 def test_imbalance_by_the_limits_definition():
@@ -80,18 +106,99 @@ def test_a_missing_log_fails(tmp_path):
     assert balance.main([str(tmp_path)]) == 1
 
 
-def test_a_complete_log_prints_every_figure(tmp_path, capsys):
+def complete_log(folder, xor3_worst=XOR3_WORST):
     lines = [f"{name} = {value:g} targ= 1e-10 trig= 1e-10" for name, value in XOR_DELAYS.items()]
     lines += ["inv_1_a_rise = 8.1e-11", "inv_1_a_fall = 7.1e-11"]
-    lines += [f"{name.replace('xor2_1', 'xnor2_1')} = {value:g}" for name, value in XOR_DELAYS.items()]
+    for short in ("xnor2_1", "xor2_2", "xnor2_2"):
+        lines += [f"{name.replace('xor2_1', short)} = {value:g}" for name, value in XOR_DELAYS.items()]
     lines += [f"{name} = {value:g}" for name, value in A21OI_DELAYS.items()]
     lines += ["buf_2_a_rise = 1.07e-10", "buf_2_a_fall = 1.15e-10"]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    lines += [f"{name} = {value:.6g}" for name, value in xor3_delays(xor3_worst).items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_a_complete_log_prints_every_figure(tmp_path, capsys):
+    complete_log(tmp_path)
     assert balance.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert re.search(r"^inv_1_imbalance_pct = 13\.\d+$", printed, re.MULTILINE)
     assert re.search(r"^a21oi_1_imbalance_pct = 16\.\d+$", printed, re.MULTILINE)
     assert re.search(r"^buf_2_imbalance_pct = 7\.\d+$", printed, re.MULTILINE)
+    assert re.search(r"^xor2_2_imbalance_pct = 5\.\d+$", printed, re.MULTILINE)
+    assert re.search(r"^xor3_1_imbalance_pct = \d", printed, re.MULTILINE)
+    assert ("xor3_1: widest spread with one other input high, slowest pin C (xor3_1_c_a0b1_rise), "
+            "fastest pin B (xor3_1_b_a0c1_rise)") in printed
+    assert re.search(r"^xor3_1_pin_spread_ps = 4\.000$", printed, re.MULTILINE)
+
+
+# Spread of xor3_1's delays over its inputs
+
+def test_each_pin_has_one_two_and_one_side_states_by_how_many_others_are_high():
+    groups = balance.side_groups()
+    assert list(groups) == [0, 1, 2]
+    for count, size in ((0, 1), (1, 2), (2, 1)):
+        assert sorted(groups[count]) == ["A", "B", "C"]
+        assert all(len(members) == size for members in groups[count].values())
+    assert [arc.side for arc in groups[1]["A"]] == [(("B", 0), ("C", 1)), (("B", 1), ("C", 0))]
+
+
+def test_the_slowest_and_fastest_pins_are_found_wherever_they_sit():
+    for delays in itertools.permutations((250e-12, 253e-12, 256e-12)):
+        pins = dict(zip("ABC", delays))
+        spread = balance.widest_spread({0: pins})
+        assert spread.seconds == pytest.approx(6e-12)
+        assert pins[spread.slowest] == 256e-12 and pins[spread.fastest] == 250e-12
+
+
+def test_the_widest_group_wins_in_either_order():
+    narrow = {"A": 250e-12, "B": 253e-12, "C": 251e-12}
+    wide = {"A": 262e-12, "B": 258e-12, "C": 260e-12}
+    for delays, group in (({0: narrow, 1: wide}, 1), ({0: wide, 1: narrow}, 0)):
+        spread = balance.widest_spread(delays)
+        assert (spread.group, spread.slowest, spread.fastest) == (group, "A", "B")
+        assert spread.seconds == pytest.approx(4e-12)
+
+
+def test_a_pin_takes_its_worst_state_and_edge_in_a_group_in_either_order():
+    values = xor3_delays()
+    assert balance.pin_delays(values)[1]["A"] == ("xor3_1_a_b0c1_rise", pytest.approx(262e-12))
+    slower = dict(values, xor3_1_a_b1c0_fall=270e-12)
+    assert balance.pin_delays(slower)[1]["A"] == ("xor3_1_a_b1c0_fall", 270e-12)
+    spread, slowest, fastest = balance.pin_spread(slower)
+    assert spread.seconds == pytest.approx(11e-12)
+    assert (slowest, fastest) == ("xor3_1_a_b1c0_fall", "xor3_1_b_a0c1_rise")
+
+
+def test_a_spread_just_past_the_limit_prints_past_it(tmp_path, capsys):
+    # signoff judges the row against 5 ps, so 5.001 ps must not print as 5
+    complete_log(tmp_path, {**XOR3_WORST, 1: {"A": 262e-12, "B": 259e-12, "C": 264.001e-12}})
+    assert balance.main([str(tmp_path)]) == 0
+    assert re.search(r"^xor3_1_pin_spread_ps = 5\.001$", capsys.readouterr().out, re.MULTILINE)
+
+
+def test_a_missing_spread_measurement_fails():
+    values = xor3_delays()
+    del values["xor3_1_c_a1b1_fall"]
+    with pytest.raises(balance.BalanceError, match="xor3_1_c_a1b1_fall"):
+        balance.pin_spread(values)
+
+
+def test_a_pin_that_the_bench_lacks_is_named():
+    values = {name: value for name, value in xor3_delays().items() if "_b_" not in name}
+    with pytest.raises(balance.BalanceError, match="no delay of pin B"):
+        balance.pin_spread(values)
+
+
+@pytest.mark.parametrize("garbled", ["banana", "nan", "-2.5e-10", "0"])
+def test_a_garbled_spread_measurement_prints_no_figure(tmp_path, capsys, garbled):
+    complete_log(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(re.sub(r"^xor3_1_b_a1c0_rise = \S+$", f"xor3_1_b_a1c0_rise = {garbled}", log.read_text(),
+                          flags=re.MULTILINE))
+    assert balance.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "pin_spread_ps" not in captured.out
+    assert "xor3_1_b_a1c0_rise" in captured.err
 
 
 # The second method, from the Liberty tables

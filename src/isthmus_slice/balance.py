@@ -2,13 +2,21 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise.library import CELLS, arcs
 from .spice import SpiceError
 
-# Cells with a balance row in the library's limits that are drawn so far
-BALANCED = ("isthmus__inv_1", "isthmus__xor2_1", "isthmus__xnor2_1", "isthmus__a21oi_1", "isthmus__buf_2")
+# Cells with a balance row in the library's limits
+BALANCED = ("isthmus__inv_1", "isthmus__xor2_1", "isthmus__xnor2_1", "isthmus__a21oi_1", "isthmus__buf_2",
+            "isthmus__xor2_2", "isthmus__xnor2_2", "isthmus__xor3_1")
+
+# The cell whose delays over its inputs the limits bound, and its groups of side states by how many
+# of the other inputs are high
+SPREAD_CELL = "isthmus__xor3_1"
+GROUPS = ("no other input high", "one other input high", "both other inputs high")
+EDGES = ("rise", "fall")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -33,7 +41,7 @@ def measurement(arc, edge):
 
 
 def measurements(cell_name):
-    return [measurement(arc, edge) for arc in arcs(CELLS[cell_name]) for edge in ("rise", "fall")]
+    return [measurement(arc, edge) for arc in arcs(CELLS[cell_name]) for edge in EDGES]
 
 
 def read(text):
@@ -69,6 +77,77 @@ def cell_figure(values, cell_name):
         raise BalanceError(f"{cell.short}: {error}") from None
 
 
+# Spread of the delays over the inputs
+
+@dataclass(frozen=True)
+class Spread:
+    seconds: float
+    group: int
+    slowest: str
+    fastest: str
+
+
+def high_count(side):
+    return sum(level for _, level in side)
+
+
+def side_groups(cell_name=SPREAD_CELL):
+    """Each pin's arcs by how many of the other inputs are high, {count: {pin: [arc, ...]}}."""
+    found = {}
+    for arc in arcs(CELLS[cell_name]):
+        found.setdefault(high_count(arc.side), {}).setdefault(arc.pin, []).append(arc)
+    return dict(sorted(found.items()))
+
+
+def check_pins(values, cell_name=SPREAD_CELL):
+    """Fails on a pin that the bench lacks, a missing measurement or one that is not a positive delay."""
+    cell = CELLS[cell_name]
+    for pin in cell.inputs:
+        names = [measurement(arc, edge) for arc in arcs(cell) if arc.pin == pin for edge in EDGES]
+        missing = [name for name in names if name not in values]
+        if missing and len(missing) == len(names):
+            raise BalanceError(f"{cell.short}: the bench has no delay of pin {pin}")
+        if missing:
+            raise BalanceError(f"{cell.short}: no delay {', '.join(missing)}")
+        for name in names:
+            if not math.isfinite(values[name]) or values[name] <= 0:
+                raise BalanceError(f"{cell.short}: delay {name} = {values[name]!r} is not a positive number")
+
+
+def pin_delays(values, cell_name=SPREAD_CELL):
+    """Each pin's worst delay over both edges in each group, {count: {pin: (measurement, s)}}."""
+    check_pins(values, cell_name)
+    return {count: {pin: worst(values, [measurement(arc, edge) for arc in members for edge in EDGES])
+                    for pin, members in pins.items()}
+            for count, pins in side_groups(cell_name).items()}
+
+
+def widest_spread(delays):
+    """The largest over the groups of the slowest pin's delay less the fastest's, from {count: {pin: s}}."""
+    if not delays:
+        raise BalanceError("no groups of side states to take a spread over")
+    found = []
+    for count, pins in sorted(delays.items()):
+        if len(pins) < 2:
+            raise BalanceError(f"with {GROUPS[count]} there are {len(pins)} pins, too few for a spread")
+        for pin, value in pins.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise BalanceError(f"pin {pin} with {GROUPS[count]} has delay {value!r}, not a positive number")
+        slowest = max(pins, key=pins.get)
+        fastest = min(pins, key=pins.get)
+        found.append(Spread(pins[slowest] - pins[fastest], count, slowest, fastest))
+    return max(found, key=lambda spread: spread.seconds)
+
+
+def pin_spread(values, cell_name=SPREAD_CELL):
+    """The locked pin spread figure, with the measurements of its slowest and fastest pins."""
+    delays = pin_delays(values, cell_name)
+    spread = widest_spread({count: {pin: value for pin, (_, value) in pins.items()}
+                            for count, pins in delays.items()})
+    pins = delays[spread.group]
+    return spread, pins[spread.slowest][0], pins[spread.fastest][0]
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
@@ -89,4 +168,13 @@ def main(argv=None):
             continue
         print(f"{short}: slowest rise {rise[0]}, slowest fall {fall[0]}")
         print(f"{short}_imbalance_pct = {figure:.3f}")
+    short = CELLS[SPREAD_CELL].short
+    try:
+        spread, slowest, fastest = pin_spread(values)
+    except BalanceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"{short}: widest spread with {GROUPS[spread.group]}, slowest pin {spread.slowest} ({slowest}), "
+          f"fastest pin {spread.fastest} ({fastest})")
+    print(f"{short}_pin_spread_ps = {spread.seconds * 1e12:.3f}")
     return 1 if failed else 0
