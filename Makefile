@@ -72,7 +72,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# inv_1's balance from the bench against the same figure from the tt tables
+# inv_1's balance and xor3_1's delays by pin from the bench against the same figures from the tt tables
 crosscheck: models
 	$(RUN) -m isthmus_slice.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
 

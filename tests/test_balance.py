@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from isthmus_slice import balance, balance_check
-from isthmus_slice.characterise import liberty
+from isthmus_slice.characterise import liberty, library
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "balance.sp"
@@ -250,3 +250,177 @@ def test_a_garbled_liberty_fails(tmp_path):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text("library (test) { cell (isthmus__inv_1) {")
     assert balance_check.main(["--log", str(log), "--lib", str(garbled)]) == 2
+
+
+# xor3_1 by pin and group of side states, against the Liberty tables
+
+CASES = ROOT / "tests" / "cases" / "balance"
+
+
+def case_values():
+    return balance.read((CASES / "run.log").read_text())
+
+
+def case_library():
+    return liberty.read((CASES / "tt.lib").read_text())
+
+
+def xor3_timings(library_group):
+    return library_group.child("cell", "isthmus__xor3_1").child("pin", "X").children("timing")
+
+
+def per_state_library(values, scale=None):
+    """xor3_1 with a timing group for each side state, its delays those of the bench unless scaled."""
+    scale = scale or {}
+    timings = []
+    for arc in library.arcs(library.CELLS["isthmus__xor3_1"]):
+        tables = []
+        for edge in balance.EDGES:
+            name = balance.measurement(arc, edge)
+            delay = (values[name] * scale.get(name, 1.0) + scale.get(f"{name}+", 0.0)) * 1e9
+            tables.append(f'cell_{edge} (t) {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.02"); '
+                          f'values ("{delay:.9f}, {delay:.9f}", "{delay:.9f}, {delay:.9f}"); }}')
+        timings.append(f'timing () {{ related_pin : "{arc.pin}"; when : "{library.condition(arc.side)}"; '
+                       f'{" ".join(tables)} }}')
+    return liberty.read(f'library (test) {{ cell (isthmus__xor3_1) {{ pin (X) {{ {" ".join(timings)} }} }} }}')
+
+
+def test_the_case_tables_and_bench_agree(capsys):
+    assert balance_check.main(["--log", str(CASES / "run.log"), "--lib", str(CASES / "tt.lib")]) == 0
+    printed = capsys.readouterr().out
+    assert "  pin spread  bench   4.00 ps  tables   4.00 ps" in printed
+    assert ("note: xor3_1: the tables give pins A, B and C one timing group for no other input high and both "
+            "other inputs high") in printed
+    assert "inv_1: the bench and the tables agree" in printed
+    assert "xor3_1: the bench and the tables agree" in printed
+
+
+def test_a_timing_group_for_each_side_state_compares_each_group_alone():
+    values = case_values()
+    found = balance_check.pin_groups(values, balance_check.table_groups(per_state_library(values)))
+    assert len(found) == 9 and not any(entry.merged for entry in found)
+    by_place = {(entry.pin, entry.count): entry for entry in found}
+    assert by_place["A", 0].table == pytest.approx((250e-12, 230e-12))
+    assert by_place["A", 2].table == pytest.approx((244e-12, 225e-12))
+    bench_spread, table_spread = balance_check.spreads(found)
+    assert bench_spread.seconds == pytest.approx(balance.pin_spread(values)[0].seconds)
+    assert table_spread.seconds == pytest.approx(4e-12)
+    assert balance_check.compare_pins(found) == []
+
+
+def test_a_merged_timing_group_gives_both_groups_the_slower_states():
+    found = balance_check.pin_groups(case_values(), balance_check.table_groups(case_library()))
+    by_place = {(entry.pin, entry.count): entry for entry in found}
+    for count in (0, 2):
+        assert by_place["A", count].merged == [2 - count]
+        assert by_place["A", count].bench == pytest.approx((250e-12, 230e-12))
+    assert by_place["A", 1].merged == []
+
+
+@pytest.mark.parametrize("first, second", [((258, 262), (255, 247)), ((255, 247), (258, 262))])
+def test_the_slowest_timing_group_of_a_group_counts_in_either_order(first, second):
+    values = dict(case_values())
+    for name, delay in zip(("xor3_1_a_b0c1_rise", "xor3_1_a_b0c1_fall", "xor3_1_a_b1c0_rise", "xor3_1_a_b1c0_fall"),
+                           first + second):
+        values[name] = delay * 1e-12
+    found = balance_check.pin_groups(values, balance_check.table_groups(per_state_library(values)))
+    entry = next(entry for entry in found if (entry.pin, entry.count) == ("A", 1))
+    assert entry.table == pytest.approx((258e-12, 262e-12))
+    assert entry.bench == pytest.approx((258e-12, 262e-12))
+
+
+def test_xor3_delays_agree_just_inside_five_percent():
+    values = case_values()
+    scaled = {name: 1.049 for name in values}
+    found = balance_check.pin_groups(values, balance_check.table_groups(per_state_library(values, scaled)))
+    assert balance_check.compare_pins(found) == []
+
+
+def test_an_xor3_delay_just_past_five_percent_fails():
+    values = case_values()
+    scaled = {name: 1.051 for name in values}
+    found = balance_check.pin_groups(values, balance_check.table_groups(per_state_library(values, scaled)))
+    problems = balance_check.compare_pins(found)
+    assert "xor3_1: pin A with no other input high: the rise delay is 250.00 ps in the bench and 262.75 ps" \
+           in "\n".join(problems)
+
+
+@pytest.mark.parametrize("name", ["xor3_1_c_a0b1_fall", "xor3_1_b_a0c1_fall"])
+@pytest.mark.parametrize("shift, misses", [(0.99e-12, 0), (1.01e-12, 1)])
+def test_a_pin_spread_just_past_its_tolerance_fails(name, shift, misses):
+    # C is the slowest pin and B the fastest with one other input high, so the first widens the spread
+    # and the second narrows it, each delay moving well inside 5%
+    values = case_values()
+    found = balance_check.pin_groups(values, balance_check.table_groups(per_state_library(values, {f"{name}+": shift})))
+    problems = balance_check.compare_pins(found)
+    assert len(problems) == misses
+    assert all(problem.startswith("xor3_1: the pin spread is 4.00 ps in the bench") for problem in problems)
+
+
+def test_a_pin_that_the_liberty_lacks_is_named():
+    library_group = case_library()
+    pin_group = library_group.child("cell", "isthmus__xor3_1").child("pin", "X")
+    pin_group.groups = [group for group in pin_group.groups if group.attribute("related_pin") != "C"]
+    with pytest.raises(balance_check.CheckError, match="no timing group of pin C$"):
+        balance_check.check_spread(case_values(), library_group)
+
+
+def test_a_pin_that_the_bench_lacks_is_named(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("".join(line for line in (CASES / "run.log").read_text().splitlines(keepends=True)
+                           if not line.startswith("xor3_1_b_")))
+    assert balance_check.main(["--log", str(log), "--lib", str(CASES / "tt.lib")]) == 2
+    captured = capsys.readouterr()
+    assert "error: xor3_1: the bench has no delay of pin B" in captured.err
+    assert "inv_1: the bench and the tables agree" in captured.out
+
+
+def test_a_swapped_edge_fails():
+    library_group = case_library()
+    timing = next(group for group in xor3_timings(library_group)
+                  if group.attribute("related_pin") == "A" and group.attribute("timing_sense") == "positive_unate")
+    for table in timing.groups:
+        table.kind = {"cell_rise": "cell_fall", "cell_fall": "cell_rise"}[table.kind]
+    _, _, problems = balance_check.check_spread(case_values(), library_group)
+    assert ("xor3_1: pin A with no other input high: the rise delay is 250.00 ps in the bench and 230.05 ps in "
+            "the tables") in "\n".join(problems)
+
+
+@pytest.mark.parametrize("when, message", [("A&B", "names A, which is not an input"),
+                                           ("B&!B", "allows no state")])
+def test_a_when_that_gives_no_side_state_fails(when, message):
+    library_group = case_library()
+    xor3_timings(library_group)[0].attributes["when"] = [when]
+    with pytest.raises(balance_check.CheckError, match=message):
+        balance_check.check_spread(case_values(), library_group)
+
+
+def test_a_timing_group_of_another_pin_fails():
+    library_group = case_library()
+    xor3_timings(library_group)[0].attributes["related_pin"] = ["D"]
+    with pytest.raises(balance_check.CheckError, match="related pin 'D', not an input"):
+        balance_check.check_spread(case_values(), library_group)
+
+
+def test_a_garbled_xor3_delay_fails(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(re.sub(r"^xor3_1_c_a1b0_rise +=  \S+", "xor3_1_c_a1b0_rise = -", (CASES / "run.log").read_text(),
+                          flags=re.MULTILINE))
+    assert balance_check.main(["--log", str(log), "--lib", str(CASES / "tt.lib")]) == 2
+    assert "xor3_1_c_a1b0_rise" in capsys.readouterr().err
+
+
+def test_xor3_missing_from_the_liberty_fails_after_comparing_inv_1(capsys):
+    assert balance_check.main(["--log", str(CASES / "run.log"), "--lib", str(TT_LIBERTY)]) == 2
+    captured = capsys.readouterr()
+    assert "inv_1: the bench and the tables agree" in captured.out
+    assert "no cell isthmus__xor3_1" in captured.err
+
+
+def test_a_side_state_that_no_timing_group_allows_is_named():
+    library_group = case_library()
+    timing = next(group for group in xor3_timings(library_group)
+                  if group.attribute("related_pin") == "A" and group.attribute("timing_sense") == "negative_unate")
+    timing.attributes["when"] = ["!B&C"]
+    with pytest.raises(balance_check.CheckError, match="no timing group of pin A allows B&!C"):
+        balance_check.check_spread(case_values(), library_group)
