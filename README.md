@@ -62,7 +62,7 @@ Sign-off is the `signoff` command, which is installed and tested on the machine 
 
 `make rules` runs our own check of the kit rules that neither sign-off deck judges, `python -m isthmus_slice.uncoded_rules`, on every cell just built and on the routed block. It is not part of `signoff`. The kit's KLayout deck leaves these rules uncoded, or codes them only inside areaid.ce, which we never draw, and Magic's sky130A rules ignore npc and use implants only to type diffusion. The check holds npc around every poly licon (licon.15, licon.18) and away from every gate (npc.4), every poly licon 0.11 um from psdm (licon.9), the implants' enclosure of diffusion and tap and their space to the other type (n/psd.5a, n/psd.5b, n/psd.7, n/psd.9), implant area in the block (n/psd.10a, n/psd.10b), licon size and landing (licon.1, licon.4) and pins inside their drawing (x.5). npc width and space (npc.1, npc.2) and npc's space to diffusion licons (licon.13, which the KLayout deck calls licon.4) are held by the kit's KLayout deck in `signoff run`, so our check leaves them out. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads. Each violation is printed with its rule, its layout and its place in um. The check exits 1 on a violation and 2 when a layout can't be read. `make test` runs it once the routed block is built, and before `signoff run`. `doc/uncoded_rules.md` lists every rule that the KLayout deck leaves out and says which deck, or our check, holds it.
 
-`make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
+`make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It also compares xor3_1's worst rise and fall delay for each pin and group of side states with the timing groups whose `when` allows those states, within 5%, and the pin spread from both within 1 ps. A pin that the Liberty or the bench lacks fails by name. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`. Until xor2_2, xnor2_2 and xor3_1 are drawn, ngspice has no subcircuit for them, so neither the balance bench nor this check can run.
 
 `make resistance` runs `python -m isthmus_slice.resistance`. It extracts the timed cells again with capacitance only, in a project folder of its own under `build/resistance` that holds a copy of the configuration differing in that one setting, so that the rc netlists in `build/extracted` are never touched. It runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
 

@@ -29,7 +29,7 @@ Leakage is read before the grid from two operating points. In the first every sw
 
 ## Side states in Liberty
 
-Arcs of one input, one output and one sense share a timing group. If a single side state has that sense, the group's `when` names it, so xor2_1 gets `when : "!B"` on its positive A arc and `when : "B"` on its negative one. If several side states share a sense, the group takes the slowest of them at each grid point, and its `when` allows exactly those states. That way each delay is that of the slowest side state that its `when` allows, which is what signoff's arcs check asks. a21oi_1's B1 arc is the first with three. It switches Y with A1 A2 = 00, 01 and 10, so its group takes the slowest of the three and has `when : "!A1&!A2 | !A1&A2 | A1&!A2"`. Every other group of the current cells has one side state.
+Arcs of one input, one output and one sense share a timing group. If a single side state has that sense, the group's `when` names it, so xor2_1 gets `when : "!B"` on its positive A arc and `when : "B"` on its negative one. If several side states share a sense, the group takes the slowest of them at each grid point, and its `when` allows exactly those states. That way each delay is that of the slowest side state that its `when` allows, which is what signoff's arcs check asks. a21oi_1's B1 arc is the first with three. It switches Y with A1 A2 = 00, 01 and 10, so its group takes the slowest of the three and has `when : "!A1&!A2 | !A1&A2 | A1&!A2"`. Every other group of the current cells has one side state. xor3_1, once drawn, will have two in each of its six groups, which the balance cross-check allows for (see Balance).
 
 The Verilog models take their `specify` delays from the tt tables at the reference point. A group with a `when` becomes a state-dependent path, for example `if (!B) (A => X) = (0.1834, 0.1794);`.
 
@@ -115,7 +115,9 @@ Resistance adds 6.8% to 10.4% to every worst delay. Making the inputs ideal take
 
 ## Balance
 
-The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1, xnor2_1, a21oi_1 and buf_2 in every side state with a 50 ps ramp, into 10 fF on the _1 cells and 20 fF on buf_2. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners. The figures below come from the `signoff run` of `make test` on 2026-12-20, on the rc netlists, and all five cells meet the 15% target. With capacitance only, the first three had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt now has the least margin.
+The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1, xnor2_1, a21oi_1, buf_2, xor2_2, xnor2_2 and xor3_1 in every side state with a 50 ps ramp, into 10 fF on the _1 cells and 20 fF on the _2 cells. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners. The figures below come from the `signoff run` of `make test` on 2026-12-20, on the rc netlists, and all five cells meet the 15% target. With capacitance only, the first three had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt now has the least margin.
+
+xor2_2, xnor2_2 and xor3_1 are not drawn yet, so they have no figures. Until their layouts are extracted, ngspice has no subcircuit for them and can't run the deck at all, so none of the figures of the bench can be taken again meanwhile.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -127,4 +129,21 @@ The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1, xnor
 
 a21oi_1's slowest rise and slowest fall are both A2's, with A1 high, at both corners. Its rise is the slower at tt and its fall at ss.
 
+### Pin spread of xor3_1
+
+Every bit enters the parity tree on one of xor3_1's pins, so the library's limits bound how far apart the delays of A, B and C lie. A spread over each pin's worst state alone would hide the stack positions of a complex xor3 (case 11 of the third design review), so the figure is taken per group of side states. The side states of a pin are grouped by how many of the other two inputs are high. For A, the group with one other input high holds B C = 01 and 10, and the other two groups hold 00 and 11. In each group each pin takes its worst delay over the group's states and both output edges, and the group's spread is the slowest pin's delay less the fastest's. The post script prints the largest of the three spreads as `xor3_1_pin_spread_ps`, after a line naming its group and pins. On the made-up log of the unit tests it prints
+
+```
+xor3_1: widest spread with one other input high, slowest pin C (xor3_1_c_a0b1_rise), fastest pin B (xor3_1_b_a0c1_rise)
+xor3_1_pin_spread_ps = 4.000
+```
+
+A missing measurement, one that ngspice printed as something other than a number, or a delay that is not positive fails the script, and then no figure is printed. signoff judges the figure against the 5 ps limit and the 2 ps stretch target.
+
 `make crosscheck` compares inv_1's figure at tt with the same figure from the tt Liberty, interpolated at 50 ps and 10 fF. Each delay must agree within 5% and the imbalance within 10% of the bench's. Swapping rise and fall would move each delay by about 13%, and a factor of two in either delay moves the imbalance far more than 10%. In `make test` on 2026-12-20, the bench gave 88.55 ps rising and 76.76 ps falling, and the tables gave 88.54 ps and 76.75 ps.
+
+The cross-check also compares xor3_1 with the tt Liberty at the same point. For each pin and group of side states it reads the timing groups whose `when` allows a state of that group, and takes the slowest rise and the slowest fall among them. The bench's delays are taken over the same states. Each must agree within 5%, as for inv_1, which also catches a swapped rise and fall wherever the two edges differ by more than that. The pin spread is then taken from both sides in the same way, and the two must agree within 1 ps. Both come from ngspice on the same rc netlist, with the same ramp, at a grid point of the tables, so they should differ only by the time step, which came to 0.01 ps on inv_1. 1 ps is a fifth of the limit. A pin left out of the Liberty or the bench would move the spread only by its distance from the next pin, which may be small, so a pin that either side lacks fails by name before the figures are compared, and so does a side state that no timing group allows.
+
+The characteriser writes one timing group for each pin, output and sense (see Side states in Liberty). A pin's positive arcs in xor3_1 are the states with no other input high and with both high, so the Liberty can't tell those two groups apart. The check then compares them as one group, each side taking the slowest of their states, and prints a note with the bench's own figure, taken group by group. The group with one other input high holds the negative arcs and is compared alone. The comparison is only as fine as the tables, and the bench's figure is the one that signoff judges.
+
+None of this has run on xor3_1 yet, because the cell is not drawn. The unit tests run it on a made-up Liberty and bench log in `tests/cases/balance`.
