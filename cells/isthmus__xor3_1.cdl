@@ -5,8 +5,8 @@
 * The lone stack of an input conducts when that input alone differs from the other two, with the
 * input at the rail and the inverted other two above it. The equal stack conducts when all three
 * are equal, and the equal stacks of the three inputs hold the three rotations of A, B and C.
-* Every nfet is 0.64 and every pfet 1.52 wide. The four inverters have two fingers each, so the
-* cell has 52 transistors.
+* Every nfet is 0.64 and every pfet 1.52 wide, but the output inverter's nfets, which are 0.8.
+* The four inverters have two fingers each, so the cell has 52 transistors.
 .SUBCKT isthmus__xor3_1 A B C VGND VNB VPB VPWR X
 * Input inverter of A
 MNA0 inverted_a A VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
@@ -63,8 +63,8 @@ MPCE0 pullup_c_equal_1 C VPWR VPB sky130_fd_pr__pfet_01v8 W=1.52 L=0.15
 MPCE1 pullup_c_equal_2 A pullup_c_equal_1 VPB sky130_fd_pr__pfet_01v8 W=1.52 L=0.15
 MPCE2 xnor B pullup_c_equal_2 VPB sky130_fd_pr__pfet_01v8 W=1.52 L=0.15
 * Output inverter, two fingers
-MNX0 X xnor VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
-MNX1 X xnor VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
+MNX0 X xnor VGND VNB sky130_fd_pr__nfet_01v8 W=0.8 L=0.15
+MNX1 X xnor VGND VNB sky130_fd_pr__nfet_01v8 W=0.8 L=0.15
 MPX0 X xnor VPWR VPB sky130_fd_pr__pfet_01v8 W=1.52 L=0.15
 MPX1 X xnor VPWR VPB sky130_fd_pr__pfet_01v8 W=1.52 L=0.15
 .ENDS

@@ -19,10 +19,12 @@ from ..canvas.shapes import Box, nm
 SITES = 30
 PINS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT"}
 
-# Widths from the schematic study in doc/template.md. A row is one diffusion, so every device of a
-# row has the row's width, the inverters included.
+# Widths from the schematic study in doc/template.md. A row of the chain is one diffusion, so every
+# device of the chain has its row's width, the input inverters included. The output inverter has a
+# diffusion of its own, with wider nfets for a balanced output.
 NFET_WIDTH = 0.64
 PFET_WIDTH = 1.52
+OUTPUT_NFET_WIDTH = 0.8
 
 CHAIN_COLUMN, CHAIN_FINGERS = 2, 24
 OUTPUT_COLUMN, OUTPUT_FINGERS = 54, 2
@@ -44,13 +46,16 @@ PSDM_DIFF_ENCLOSURE = 0.13
 LANDING_X = 0.145
 LANDING_Y = 0.115
 
-# Track of each net's met1 run and the columns that it spans, from the routing plan in
-# doc/template.md. The inverted inputs' runs have the same length, and so have the true inputs'.
-TRACKS = {
-    "B": (5, 10, 48), "A": (6, 8, 46), "inverted_b": (7, 6, 34), "inverted_a": (8, 10, 38),
-    "xnor": (9, 2, 54), "C": (10, 16, 45),
-}
-LOWER_TRACKS = {"inverted_a": (1, 10, 20), "inverted_b": (1, 26, 36), "inverted_c": (2, 4, 42), "C": (3, 31, 40)}
+# Met1 runs as (net, track, first column, last column), from the routing plan in doc/template.md.
+# xnor runs on the top track, between the VPWR rail and a track that holds a run of A, B and C of
+# nearly the same length, so that each input couples to it alike. The inverted inputs' runs have
+# the same length, and so have the true inputs'.
+RUNS = [
+    ("xnor", 10, 3, 54),
+    ("B", 9, 1, 14), ("C", 9, 16, 30), ("VPWR", 9, 32, 40), ("A", 9, 42, 52),
+    ("inverted_a", 8, 10, 38), ("inverted_b", 7, 6, 34), ("A", 6, 8, 46), ("B", 5, 10, 48),
+    ("inverted_c", 2, 4, 42), ("inverted_a", 1, 10, 20), ("inverted_b", 1, 26, 36),
+]
 
 
 def letters(group):
@@ -82,7 +87,7 @@ def draw(canvas):
     chain = {kind: canvas.mos(kind, CHAIN_COLUMN, CHAIN_FINGERS, width, open_columns=open_columns)
              for kind, width in (("n", NFET_WIDTH), ("p", PFET_WIDTH))}
     output = {kind: canvas.mos(kind, OUTPUT_COLUMN, OUTPUT_FINGERS, width)
-              for kind, width in (("n", NFET_WIDTH), ("p", PFET_WIDTH))}
+              for kind, width in (("n", OUTPUT_NFET_WIDTH), ("p", PFET_WIDTH))}
     output_gates = [OUTPUT_COLUMN + 1, OUTPUT_COLUMN + 3]
     for column in chain_gates + output_gates:
         canvas.poly(column, nm(bands.nfet_top) + endcap - 5, nm(bands.pfet_bottom) - endcap + 5)
@@ -197,23 +202,28 @@ def _route(canvas, chain, strips, pads, bottom, top, xnor_pad):
     row = nm(canvas.template.bands.gate_contact_y)
     track = {number: _track_y(canvas, number) for number in range(1, 11)}
     column = {group: CHAIN_COLUMN + 2 * GROUP * group for group in range(4)}
+    li1 = nm(canvas.template.tracks.li1_width)
 
     # Runs on their tracks
-    for runs in (TRACKS, LOWER_TRACKS):
-        for number, first, last in runs.values():
-            _run(canvas, number, first, last)
+    for _, number, first, last in RUNS:
+        _run(canvas, number, first, last)
 
-    # xnor: every crossing strip up to track 9, then down to the output inverter's pad
+    # xnor: each crossing strip steps over to the gate column beside it and climbs to the top
+    # track there, away from the contact above the pfets on its other side
     for group in range(4):
         lower, middle, upper = strips[(False, GROUP * group)]
-        canvas.rect(Box("li1", upper.x0, upper.y1 - 5, upper.x1, track[9] + 85))
-        _landing(canvas, column[group], track[9])
+        step = column[group] + 1
+        x = canvas.column_x(step)
+        canvas.rect(Box("li1", upper.x0, upper.y1 - li1, x + li1 // 2, upper.y1))
+        canvas.rect(Box("li1", x - li1 // 2, upper.y1 - li1, x + li1 // 2, track[10] + 85))
+        _landing(canvas, step, track[10])
     _landing(canvas, OUTPUT_COLUMN, row)
-    _drop(canvas, OUTPUT_COLUMN, row, track[9])
+    _drop(canvas, OUTPUT_COLUMN, row, track[10])
 
     # Inputs: both contacts of an input's group joined on the row, then to its track
+    # C's run on the row reaches back to the middle gate of its equal stack at column 31
     for group, net in enumerate(("A", "B", "C")):
-        first = column[group] + 2 * RAIL[0]
+        first = 31 if net == "C" else column[group] + 2 * RAIL[0]
         last = column[group] + 2 * RAIL[1]
         for contact in RAIL:
             landing = _landing(canvas, column[group] + 2 * contact, row)
@@ -222,15 +232,26 @@ def _route(canvas, chain, strips, pads, bottom, top, xnor_pad):
         canvas.pin(net, "met1", _run(canvas, 4, first, last))
     _drop(canvas, 8, row, track[6])
     _drop(canvas, 24, row, track[5])
-    _drop(canvas, 40, row, track[3])
 
-    # Middle gates: li1 up an open column to a track, or met1 down from the row
-    for riser, number in ((6, 7), (14, 5), (30, 10), (38, 8), (46, 6)):
-        _riser(canvas, riser, row, track[number])
-        _landing(canvas, riser, track[number])
-    for gate_column, number in ((21, 2), (31, 3)):
-        _landing(canvas, gate_column, row)
-        _drop(canvas, gate_column, row, track[number])
+    # Middle gates: li1 up an open column to their tracks, or met1 down from the row
+    for riser, numbers in ((6, (7,)), (14, (5, 9)), (30, (9,)), (38, (8,)), (46, (6, 9))):
+        _riser(canvas, riser, row, track[max(numbers)])
+        for number in numbers:
+            _landing(canvas, riser, track[number])
+    _landing(canvas, 31, row)
+    _landing(canvas, 21, row)
+    _drop(canvas, 21, row, track[2])
+
+    # Every middle gate of a lone stack and every contact above the pfets keeps an li1 riser of
+    # the same length beside the xnor strips of its group, whether or not it lands on the way,
+    # so that each input's wiring couples to xnor alike
+    for riser in (6, 22):
+        _riser(canvas, riser, row, track[8])
+    for riser in (16, 32):
+        _riser(canvas, riser, track[5], track[9])
+
+    # The VPWR run on track 9 lands on the rail contact's strap below it
+    _landing(canvas, 40, track[9])
 
     # Inverted inputs: each strip to its tracks
     for group, numbers in ((0, (8, 1)), (1, (7, 1)), (2, (2,))):
@@ -248,10 +269,11 @@ def _route(canvas, chain, strips, pads, bottom, top, xnor_pad):
         _landing(canvas, riser, track[1])
     _drop(canvas, 4, track[1], track[2])
 
-    # Contacts above the pfets: li1 over to the open column beside, then down to the input's track
-    for group, number in ((0, 10), (1, 6), (2, 5)):
+    # Contacts above the pfets: li1 over to the open column beside, then down to the input's tracks
+    for group, numbers in ((0, (9,)), (1, (6,)), (2, (5,))):
         pad = top[group]
         riser = column[group] + 2 * GROUP - 2
-        canvas.rect(Box("li1", canvas.column_x(riser) - 85, pad.y0, pad.x1, pad.y1))
-        _riser(canvas, riser, track[number], pad.y0 + 85)
-        _landing(canvas, riser, track[number])
+        canvas.rect(Box("li1", canvas.column_x(riser) - li1 // 2, pad.y0, pad.x1, pad.y1))
+        _riser(canvas, riser, track[min(numbers)], pad.y0 + 85)
+        for number in numbers:
+            _landing(canvas, riser, track[number])

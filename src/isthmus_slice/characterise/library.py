@@ -60,12 +60,10 @@ CELLS = {cell.name: cell for cell in [
     Cell("isthmus__xnor2_1", ("A", "B"), {"Y": "(A&B) | (!A&!B)"}),
     Cell("isthmus__a21oi_1", ("A1", "A2", "B1"), {"Y": "!((A1&A2) | B1)"}),
     Cell("isthmus__buf_2", ("A",), {"X": "A"}),
-    Cell("isthmus__xor2_2", ("A", "B"), {"X": "(A&!B) | (!A&B)"}),
-    Cell("isthmus__xnor2_2", ("A", "B"), {"Y": "(A&B) | (!A&!B)"}),
-    Cell("isthmus__xor3_1", ("A", "B", "C"), {"X": "(A&!B&!C) | (!A&B&!C) | (!A&!B&C) | (A&B&C)"}),
     Cell("isthmus__fill_1", ()),
     Cell("isthmus__xor2_2", ("A", "B"), {"X": "(A&!B) | (!A&B)"}),
     Cell("isthmus__xnor2_2", ("A", "B"), {"Y": "(A&B) | (!A&!B)"}),
+    Cell("isthmus__xor3_1", ("A", "B", "C"), {"X": "(A&!B&!C) | (!A&B&!C) | (!A&!B&C) | (A&B&C)"}),
 ]}
 
 

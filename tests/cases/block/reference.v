@@ -1,5 +1,5 @@
 // Behaviour of the routed test block, as doc/block.md states it
-module reference (A, B, X, E, PAR, PAR_N, PARB_N, GT);
+module reference (A, B, X, E, PAR, PAR_N, PARB_N, PAR_TREE, GT);
   input [7:0] A;
   input [7:0] B;
   output [7:0] X;
@@ -7,6 +7,7 @@ module reference (A, B, X, E, PAR, PAR_N, PARB_N, GT);
   output PAR;
   output PAR_N;
   output PARB_N;
+  output PAR_TREE;
   output GT;
 
   assign X = A ^ B;
@@ -14,5 +15,6 @@ module reference (A, B, X, E, PAR, PAR_N, PARB_N, GT);
   assign PAR = ^A;
   assign PAR_N = ~^A;
   assign PARB_N = ~^B;
+  assign PAR_TREE = ^A;
   assign GT = A > B;
 endmodule
