@@ -42,7 +42,8 @@ extract: gds lef
 
 # Liberty at both corners from the extracted netlists, then Verilog from the tt Liberty
 characterise: extract
-	$(RUN) -m isthmus_slice.characterise --netlists build/extracted --out build/lib --work build/characterise
+	$(RUN) -m isthmus_slice.characterise --netlists build/extracted --out build/lib --work build/characterise \
+	  --workers $(JOBS)
 
 models: characterise
 	$(RUN) -m isthmus_slice.characterise.verilog --lib build/lib/isthmus__tt_025C_1v80.lib --out build/verilog

@@ -129,9 +129,11 @@ so each rule is recorded in the pending row of that part.
      - high
      - xor3_1 must have matched A, B and C delays. PAR and EQ skew rows are added at both
        corners, measured on the extracted datapath.
-     - the ``par_skew`` and ``eq_skew`` rows of our configuration, open as
-       ``isthmus:spec:par_skew`` and ``isthmus:spec:eq_skew``, and
-       ``cell:isthmus__xor3_1``, not built yet
+     - for the cell, the locked row ``xor3_1_pin_spread`` at both corners, which the balance
+       bench measures on xor3_1 as drawn and ``make crosscheck`` compares with the tt Liberty,
+       pin by pin and group by group (``tests/test_balance.py`` tests both). For the datapath,
+       the ``par_skew`` and ``eq_skew`` rows, open as ``isthmus:spec:par_skew`` and
+       ``isthmus:spec:eq_skew`` until the tiled datapath exists
    * - 2
      - Eight mirrored rows give five VGND and four VPWR rails on met1, and the tiler draws
        nothing that joins them. Extraction can merge rails by label, so LVS and the benches
@@ -183,8 +185,10 @@ and our own rule checks in view.
      - high
      - xor3_1 is symmetric in every state, with the all-equal branches as three rotated stacks.
        The spread row is taken per group of side states.
-     - the locked rows ``xor3_1_pin_spread`` and ``xor3_1_pin_spread_stretch``, open as
-       ``isthmus:spec:xor3_1_pin_spread`` until ``cell:isthmus__xor3_1`` is drawn
+     - the locked rows ``xor3_1_pin_spread`` and ``xor3_1_pin_spread_stretch``, which the
+       balance bench judges on the drawn cell's rc netlist at both corners, and the unit tests
+       of the figure's groups in ``tests/test_balance.py``. The cell's layout and the spread's
+       history are in the template notes, section xor3_1
    * - 12
      - A bench that compares our rc netlists with kit cells extracted by the library's own
        configuration runs the kit cells on capacitance only, so every delay ratio reads about 0.1

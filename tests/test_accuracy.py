@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -159,3 +160,10 @@ def test_a_fine_session_that_fails_names_its_cell(tmp_path, small_grid):
     with pytest.raises(accuracy.AccuracyError, match=f"the fine run failed at {corner.name}: {INV}"):
         accuracy.fine_runs([corner], [library.CELLS[INV]], netlists, tmp_path / "fine", spice.model_library(), 0.42,
                            shutil.which("ngspice"), 1)
+
+
+def test_only_xor3_1_is_left_out_and_the_pending_list_holds_it():
+    assert accuracy.LEFT_OUT == ("isthmus__xor3_1",)
+    assert accuracy.COMPARED == [name for name in library.TIMED if name != "isthmus__xor3_1"]
+    pending = (Path(__file__).resolve().parents[1] / "signoff" / "pending").read_text()
+    assert re.search(r"^accuracy:isthmus__xor3_1 ", pending, re.MULTILINE)

@@ -410,8 +410,11 @@ def test_a_garbled_xor3_delay_fails(tmp_path, capsys):
     assert "xor3_1_c_a1b0_rise" in capsys.readouterr().err
 
 
-def test_xor3_missing_from_the_liberty_fails_after_comparing_inv_1(capsys):
-    assert balance_check.main(["--log", str(CASES / "run.log"), "--lib", str(TT_LIBERTY)]) == 2
+def test_xor3_missing_from_the_liberty_fails_after_comparing_inv_1(tmp_path, capsys):
+    text = (CASES / "tt.lib").read_text()
+    without = tmp_path / "tt.lib"
+    without.write_text(text[:text.index("    cell (isthmus__xor3_1) {")] + "}\n")
+    assert balance_check.main(["--log", str(CASES / "run.log"), "--lib", str(without)]) == 2
     captured = capsys.readouterr()
     assert "inv_1: the bench and the tables agree" in captured.out
     assert "no cell isthmus__xor3_1" in captured.err

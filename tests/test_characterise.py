@@ -468,3 +468,46 @@ def test_corners_by_name_come_in_the_order_given(tt):
     assert [corner.name for corner in spice.named(corners, names[::-1])] == names[::-1]
     with pytest.raises(spice.SpiceError, match="no corner nokit_corner"):
         spice.named(corners, ["nokit_corner"])
+
+
+# Sessions side by side
+
+def test_a_cell_is_split_by_the_weight_of_its_benches():
+    inv_plan = deck.plan(None, [(INV, netlist.Netlist("inv", Path("inv"), (), 2))])
+    assert runner._parts(inv_plan, netlist.Netlist("inv", Path("inv"), (), 2), 7) == 1
+    xor3 = CELLS["isthmus__xor3_1"]
+    xor3_netlist = netlist.Netlist("xor3", Path("xor3"), (), 52)
+    xor3_plan = deck.plan(None, [(xor3, xor3_netlist)])
+    assert len(xor3_plan.instances) == 12
+    # 12 benches of 52 transistors is ten sessions' weight, so every one of seven slews gets one
+    assert runner._parts(xor3_plan, xor3_netlist, 7) == 7
+    assert runner._parts(xor3_plan, xor3_netlist, 3) == 3
+
+
+@needs_ngspice
+def test_a_cell_split_over_sessions_gives_the_tables_of_one_session(tt, tmp_path, monkeypatch):
+    together = runner.characterise([tt], [INV], good_paths(), tmp_path / "together", spice.model_library(),
+                                   SLEWS, LOADS, MIN_WIDTH, shutil.which("ngspice"), workers=2)[0]
+    monkeypatch.setattr(runner, "SESSION_WEIGHT", 1)
+    apart = runner.characterise([tt], [INV], good_paths(), tmp_path / "apart", spice.model_library(),
+                                SLEWS, LOADS, MIN_WIDTH, shutil.which("ngspice"), workers=2)[0]
+    assert apart.sessions == 2 and together.sessions == 1
+    assert not apart.failures and not together.failures
+    assert (liberty.text(tt, apart.results, SLEWS, LOADS, library.LEF_FOLDER)
+            == liberty.text(tt, together.results, SLEWS, LOADS, library.LEF_FOLDER))
+
+
+@needs_ngspice
+def test_a_failing_cell_is_named_and_the_others_go_on(tt, tmp_path):
+    paths = good_paths(xor2_1="missing.spice")
+    run = runner.characterise([tt], [INV, XOR], paths, tmp_path, spice.model_library(), SLEWS, LOADS,
+                              MIN_WIDTH, shutil.which("ngspice"), workers=2)[0]
+    assert [failure.cell for failure in run.failures] == [XOR.name]
+    assert [result.cell.name for result in run.results] == [INV.name]
+
+
+def test_xor3_1_holds_longer_and_a_session_takes_its_longest_hold():
+    xor3 = CELLS["isthmus__xor3_1"]
+    assert deck.hold_base([]) == deck.hold_base([INV]) == deck.HOLD_BASE
+    assert deck.hold_base([xor3, INV]) == deck.hold_base([INV, xor3]) == deck.HOLD_BASES[xor3.name]
+    assert deck.HOLD_BASES[xor3.name] > deck.HOLD_BASE

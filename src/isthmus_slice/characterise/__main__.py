@@ -18,6 +18,7 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="*", default=list(library.CELLS))
     parser.add_argument("--corners", nargs="+", help="corners of the limits by name, all of them by default")
     parser.add_argument("--limits", default=str(spice.LIMITS_PATH))
+    parser.add_argument("--workers", type=int, default=1, help="ngspice sessions side by side")
     arguments = parser.parse_args(argv)
 
     try:
@@ -41,7 +42,7 @@ def main(argv=None):
     began = time.monotonic()
     paths = runner.netlist_paths(cells, arguments.netlists)
     runs = runner.characterise(corners, cells, paths, arguments.work, models,
-                               library.SLEWS, library.LOADS, min_width, ngspice)
+                               library.SLEWS, library.LOADS, min_width, ngspice, arguments.workers)
     seconds = time.monotonic() - began
 
     out = Path(arguments.out)

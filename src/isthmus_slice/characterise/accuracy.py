@@ -17,6 +17,11 @@ SLEWS = (0.01, 0.05, 1.5)
 LOADS = (0.0005, 0.01, 0.08)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TOLERANCE_PCT = 0.3
+# xor3_1's twelve benches of 52 transistors take about 40 ms a time step at tt, and a fine run of
+# one of its slow points would take over half an hour. It is left out of the comparison, and
+# signoff/pending holds it open.
+LEFT_OUT = ("isthmus__xor3_1",)
+COMPARED = [name for name in library.TIMED if name not in LEFT_OUT]
 
 
 class AccuracyError(RuntimeError):
@@ -98,7 +103,7 @@ def _groups(library_group, cell_name, where):
     return found
 
 
-def deviations(corner_name, fine, characterised, cells=library.TIMED):
+def deviations(corner_name, fine, characterised, cells=COMPARED):
     """Every delay and slew of the fine Liberty against the characteriser's at the same grid point."""
     found = []
     for cell_name in cells:
@@ -172,7 +177,7 @@ def main(argv=None):
             ngspice = shutil.which("ngspice")
             if ngspice is None:
                 raise AccuracyError("ngspice is not on the PATH")
-            cells = [library.CELLS[name] for name in library.TIMED]
+            cells = [library.CELLS[name] for name in COMPARED]
             fine_runs(corners, cells, arguments.netlists, arguments.fine, spice.model_library(),
                       template_module.load().devices.min_width, ngspice, arguments.workers)
             return 0
@@ -184,6 +189,7 @@ def main(argv=None):
 
     for name, values in found.items():
         print(f"{name}: {len(values)} delays and slews against the fine step, the worst {worst_found[name]}")
+    print(f"not compared, open in signoff/pending: {', '.join(LEFT_OUT)}")
     failed = [deviation for values in found.values() for deviation in misses(values)]
     for deviation in failed:
         print(f"error: {deviation} (at most {TOLERANCE_PCT:g}%)", file=sys.stderr)

@@ -9,6 +9,13 @@ from .library import (BODY_GROUND, BODY_POWER, DELAY_THRESHOLD, GROUND, POWER, S
 START = 0.05e-9
 HOLD_BASE = 0.5e-9
 HOLD_PER_FARAD = 6e4
+# xor3_1 had crossed only two thirds of the supply 0.53 ns after a 10 ps ramp into 0.5 fF at ss, so
+# its sessions hold longer. Every session holds one cell, and others keep the shorter hold.
+HOLD_BASES = {"isthmus__xor3_1": 0.9e-9}
+
+
+def hold_base(cells):
+    return max((HOLD_BASES.get(cell.name, HOLD_BASE) for cell in cells), default=HOLD_BASE)
 
 
 @dataclass(frozen=True)
@@ -41,9 +48,9 @@ LEAKAGE_END = "leakage end"
 DONE = "characterisation done"
 
 
-def window(slew, load):
+def window(slew, load, base=HOLD_BASE):
     """Seconds from one input edge to the next, for a slew in s and a load in F, as the deck times it."""
-    return slew / (SLEW_HIGH - SLEW_LOW) + HOLD_BASE + load * HOLD_PER_FARAD
+    return slew / (SLEW_HIGH - SLEW_LOW) + base + load * HOLD_PER_FARAD
 
 
 @dataclass(frozen=True)
@@ -207,7 +214,7 @@ def text(plan, netlists, models, slews, loads, step=STEP):
     lines.append(f"  foreach load {' '.join(f'{load * 1e-12:.6g}' for load in loads)}")
     lines += [
         f"    let ramp = $slew / {SLEW_HIGH - SLEW_LOW:g}",
-        f"    let hold = {HOLD_BASE:g} + $load * {HOLD_PER_FARAD:g}",
+        f"    let hold = {hold_base(plan.cells):g} + $load * {HOLD_PER_FARAD:g}",
         f"    let edge = {START:.6g} + ramp + hold",
         "    let finish = edge + ramp + hold",
         f"    let step = {step.base:g} + $load * {step.per_farad:g}",

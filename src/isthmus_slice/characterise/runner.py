@@ -51,6 +51,14 @@ class Counter:
         self.session_seconds = 0.0
         self.effort = {}
 
+    def merge(self, other):
+        for name in ("transients", "operating_points", "sessions", "time_steps", "transient_seconds",
+                     "reading_seconds", "session_seconds"):
+            setattr(self, name, getattr(self, name) + getattr(other, name))
+        for key, (steps, seconds) in other.effort.items():
+            before = self.effort.get(key, (0, 0.0))
+            self.effort[key] = (before[0] + steps, before[1] + seconds)
+
     def add(self, raw, seconds):
         self.transients += len(raw.points)
         self.operating_points += len(raw.leakage)
@@ -127,8 +135,88 @@ def characterise_corner(corner, cells, paths, folder, models, slews, loads, min_
     return CornerRun(corner, ordered, counter)
 
 
-def characterise(corners, cells, paths, folder, models, slews, loads, min_width, ngspice="ngspice"):
-    with ThreadPoolExecutor(max_workers=max(len(corners), 1)) as pool:
-        futures = [pool.submit(characterise_corner, corner, cells, paths, Path(folder) / corner.name,
-                               models, slews, loads, min_width, ngspice) for corner in corners]
-        return [future.result() for future in futures]
+def characterise(corners, cells, paths, folder, models, slews, loads, min_width, ngspice="ngspice", workers=1,
+                 step=deck_module.STEP):
+    """Each cell at each corner in sessions of its own, on `workers` threads that each run one
+    ngspice. A large cell's slews are shared out over several sessions, whose points are merged
+    before its tables are built. One shared session of the eleven cells took over half an hour a
+    corner, because every time step solves every bench."""
+    jobs = []
+    checked = {}
+    failures = {}
+    for corner in corners:
+        corner_folder = Path(folder) / corner.name
+        if corner_folder.exists():
+            shutil.rmtree(corner_folder)
+        for cell in cells:
+            try:
+                netlist = netlist_module.check(cell, paths[cell.name], min_width)
+            except netlist_module.NetlistError as error:
+                failures[(corner.name, cell.name)] = Failure(cell.name, str(error))
+                continue
+            plan = deck_module.plan(corner, [(cell, netlist)])
+            checked[(corner.name, cell.name)] = (plan, {cell.name: netlist})
+            if not plan.instances:
+                continue
+            parts = _parts(plan, netlist, len(slews))
+            for part in range(parts):
+                jobs.append((corner, cell, part, slews[part::parts]))
+
+    def run(job):
+        corner, cell, part, own_slews = job
+        plan, netlists = checked[(corner.name, cell.name)]
+        began = time.monotonic()
+        raw = session.run(plan, netlists, models, own_slews, loads,
+                          Path(folder) / corner.name / cell.name / f"part{part}", ngspice, step)
+        return raw, time.monotonic() - began
+
+    # The heaviest jobs first, and of those the slowest ramps, whose transients are longest, so that
+    # the short jobs fill in at the end
+    jobs.sort(key=lambda job: (-_weight(*checked[(job[0].name, job[1].name)]), -max(job[3])))
+    with ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
+        futures = [pool.submit(run, job) for job in jobs]
+    done = {}
+    for job, future in zip(jobs, futures):
+        corner, cell = job[0], job[1]
+        try:
+            raw, seconds = future.result()
+        except SessionError as error:
+            failures.setdefault((corner.name, cell.name), Failure(
+                cell.name, f"{cell.name}: ngspice fails on this cell at {corner.name}: {error}"))
+            continue
+        done.setdefault((corner.name, cell.name), []).append((raw, seconds))
+
+    runs = []
+    for corner in corners:
+        counter = Counter()
+        outcomes = {}
+        for cell in cells:
+            key = (corner.name, cell.name)
+            if key in failures:
+                outcomes[cell.name] = failures[key]
+                continue
+            plan, _ = checked[key]
+            merged = session.Raw()
+            for raw, seconds in done.get(key, []):
+                counter.sessions += 1
+                counter.add(raw, seconds)
+                merged.points.update(raw.points)
+                merged.effort.update(raw.effort)
+                merged.elapsed += raw.elapsed
+                merged.leakage = merged.leakage or raw.leakage
+            outcomes.update(results_module.collect(plan, merged, slews, loads))
+        runs.append(CornerRun(corner, outcomes, counter))
+    return runs
+
+
+# Benches times transistors of one session, about the size of xor2_2's
+SESSION_WEIGHT = 64
+
+
+def _weight(plan, netlists):
+    return len(plan.instances) * sum(netlist.devices for netlist in netlists.values())
+
+
+def _parts(plan, netlist, slews):
+    weight = len(plan.instances) * netlist.devices
+    return max(1, min(slews, -(-weight // SESSION_WEIGHT)))

@@ -16,12 +16,17 @@ Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 trac
 | isthmus__a21oi_1 | Y = !((A1 & A2) \| B1) | 5 | drawn, clean in DRC, LVS and abutment, characterised; one site wider than the kit's |
 | isthmus__buf_2 | X = A | 5 | drawn, clean in DRC, LVS and abutment, characterised; one site wider than the kit's |
 | isthmus__fill_1 | no device | 1 | drawn, clean in DRC, LVS and abutment, in the Liberty with its area |
+| isthmus__xor2_2 | X = A ^ B | 10 | drawn, clean in DRC, LVS and abutment, characterised |
+| isthmus__xnor2_2 | Y = !(A ^ B) | 10 | drawn, clean in DRC, LVS and abutment, characterised |
+| isthmus__xor3_1 | X = A ^ B ^ C, with the same delay from each input | 30 | drawn, clean in DRC, LVS and abutment, characterised; eleven sites wider than the kit's |
 
-Each CDL file states its cell's topology and transistor sizes. Every cell but the tap has the body ports VPB (the nwell) and VNB (the substrate) beside VPWR and VGND, as the kit's cells do, in its CDL, layout labels, LEF, Liberty and Verilog. The tap joins the nwell to VPWR and the substrate to VGND, and a block joins its cells' body ports to the rails. The remaining cells of the plan (xor2_2, xnor2_2 and xor3_1) are not drawn yet. `signoff/pending` lists them with everything else that is open.
+Each CDL file states its cell's topology and transistor sizes. Every cell but the tap has the body ports VPB (the nwell) and VNB (the substrate) beside VPWR and VGND, as the kit's cells do, in its CDL, layout labels, LEF, Liberty and Verilog. The tap joins the nwell to VPWR and the substrate to VGND, and a block joins its cells' body ports to the rails. The core cells of the plan are all drawn. nand2_1 and nor2_1, which would let Yosys map onto the library, are not, and `signoff/pending` lists them with everything else that is open.
+
+xor3_1 is a complex XNOR3 gate between input inverters and an output inverter, whose netlist maps onto itself when the inputs are renamed A to B to C to A, so that each input sees the same stacks as the others. Its wiring is laid out so that each input couples alike to the gate's inner node. `doc/template.md` describes the circuit, the layout and how the spread between its inputs came down after extraction.
 
 ## Routed test block
 
-Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`: an 8-bit X = A ^ B bus on xor2_1, per-bit equality on xnor2_1, two xor2_1 parity chains seeded by conb_1, inv_1 for the odd-parity output, and GT = A > B from a ripple of a21oi_1 stages with buf_2 on its output. The block is a structural netlist of our cells, `flow/block.v`, written directly rather than synthesised, and Yosys only reads and flattens it. `flow/block.tcl` floorplans it, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, places it, fills its gaps with isthmus__fill_1 and routes it with a fixed seed. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell other than fill_1 has no instance in the block, and again after the fill if fill_1 has none. In the run of 2026-12-20 on 8 cores, the whole block, from reading the netlist to the streamed GDS, took 9.0 s of wall time. `doc/block.md` describes the block, the flow and its results.
+Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`: an 8-bit X = A ^ B bus and per-bit equality on xor2_1 and xnor2_1 in the lower four bits and on xor2_2 and xnor2_2 in the upper four, two xor2_1 parity chains seeded by conb_1, inv_1 for the odd-parity output, the parity of A again from two levels of xor3_1, and GT = A > B from a ripple of a21oi_1 stages with buf_2 on its output. The block is a structural netlist of our cells, `flow/block.v`, written directly rather than synthesised, and Yosys only reads and flattens it. `flow/block.tcl` floorplans it, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, places it, fills its gaps with isthmus__fill_1 and routes it with a fixed seed. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell other than fill_1 has no instance in the block, and again after the fill if fill_1 has none. In the run of 2026-12-20 on 8 cores, the whole block, from reading the netlist to the streamed GDS, took 9.0 s of wall time. `doc/block.md` describes the block, the flow and its results.
 
 ## Characterisation
 
@@ -62,7 +67,7 @@ Sign-off is the `signoff` command, which is installed and tested on the machine 
 
 `make rules` runs our own check of the kit rules that neither sign-off deck judges, `python -m isthmus_slice.uncoded_rules`, on every cell just built and on the routed block. It is not part of `signoff`. The kit's KLayout deck leaves these rules uncoded, or codes them only inside areaid.ce, which we never draw, and Magic's sky130A rules ignore npc and use implants only to type diffusion. The check holds npc around every poly licon (licon.15, licon.18) and away from every gate (npc.4), every poly licon 0.11 um from psdm (licon.9), the implants' enclosure of diffusion and tap and their space to the other type (n/psd.5a, n/psd.5b, n/psd.7, n/psd.9), implant area in the block (n/psd.10a, n/psd.10b), licon size and landing (licon.1, licon.4) and pins inside their drawing (x.5). npc width and space (npc.1, npc.2) and npc's space to diffusion licons (licon.13, which the KLayout deck calls licon.4) are held by the kit's KLayout deck in `signoff run`, so our check leaves them out. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads. Each violation is printed with its rule, its layout and its place in um. The check exits 1 on a violation and 2 when a layout can't be read. `make test` runs it once the routed block is built, and before `signoff run`. `doc/uncoded_rules.md` lists every rule that the KLayout deck leaves out and says which deck, or our check, holds it.
 
-`make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It also compares xor3_1's worst rise and fall delay for each pin and group of side states with the timing groups whose `when` allows those states, within 5%, and the pin spread from both within 1 ps. A pin that the Liberty or the bench lacks fails by name. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`. Until xor2_2, xnor2_2 and xor3_1 are drawn, ngspice has no subcircuit for them, so neither the balance bench nor this check can run.
+`make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It also compares xor3_1's worst rise and fall delay for each pin and group of side states with the timing groups whose `when` allows those states, within 5%, and the pin spread from both within 1 ps. A pin that the Liberty or the bench lacks fails by name. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
 
 `make resistance` runs `python -m isthmus_slice.resistance`. It extracts the timed cells again with capacitance only, in a project folder of its own under `build/resistance` that holds a copy of the configuration differing in that one setting, so that the rc netlists in `build/extracted` are never touched. It runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
 

@@ -7,14 +7,15 @@ The test block shows that every row cell of the library places and routes as a r
 | port | direction | function | cells |
 |---|---|---|---|
 | A[7:0], B[7:0] | input | operands | |
-| X[7:0] | output | A ^ B | one xor2_1 per bit |
-| E[7:0] | output | A[i] == B[i] | one xnor2_1 per bit |
+| X[7:0] | output | A ^ B | one xor2_1 per bit in bits 0 to 3, one xor2_2 in bits 4 to 7 |
+| E[7:0] | output | A[i] == B[i] | one xnor2_1 per bit in bits 0 to 3, one xnor2_2 in bits 4 to 7 |
 | PAR | output | parity of A | a chain of eight xor2_1, seeded low by conb_1 |
 | PAR_N | output | !PAR | inv_1 |
 | PARB_N | output | odd-parity bit of B, !(^B) | a chain of eight xor2_1, seeded high by conb_1 |
+| PAR_TREE | output | parity of A | two levels of xor3_1, the ninth input tied low by conb_1 |
 | GT | output | A > B, unsigned | two a21oi_1 per bit in a ripple from bit 0 to bit 7, seeded low by conb_1, and buf_2 |
 
-Each bit is one instance of the module `isthmus_block_bit`, which holds the six gates of that bit. conb_1 ties the first input of both parity chains and of the compare's ripple, and holds one input of every side term high, so both of its outputs drive real gate inputs.
+Each bit is one instance of the module `isthmus_block_bit`, which holds the six gates of that bit. Its parameter STRONG picks the drive-2 cells for X and E, and bits 4 to 7 set it. conb_1 ties the first input of both parity chains and of the compare's ripple, holds one input of every side term high and ties the ninth input of the xor3_1 tree low, so both of its outputs drive real gate inputs. The xor3_1 tree gives the parity of A a second time, in the two levels that the datapath will use.
 
 The magnitude compare is the ripple of the plan. Each bit forms e = xnor2(A, B), which is also its E output, and a side term from an a21oi_1 whose A2 is tied high, so that it is NOR(e, SIDE). On even bits SIDE is B and the term is g = A & !B. On odd bits SIDE is A and the term is l = !A & B. A second a21oi_1 then gives the ripple, with no inverter in its path.
 
@@ -67,4 +68,4 @@ In the first routed runs, Magic found mcon.2 violations and KLayout found ct.1_b
 
 ## Tests
 
-`tests/test_block.py` proves with Yosys's SAT solver that the netlist, on our Verilog cell models, computes the functions in the table above, which are written out in `tests/cases/block/reference.v`. The same proof must fail against a reference with the wrong polarity of PARB_N, and against one with GT = B > A. signoff's LVS then ties the routed layout to that netlist. The tests also run the flow on the block's netlist with inv_1 taken out, and with conb_1 and inv_1 taken out. Each must stop before placement and name exactly the missing cells. A run that fills its gaps with tap_1 instead must stop after the fill, before routing, and name fill_1. A missing netlist and a garbled one must fail too. The stream is tested on a hand-written DEF of two cells in `tests/cases/block/`, with both cells' GDS, with one missing, and with a missing DEF and garbled ones. One garbled DEF, a point with no closing parenthesis, is read by KLayout without complaint. It stays in as a listed miss (an expected failure), because the stream does not check DEF syntax itself.
+`tests/test_block.py` proves with Yosys's SAT solver that the netlist, on our Verilog cell models, computes the functions in the table above, which are written out in `tests/cases/block/reference.v`, PAR_TREE among them. The same proof must fail against a reference with the wrong polarity of PARB_N, and against one with GT = B > A. signoff's LVS then ties the routed layout to that netlist. The tests also run the flow on the block's netlist with inv_1 taken out, and with conb_1 and inv_1 taken out. Each must stop before placement and name exactly the missing cells. A run that fills its gaps with tap_1 instead must stop after the fill, before routing, and name fill_1. A missing netlist and a garbled one must fail too. The stream is tested on a hand-written DEF of two cells in `tests/cases/block/`, with both cells' GDS, with one missing, and with a missing DEF and garbled ones. One garbled DEF, a point with no closing parenthesis, is read by KLayout without complaint. It stays in as a listed miss (an expected failure), because the stream does not check DEF syntax itself.

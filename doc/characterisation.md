@@ -4,7 +4,11 @@ The Liberty and Verilog views of the isthmus cells come from our own ngspice run
 
 ## Sessions
 
-Each corner is one ngspice session, started as its own process with one thread. The session loads the kit's combined models once and holds a bench for every arc of every cell, each with its own supply source, input ramp and load. A `.control` loop then walks the index grid with `alterparam` and `reset` and runs one transient per grid point, in which every bench switches at once. The corners run side by side. The session solves its matrix with KLU, which gives the same delays and slews as ngspice's default solver in less time (see Profile below).
+Each cell is characterised at each corner in ngspice sessions of its own, each started as its own process with one thread, and `make characterise` runs as many side by side as there are cores. A session loads the kit's combined models and holds a bench for every arc of its cell, each with its own supply source, input ramp and load. A `.control` loop then walks its part of the index grid with `alterparam` and `reset` and runs one transient per grid point, in which every bench switches at once. The session solves its matrix with KLU, which gives the same delays and slews as ngspice's default solver in less time (see Profile below).
+
+A cell whose benches hold many transistors has its input slews shared out over several sessions, up to one per slew, and their points are merged before its tables are built. The share is the number of benches times the number of transistors, over 64, the weight of xor2_2's four benches of 16. xor3_1, with twelve benches of 52 transistors, runs in seven sessions a corner, one for each slew. A unit test characterises inv_1 in one session and split over two, and both give the same Liberty text to the byte.
+
+Until the drive-2 cells and xor3_1 came in, each corner was one session of every cell, which reads the models once. With xor3_1 in it, that session took over 20 minutes for 29 of its 49 points at tt in a run of 2026-12-20, and the corner would have taken over half an hour. Every time step solves every bench, and xor3_1's twelve benches of 52 transistors took about 40 ms a step on their own.
 
 An arc is an input, an output and a side state of the other inputs in which the input switches the output. xor2_1 has four: A with B low (positive unate), A with B high (negative unate), and the same for B. Each bench ties the cell's VPB to its own supply and VNB to ground, as a tap would. Each bench drives its input up at 0.05 ns and down again one ramp and one hold later. The hold is 0.5 ns plus 60 ps per fF of load, which lets the slowest cell settle at ss. One transient therefore gives the rising and the falling output of every arc.
 
@@ -29,16 +33,16 @@ Leakage is read before the grid from two operating points. In the first every sw
 
 ## Side states in Liberty
 
-Arcs of one input, one output and one sense share a timing group. If a single side state has that sense, the group's `when` names it, so xor2_1 gets `when : "!B"` on its positive A arc and `when : "B"` on its negative one. If several side states share a sense, the group takes the slowest of them at each grid point, and its `when` allows exactly those states. That way each delay is that of the slowest side state that its `when` allows, which is what signoff's arcs check asks. a21oi_1's B1 arc is the first with three. It switches Y with A1 A2 = 00, 01 and 10, so its group takes the slowest of the three and has `when : "!A1&!A2 | !A1&A2 | A1&!A2"`. Every other group of the current cells has one side state. xor3_1, once drawn, will have two in each of its six groups, which the balance cross-check allows for (see Balance).
+Arcs of one input, one output and one sense share a timing group. If a single side state has that sense, the group's `when` names it, so xor2_1 gets `when : "!B"` on its positive A arc and `when : "B"` on its negative one. If several side states share a sense, the group takes the slowest of them at each grid point, and its `when` allows exactly those states. That way each delay is that of the slowest side state that its `when` allows, which is what signoff's arcs check asks. a21oi_1's B1 arc is the first with three. It switches Y with A1 A2 = 00, 01 and 10, so its group takes the slowest of the three and has `when : "!A1&!A2 | !A1&A2 | A1&!A2"`. Every other group of the current cells has one side state. xor3_1 has two in each of its six groups, which the balance cross-check allows for (see Balance).
 
 The Verilog models take their `specify` delays from the tt tables at the reference point. A group with a `when` becomes a state-dependent path, for example `if (!B) (A => X) = (0.1834, 0.1794);`.
 
 ## Failures
 
-One session for every cell would couple their failures, so the characteriser keeps them apart in three ways.
+A failure names its cell, and the other cells go on.
 
-1. Every netlist is read before the deck is built. A missing, empty or garbled netlist, ports that differ from the cell's pins, or a transistor below 0.42 um (where the combined models have no bin) fails that cell, and the others go on.
-2. If the session fails anyway, each cell runs again in a session of its own, and the cell that fails alone is named together with ngspice's first error lines. ngspice's exit code is not trusted, because it exits 0 after many errors, so a session also fails when it prints an error outside a measurement or stops before its last line.
+1. Every netlist is read before the deck is built. A missing, empty or garbled netlist, ports that differ from the cell's pins, or a transistor below 0.42 um (where the combined models have no bin) fails that cell.
+2. A session that fails fails its cell, with ngspice's first error lines. ngspice's exit code is not trusted, because it exits 0 after many errors, so a session also fails when it prints an error outside a measurement or stops before its last line. The profile and the studies still run several cells in one session, and when such a session fails, each cell runs again alone so that the one that fails is named.
 3. A measurement that fails or is missing, such as a crossing that falls outside the run, fails only its cell. The message names the arc, the side state and the grid point.
 
 The Liberty of each corner holds every cell that passed, and the command exits 1 when any cell failed.
@@ -51,7 +55,7 @@ Our target for both corners is 200 s, and neither run met it. It stays open in `
 
 ## Profile
 
-`make profile` runs the tt session as `make characterise` does, then each cell that has benches in a session of its own, and prints where the time goes. The run of 2026-12-20 on an idle machine with 8 cores gave these figures. The whole session took 206.0 s. Of that, 9.6 s went to reading the deck and the kit's models, 179.5 s to 49 transients of 51571 time steps (3.48 ms a step), and 16.9 s to the operating points, the resets between transients and the measurements.
+`make profile` runs one tt session of every cell, as `make characterise` did before the drive-2 cells and xor3_1 came in, then each cell that has benches in a session of its own, and prints where the time goes. The run of 2026-12-20 on an idle machine with 8 cores, before those cells were drawn, gave these figures. The whole session took 206.0 s. Of that, 9.6 s went to reading the deck and the kit's models, 179.5 s to 49 transients of 51571 time steps (3.48 ms a step), and 16.9 s to the operating points, the resets between transients and the measurements.
 
 | Cell | Benches | Transients alone | Per bench |
 |---|---|---|---|
@@ -76,7 +80,7 @@ Each transient takes its window over the largest step, with a few more steps at 
 
 Most of each window is the hold, in which the outputs have settled and the step stays at its largest. The hold is still needed. In a scratch run at ss, the slowest output ended its window 0.38% of the supply from its rail at 80 fF and 0.18% at 0.5 fF, where the settle check allows 2%, and xor3_1, which is slower than any cell today, must settle in the same window.
 
-The profile points at the shared session. Apart, the cells spend 101.8 s in transients of the same steps, and together 179.5 s, 1.76 times as long. In scratch runs on the 3 by 3 grid of the accuracy check, the shared circuit took 6% more Newton iterations than each of xor2_1, xnor2_1 and a21oi_1 apart, and about a third more time per iteration in evaluating its devices than those three together. One session per corner, which reads the models once, is the rule we keep, so that time stays. By the figures above, sessions of their own would take about 102 s of transients at tt, plus 6 to 8 s of reading the models for every cell.
+The profile points at the shared session. Apart, the cells spend 101.8 s in transients of the same steps, and together 179.5 s, 1.76 times as long. In scratch runs on the 3 by 3 grid of the accuracy check, the shared circuit took 6% more Newton iterations than each of xor2_1, xnor2_1 and a21oi_1 apart, and about a third more time per iteration in evaluating its devices than those three together. We kept one session per corner until xor3_1 made it far too slow (see Sessions), and the cells now run apart, side by side.
 
 These changes were made where the profile points, and were compared in scratch runs on the 3 by 3 grid at tt, which are not committed:
 
@@ -86,7 +90,7 @@ These changes were made where the profile points, and were compared in scratch r
 
 ## Accuracy of the time step
 
-`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`.
+`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell but xor3_1 at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`. xor3_1 is left out, because its benches cost about 40 ms a time step at tt, and a fine run of one of its slow points would take over half an hour. Its tables rest on the step that the check holds for the other cells, and on signoff's arcs check, which re-simulates them, and `signoff/pending` holds it open.
 
 In both `.ci/run` runs above, 468 figures were compared at each corner, with the same result. The worst at tt was buf_2's fall slew at 1.5 ns and 80 fF, 0.273% off (267.70 ps against 266.97 ps), and at ss a21oi_1's B1 fall delay at 50 ps and 80 fF, 0.203% off (463.54 ps against 464.48 ps). In the first run the fine runs took 10 sessions and 1153 s of ngspice time, in 3.5 minutes of wall time beside the characterisation.
 

@@ -230,3 +230,74 @@ On the rc netlists that `signoff extract signoff/isthmus.toml` wrote on 2026-12-
 | isthmus__xnor2_2 | 181.0 ps | 180.8 ps | 0.1% | 259.9 ps | 260.3 ps | 0.1% |
 
 In xor2_2 both worst edges pass the NOR2, with B rising while A is low for the rise and A falling while B is low for the fall. In xnor2_2 both pass the NAND2, with A rising while B is high for the rise and B falling while A is high for the fall.
+
+## xor3_1
+
+xor3_1 gives X = A ^ B ^ C with the same delay from each input, because every bit of the datapath enters the parity tree on one of its pins, and any difference between pins becomes PAR skew (second review, case 1). Two cascaded XORs pass two inputs through two stages and the third through one. A single complex gate in which each state turns on one stack per network puts each pin at a different height in that stack, and the third review measured 12 to 39 ps between heights at tt. Ours is built so that the netlist maps onto itself when A, B and C are renamed A to B, B to C and C to A, and so that in every state the switching pin sees the same stacks as the others would in the renamed state.
+
+### Circuit
+
+Each input has an inverter, a complex gate gives xnor = !(A ^ B ^ C) from the inputs and their inverses, and an output inverter gives X. Each network of the complex gate has six stacks of three transistors, two for each input. The lone stack of an input conducts when that input alone differs from the other two, and it holds the input at the rail with the other two, inverted, above it. The equal stack conducts when all three inputs are equal, and the equal stacks of the three inputs hold the three rotations of A, B and C. The pull-down and the pull-up have the same stacks with the same gates in the same order, which lets one gate column serve an nfet and the pfet above it.
+
+| stack | pull-down conducts | pull-up conducts | at the rail | middle | next to xnor |
+|---|---|---|---|---|---|
+| lone A | A=1, B=0, C=0 | A=0, B=1, C=1 | A | !B | !C |
+| lone B | A=0, B=1, C=0 | A=1, B=0, C=1 | B | !C | !A |
+| lone C | A=0, B=0, C=1 | A=1, B=1, C=0 | C | !A | !B |
+| equal A | all high | all low | A | B | C |
+| equal B | all high | all low | B | C | A |
+| equal C | all high | all low | C | A | B |
+
+When A switches with B and C low, the output falls through the lone stack of A with A at the rail, and rises through the three equal stacks with A at every height. When B switches with A and C low, the same happens with B in A's places. Each input sees its own set of stacks in each group of side states, and the sets are the same under the renaming, so the schematic has no spread at all.
+
+Every nfet is 0.64 and every pfet 1.52 wide, the input and output inverters have two fingers each, and the output inverter's nfets are 0.8. That is 52 transistors. A schematic study in ngspice on 2026-12-20, with a 50 ps ramp and 10 fF on X over all 24 arcs and side states at both corners, chose these, with 1 fF on every inner node and each diffusion given the area and perimeter of a contacted one 0.29 long. The study was a one-off script and is not kept in the project. The order of the two inverted inputs in the lone stacks and the direction of rotation in the equal stacks give four variants, which all have zero spread. Of the two that we simulated, the one drawn gave 12.4% at tt against 14.4% for the other. The nfets can't be wider than 0.64 and the pfets than 1.525, because of the contacts below and above them (see the layout below), and the inverters share their rows' widths. The table gives total widths of the inverters over their fingers, and the worst delays in ps.
+
+| complex gate n / p | input inverters n / p | output inverter n / p | rise tt | fall tt | imbalance tt | rise ss | fall ss | imbalance ss |
+|---|---|---|---|---|---|---|---|---|
+| 0.64 / 1.55 | 0.64 / 1.55 | 0.64 / 1.55 | 377.6 | 446.6 | 16.7% | 638.2 | 669.9 | 4.9% |
+| 0.64 / 1.55 | 0.64 / 1.55 | 1.28 / 3.1 | 367.8 | 424.7 | 14.4% | 623.5 | 631.4 | 1.3% |
+| 0.64 / 1.55 | 1.28 / 3.1 | 1.28 / 3.1 | 366.7 | 406.5 | 10.3% | 621.9 | 604.8 | 2.8% |
+| 0.64 / 1.52 | 1.28 / 3.04 | 1.28 / 3.04 | 364.0 | 410.0 | 11.9% | 616.8 | 609.9 | 1.1% |
+| 0.64 / 1.52 | 1.28 / 3.04 | 1.6 / 3.04 (drawn) | 371.5 | 397.0 | 6.7% | 629.0 | 586.2 | 7.0% |
+
+The worst rise is an input rising with the other two low, through the lone stack's nfets. The worst fall is an input changing with one other input high, through its inverter and then a pfet stack.
+
+### Layout
+
+The 24 gates of the complex gate and the input inverters lie in one chain, three copies of one group, one for each input, with the inputs renamed from one group to the next. The output inverter has a diffusion of its own at the right. For input x, with y the next input and z the one after, a group runs as follows, from its left xnor contact to its right one.
+
+| column in the group | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| contact or gate | xnor | !z | open | !y | open | x | rail | x | !x | x | rail | x | open | y | open | z | xnor |
+| gate contact | | below the nfets | | on the row | | on the row at column 6 | | | | on the row at column 10 | | | | on the row | | above the pfets | |
+
+The left stack is the lone stack of x read from the xnor end, and the right one its equal stack. The inverter of x shares both rail contacts, and the contact between its two fingers is !x, which crosses the gate-contact row in li1. Each inverter finger and the rail-end gate beside it are both x, so one contact on the rail column serves both, on a poly run along the row. The middle gates of both stacks are contacted on the row. The gates beside the xnor contacts can't be, since the two contacts beside every xnor column would leave xnor no way across the row, and two neighbours can't both be contacted on the row anyway. So the inverted input next to xnor is contacted below the nfets and the true one above the pfets. Both contacts keep 0.19 from the diffusion (licon.14). Above the pfets the contact also keeps 0.11 from psdm (licon.9), so psdm is cut back over each one to 0.13 above the pfets, and the contact ends 0.11 below a mirrored neighbour's psdm, which reaches 0.19 past the rail. That limits the pfets to 1.525, and the contact below, with its li1 0.17 from the rail's li1, limits the nfets to 0.64. The chain ends on xnor contacts, the output inverter needs a break of two columns, and the cell is 30 sites wide, where the kit's xor3_1 takes 19. The area goal stays open.
+
+Every xnor contact crosses the gate-contact row in li1. The nets are joined in met1 on the horizontal tracks, with li1 risers on the stacks' open columns, and no met2. Input pins are the two contacts of their group on the row and the met1 that joins them.
+
+| track | y | nets |
+|---|---|---|
+| 10 | 3.57 | xnor, from every xnor contact and down to the output inverter's contact |
+| 9 | 3.23 | a run of each of B, C and A, 13, 14 and 10 columns long, and VPWR over inverted A |
+| 8 | 2.89 | inverted A |
+| 7 | 2.55 | inverted B |
+| 6 | 2.21 | A |
+| 5 | 1.87 | B |
+| 4 | 1.53 | each input's two contacts, and C back to the middle gate of its equal stack |
+| 2 | 0.85 | inverted C |
+| 1 | 0.51 | inverted A and inverted B, to their contacts below the nfets |
+
+### Spread after extraction
+
+The schematic has no spread, so whatever spread the drawn cell has comes from its wiring. We measured it on the rc netlists that `signoff extract` wrote, with a deck of the balance bench's conditions (50 ps ramp, 10 fF, all 24 arcs and side states) and ngspice-45, each time the routing changed, on 2026-12-20. The deck was a one-off and is not kept. The figure is the one that the locked row defines, the largest spread over the three groups of side states.
+
+| routing | spread tt | spread ss | imbalance tt | imbalance ss |
+|---|---|---|---|---|
+| xnor on track 9, between inverted A and C | 22.2 ps | 34.6 ps | 17.7% | 4.9% |
+| xnor on track 10, runs of A, B and C on track 9 | 5.5 ps | 6.2 ps | 14.1% | 1.8% |
+| the same, with A's run moved off inverted A and C's lower run onto the row | 5.2 ps | 7.9 ps | 14.5% | 2.2% |
+| the same, with the risers beside xnor made alike | 3.6 ps | 5.7 ps | 14.7% | 2.4% |
+| the same, with VPWR over inverted A on track 9 | 3.7 ps | 4.4 ps | 14.5% | 2.2% |
+| the same, with the output nfets at 0.8 (drawn) | 3.7 ps | 4.4 ps | 9.9% | 2.5% |
+
+The first layout put xnor between the runs of inverted A and C. With both other inputs low, a rising A makes inverted A fall beside xnor while xnor falls, which helps it, and a rising C beside xnor holds it back. So A was the fastest input and C the slowest, by 18 ps, and the other way round in the group with one other input high, where xnor rises. With xnor on the top track, under the VPWR rail, and each true input given a run of about the same length beside it, the couplings nearly balance. The risers of the contacts above the pfets ran down beside the xnor strips for different lengths, and making them alike balanced the true inputs' couplings. The last step covers the stretch of inverted A's run that still saw xnor through a gap on track 9. In the drawn cell's extracted netlist, xnor couples 0.53, 0.57 and 0.60 fF to A, B and C, and 0.18, 0.15 and 0.17 fF to their inverses.
