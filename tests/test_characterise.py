@@ -473,15 +473,16 @@ def test_corners_by_name_come_in_the_order_given(tt):
 # Sessions side by side
 
 def test_a_cell_is_split_by_the_weight_of_its_benches():
-    inv_plan = deck.plan(None, [(INV, netlist.Netlist("inv", Path("inv"), (), 2))])
-    assert runner._parts(inv_plan, netlist.Netlist("inv", Path("inv"), (), 2), 7) == 1
+    inv_netlists = {INV.name: netlist.Netlist("inv", Path("inv"), (), 2)}
+    inv_plan = deck.plan(None, [(INV, inv_netlists[INV.name])])
+    assert runner._parts(inv_plan, inv_netlists, 7) == 1
     xor3 = CELLS["isthmus__xor3_1"]
-    xor3_netlist = netlist.Netlist("xor3", Path("xor3"), (), 52)
-    xor3_plan = deck.plan(None, [(xor3, xor3_netlist)])
+    xor3_netlists = {xor3.name: netlist.Netlist("xor3", Path("xor3"), (), 52)}
+    xor3_plan = deck.plan(None, [(xor3, xor3_netlists[xor3.name])])
     assert len(xor3_plan.instances) == 12
     # 12 benches of 52 transistors is ten sessions' weight, so every one of seven slews gets one
-    assert runner._parts(xor3_plan, xor3_netlist, 7) == 7
-    assert runner._parts(xor3_plan, xor3_netlist, 3) == 3
+    assert runner._parts(xor3_plan, xor3_netlists, 7) == 7
+    assert runner._parts(xor3_plan, xor3_netlists, 3) == 3
 
 
 @needs_ngspice
@@ -511,3 +512,10 @@ def test_xor3_1_holds_longer_and_a_session_takes_its_longest_hold():
     assert deck.hold_base([]) == deck.hold_base([INV]) == deck.HOLD_BASE
     assert deck.hold_base([xor3, INV]) == deck.hold_base([INV, xor3]) == deck.HOLD_BASES[xor3.name]
     assert deck.HOLD_BASES[xor3.name] > deck.HOLD_BASE
+
+
+def test_drive_comes_from_the_name_and_a_session_takes_its_strongest():
+    assert CELLS["isthmus__buf_2"].drive == CELLS["isthmus__xor2_2"].drive == 2
+    assert INV.drive == CELLS["isthmus__xor3_1"].drive == CELLS["isthmus__tap_1"].drive == 1
+    assert deck.drive([INV, CELLS["isthmus__xor2_2"]]) == deck.drive([CELLS["isthmus__xor2_2"], INV]) == 2
+    assert deck.drive([]) == 1

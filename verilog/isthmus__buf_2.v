@@ -13,6 +13,6 @@ module isthmus__buf_2 (A, X, VPWR, VGND, VPB, VNB);
 
   // Rise and fall delays in ns from the tt_025C_1v80 tables at 50 ps input slew and 10 fF load
   specify
-    (A => X) = (0.1073, 0.1146);
+    (A => X) = (0.1072, 0.1146);
   endspecify
 endmodule

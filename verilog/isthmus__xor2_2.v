@@ -14,7 +14,7 @@ module isthmus__xor2_2 (A, B, X, VPWR, VGND, VPB, VNB);
 
   // Rise and fall delays in ns from the tt_025C_1v80 tables at 50 ps input slew and 10 fF load
   specify
-    if (!B) (A => X) = (0.1688, 0.2032);
+    if (!B) (A => X) = (0.1688, 0.2033);
     if (B) (A => X) = (0.1058, 0.0788);
     if (!A) (B => X) = (0.1733, 0.1884);
     if (A) (B => X) = (0.0948, 0.0796);

@@ -4,11 +4,11 @@ The complex gate's twelve stacks and the input inverters lie in one chain of 24 
 three copies of one group, one for each input, with the inputs renamed A to B to C between them.
 The group of input x, with y the next input and z the one after, runs
 
-    xnor | !z !y x | rail | x' inverter x' inverter | rail | x y z | xnor
+    xnor | !z !y x | rail | inverter !x inverter | rail | x y z | xnor
 
 where the left stack is the lone stack of x read from the xnor end and the right one its equal
 stack. The inverter of x shares the rail contacts of both stacks, and the contact between its two
-fingers is x'. Each stack's middle gate is contacted on the gate-contact row. The gate next to
+fingers is !x. Each stack's middle gate is contacted on the gate-contact row. The gate next to
 xnor is contacted below the nfets when it is an inverted input and above the pfets when it is a
 true one, since two neighbours can't both be contacted on the row. The output inverter has two
 fingers on a diffusion of its own at the right.
@@ -56,11 +56,6 @@ RUNS = [
     ("inverted_a", 8, 10, 38), ("inverted_b", 7, 6, 34), ("A", 6, 8, 46), ("B", 5, 10, 48),
     ("inverted_c", 2, 4, 42), ("inverted_a", 1, 10, 20), ("inverted_b", 1, 26, 36),
 ]
-
-
-def letters(group):
-    order = ("a", "b", "c")
-    return order[group], order[(group + 1) % 3], order[(group + 2) % 3]
 
 
 def draw(canvas):
@@ -123,7 +118,7 @@ def draw(canvas):
             pads[(group, contact)] = canvas.gate_contact(column).strip("pad")
             left, right = chain_gates[base + gate], chain_gates[base + gate + 1]
             _poly_run(canvas, left, right, row, half_pad)
-    xnor_pad = canvas.gate_contact(OUTPUT_COLUMN).strip("pad")
+    canvas.gate_contact(OUTPUT_COLUMN)
     canvas.rect(Box("poly", canvas.column_x(OUTPUT_COLUMN), row - half_pad,
                     canvas.column_x(output_gates[-1]) + nm(rules.poly_width) // 2, row + half_pad))
 
@@ -133,7 +128,7 @@ def draw(canvas):
     top = {group: _outer_contact(canvas, column, above, pfet_top)
            for group, column in enumerate(top_columns)}
 
-    _route(canvas, chain, strips, pads, bottom, top, xnor_pad)
+    _route(canvas, strips, pads, bottom, top)
     return canvas
 
 
@@ -198,7 +193,7 @@ def _riser(canvas, column, y0, y1):
     return canvas.rect(Box("li1", x - li1 // 2, low - half, x + li1 // 2, high + half))
 
 
-def _route(canvas, chain, strips, pads, bottom, top, xnor_pad):
+def _route(canvas, strips, pads, bottom, top):
     row = nm(canvas.template.bands.gate_contact_y)
     track = {number: _track_y(canvas, number) for number in range(1, 11)}
     column = {group: CHAIN_COLUMN + 2 * GROUP * group for group in range(4)}

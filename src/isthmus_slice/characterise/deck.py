@@ -14,6 +14,11 @@ HOLD_PER_FARAD = 6e4
 HOLD_BASES = {"isthmus__xor3_1": 0.9e-9}
 
 
+def drive(cells):
+    """The strongest drive in a session, whose output edges are the fastest."""
+    return max((cell.drive for cell in cells), default=1)
+
+
 def hold_base(cells):
     return max((HOLD_BASES.get(cell.name, HOLD_BASE) for cell in cells), default=HOLD_BASE)
 
@@ -21,15 +26,17 @@ def hold_base(cells):
 @dataclass(frozen=True)
 class Step:
     """Largest time step of a transient, in s. It follows the slower of two edges, the output's under
-    its load and the input's ramp: base plus per_farad times the load in F, or base plus per_slew
-    times the input slew in s, whichever is larger."""
+    its load and the input's ramp: base plus per_farad times the load in F over the cells' drive
+    strength, or base plus per_slew times the input slew in s, whichever is larger."""
     base: float
     per_farad: float
     per_slew: float
 
 
 # Against runs at FINE_STEP, these keep every delay and slew of a 3 by 3 grid at both corners within
-# 0.3%, which the accuracy check holds
+# 0.3%, which the accuracy check holds. A drive-2 cell's output edge under a load is about twice as
+# fast as a drive-1 cell's, so its step is divided by its drive. Without that, xor2_2's fall slew at
+# 1.5 ns and 80 fF came 0.44% off at tt.
 STEP = Step(1e-12, 250.0, 1e-3)
 FINE_STEP = Step(0.25e-12, 0.0, 0.0)
 # The run goes on a little past the last measurement, which ngspice can't read at the final point
@@ -217,7 +224,7 @@ def text(plan, netlists, models, slews, loads, step=STEP):
         f"    let hold = {hold_base(plan.cells):g} + $load * {HOLD_PER_FARAD:g}",
         f"    let edge = {START:.6g} + ramp + hold",
         "    let finish = edge + ramp + hold",
-        f"    let step = {step.base:g} + $load * {step.per_farad:g}",
+        f"    let step = {step.base:g} + $load * {step.per_farad / drive(plan.cells):g}",
         f"    let ramp_step = {step.base:g} + $slew * {step.per_slew:g}",
         "    if ramp_step > step",
         "      let step = ramp_step",

@@ -48,6 +48,11 @@ class Cell:
         return self.name.split("__", 1)[-1]
 
     @property
+    def drive(self):
+        """The drive strength that ends the cell's name, 2 for isthmus__buf_2."""
+        return int(self.name.rsplit("_", 1)[-1])
+
+    @property
     def pins(self):
         return (*self.inputs, *self.outputs)
 

@@ -51,14 +51,6 @@ class Counter:
         self.session_seconds = 0.0
         self.effort = {}
 
-    def merge(self, other):
-        for name in ("transients", "operating_points", "sessions", "time_steps", "transient_seconds",
-                     "reading_seconds", "session_seconds"):
-            setattr(self, name, getattr(self, name) + getattr(other, name))
-        for key, (steps, seconds) in other.effort.items():
-            before = self.effort.get(key, (0, 0.0))
-            self.effort[key] = (before[0] + steps, before[1] + seconds)
-
     def add(self, raw, seconds):
         self.transients += len(raw.points)
         self.operating_points += len(raw.leakage)
@@ -158,7 +150,7 @@ def characterise(corners, cells, paths, folder, models, slews, loads, min_width,
             checked[(corner.name, cell.name)] = (plan, {cell.name: netlist})
             if not plan.instances:
                 continue
-            parts = _parts(plan, netlist, len(slews))
+            parts = _parts(plan, {cell.name: netlist}, len(slews))
             for part in range(parts):
                 jobs.append((corner, cell, part, slews[part::parts]))
 
@@ -217,6 +209,5 @@ def _weight(plan, netlists):
     return len(plan.instances) * sum(netlist.devices for netlist in netlists.values())
 
 
-def _parts(plan, netlist, slews):
-    weight = len(plan.instances) * netlist.devices
-    return max(1, min(slews, -(-weight // SESSION_WEIGHT)))
+def _parts(plan, netlists, slews):
+    return max(1, min(slews, -(-_weight(plan, netlists) // SESSION_WEIGHT)))

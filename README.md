@@ -30,7 +30,7 @@ Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`
 
 ## Characterisation
 
-The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each corner is one ngspice session that holds a bench for every arc and side state of every cell, and runs one transient for each point of a 7 by 7 grid of input slew and load. In two runs of `.ci/run` on clean clones on 2026-12-20, of commits 8c73f71 and 429c368, both corners took 229 s and 304 s of wall time on 8 cores, with 49 transients and 2 operating points per corner and 17 benches in each transient. Both built the committed Liberty. The machine ran about a third slower in the second run, which took 260 s at tt for the same 51571 time steps that took 189 s in the first. Both miss our target of 200 s, which stays open in `signoff/pending`. The previous Liberty, with a time step that followed the load alone and ngspice's default solver, took 439 s. `make profile` shows where the time of one corner goes, and `make accuracy` holds every delay and slew of a 3 by 3 grid within 0.3% of runs at a fine fixed step. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the profile, the time step's accuracy, the balance bench and how a failing cell is isolated.
+The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each cell is characterised at each corner in ngspice sessions of its own, side by side on all cores, with a bench for every arc and side state and one transient for each point of a 7 by 7 grid of input slew and load. xor3_1's benches are heavy enough that its slews are shared out over seven sessions a corner. In the run of `python -m isthmus_slice.characterise` on 7 workers on 2026-12-20 that built the committed Liberty, both corners took 894 s of wall time and 103 minutes of ngspice time, and xor3_1 took 2479 s of the 2784 s of transients at tt. Before xor2_2, xnor2_2 and xor3_1, one session a corner did both corners in 229 s to 304 s, and with them that session would have taken over half an hour. Our target of 200 s stays open in `signoff/pending`. `make profile` shows where the time of one corner went before the split, and `make accuracy` holds every delay and slew of a 3 by 3 grid of every cell but xor3_1 within 0.3% of runs at a fine fixed step. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the profile, the time step's accuracy, the balance bench and how a failing cell is isolated.
 
 | cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
 |---|---|---|
@@ -39,10 +39,13 @@ The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come
 | isthmus__xnor2_1 | 6.1% | 4.4% |
 | isthmus__a21oi_1 | 11.8% | 10.8% |
 | isthmus__buf_2 | 2.6% | 4.8% |
+| isthmus__xor2_2 | 2.0% | 6.8% |
+| isthmus__xnor2_2 | 0.1% | 0.1% |
+| isthmus__xor3_1 | 9.9% | 2.5% |
 
-The balance bench, `benches/balance.sp`, gave these figures on the rc netlists in the `signoff run` of `make test` on 2026-12-20. Each is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF on a _1 cell and 20 fF on buf_2, and all are within the 15% target. inv_1 at tt has the least margin. a21oi_1 is out of balance in opposite directions at the two corners, rise slower at tt and fall slower at ss, and no sizing narrows both (see `doc/template.md`).
+The balance bench, `benches/balance.sp`, gave these figures on the rc netlists, at tt in the `.ci/run` of commit e3e2897 on 2026-12-20 and at ss through `signoff sim` on the same netlists that day. Each is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF on a _1 cell and 20 fF on a _2 cell, and all are within the 15% target. inv_1 at tt has the least margin. a21oi_1 is out of balance in opposite directions at the two corners, rise slower at tt and fall slower at ss, and no sizing narrows both (see `doc/template.md`). The same bench gives xor3_1's pin spread, the largest difference between the delays from A, B and C within a group of side states, as 3.68 ps at tt and 4.40 ps at ss, within the 5 ps limit. The stretch target of 2 ps is missed.
 
-Resistance makes every cell slower. `make resistance` gives the worst delays at tt, 50 ps and 10 fF, from the c and the rc netlists, and the table in `doc/characterisation.md` has them cell by cell. In the run of `make test` on 2026-12-20 they rose by 6.8% to 10.4%.
+Resistance makes every cell slower. `make resistance` gives the worst delays at tt, 50 ps and 10 fF, from the c and the rc netlists, and the table in `doc/characterisation.md` has them cell by cell. In the `.ci/run` of commit e3e2897 on 2026-12-20 they rose by 3.8% to 12.6%.
 
 ## Building
 
@@ -57,7 +60,7 @@ Both run their steps side by side through a second make with `JOBS` jobs (all co
 
 Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
 
-`.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores. The corners' characterisation took 229 s and 304 s of that, and `signoff run` 148 s and 145 s, of which its faults took 114 s and 107 s. In a `.ci/run` of commit 07eb447 on the same day, before the negative-arc fault's build was narrowed to inv_1 at tt, the faults took 565 s, most of it in that build's characterisation of every cell at both corners.
+`.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers), and the balance bench that `make crosscheck` runs through `signoff sim` takes several minutes a corner, since it holds xor3_1's twelve benches at a 1 ps step.
 
 The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
 

@@ -18,10 +18,10 @@ An arc is an input, an output and a side state of the other inputs in which the 
 | Loads | 0.5, 1.5, 4, 10, 20, 40, 80 fF |
 | Delay threshold | 50% of the supply, input and output |
 | Slew thresholds | 20% and 80% of the supply |
-| Largest time step | 1 ps plus 0.25 ps per fF of load, or 1 ps plus 1 ps per ns of input slew, whichever is larger |
+| Largest time step | 1 ps plus 0.25 ps per fF of load over the cell's drive strength, or 1 ps plus 1 ps per ns of input slew, whichever is larger |
 | Reference point, for Verilog delays and pin capacitance | 50 ps and 10 fF |
 
-The slews reach the kit's 1.5 ns transition limit, and the loads reach about eight of our inputs and a few hundred um of route. The largest time step follows the slower of two edges. A heavy load slows the output edge, and a slow input ramp slows it too, though far less. With the step of the load alone, a 1.5 ns ramp into 0.5 fF took 2472 steps, against 1055 for a 10 ps ramp. ngspice's own truncation-error control never asks for a shorter step here, because the charges of these small nodes lie below its default `chgtol`, so the largest step sets the count of every transient.
+The slews reach the kit's 1.5 ns transition limit, and the loads reach about eight of our inputs and a few hundred um of route. The largest time step follows the slower of two edges. A drive-2 cell's output edge under a load is about twice as fast as a drive-1 cell's, so its step for the load is half as long. Without that, xor2_2's fall slew at 1.5 ns and 80 fF came 0.44% from the fine step at tt in the `.ci/run` of commit e3e2897 on 2026-12-20, past the accuracy check's 0.3%. A heavy load slows the output edge, and a slow input ramp slows it too, though far less. With the step of the load alone, a 1.5 ns ramp into 0.5 fF took 2472 steps, against 1055 for a 10 ps ramp. ngspice's own truncation-error control never asks for a shorter step here, because the charges of these small nodes lie below its default `chgtol`, so the largest step sets the count of every transient.
 
 ## What each transient measures
 
@@ -49,13 +49,15 @@ The Liberty of each corner holds every cell that passed, and the command exits 1
 
 ## Runs
 
-The `.ci/run` of a clean clone of commit 8c73f71 on 2026-12-20, on a machine with 8 cores, built the Liberty that is committed, byte for byte. Each corner was one session of 49 transients and 2 operating points. Every transient holds 17 benches, which are the fifteen arcs of inv_1, xor2_1, xnor2_1, a21oi_1 and buf_2, conb_1's static bench and a21oi_1's bench for A1 = A2 = B1 = 1. Both corners took 229 s of wall time together. The tt session spent 17.2 s reading the deck and models and 189 s in transients of 51571 time steps, and the ss session 16.3 s and 194 s. The other steps of `make test` ran beside them, and the same tt session took 206 s on an idle machine (see Profile). A second `.ci/run`, of commit 429c368 on the same day, took 304 s for both corners, and 260 s of transients at tt for the same steps. The machine ran about a third slower then, as the unit tests show too (170 s against 137 s). The previous Liberty, made with the step of the load alone and ngspice's default solver, took 439 s in the `make test` run of 2026-12-20 that made it. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
+The committed Liberty comes from a run of `python -m isthmus_slice.characterise --workers 7` on 2026-12-20, on a machine with 8 cores. Each corner took 15 sessions, one for each cell with benches and seven for xor3_1, and 441 transients and 30 operating points. Both corners took 894 s of wall time together and 6160 s of ngspice time. At tt, 137.2 s of that went to reading the decks and models and 2784 s to transients of 530954 time steps, and xor3_1's seven sessions took 2479 s of those transients. xor3_1's benches hold 624 transistors, against 2 to 64 in the other cells' sessions, and took 38 ms a time step, over 65636 steps at tt. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
 
-Our target for both corners is 200 s, and neither run met it. It stays open in `signoff/pending`.
+Before xor2_2, xnor2_2 and xor3_1, one session a corner held every cell. The `.ci/run` of a clean clone of commit 8c73f71 on 2026-12-20 built that Liberty in 229 s for both corners, with 17 benches in each transient, and a second run, of commit 429c368, took 304 s on a slower machine. The previous Liberty, made with the step of the load alone and ngspice's default solver, took 439 s.
+
+Our target for both corners is 200 s, which xor3_1 alone puts far out of reach on 8 cores. It stays open in `signoff/pending`.
 
 ## Profile
 
-`make profile` runs one tt session of every cell, as `make characterise` did before the drive-2 cells and xor3_1 came in, then each cell that has benches in a session of its own, and prints where the time goes. The run of 2026-12-20 on an idle machine with 8 cores, before those cells were drawn, gave these figures. The whole session took 206.0 s. Of that, 9.6 s went to reading the deck and the kit's models, 179.5 s to 49 transients of 51571 time steps (3.48 ms a step), and 16.9 s to the operating points, the resets between transients and the measurements.
+`make profile` runs one tt session of every cell, as `make characterise` did before the drive-2 cells and xor3_1 came in, then each cell that has benches in a session of its own, and prints where the time goes. With xor3_1 in it, that session now takes over half an hour. The run of 2026-12-20 on an idle machine with 8 cores, before those cells were drawn, gave these figures. The whole session took 206.0 s. Of that, 9.6 s went to reading the deck and the kit's models, 179.5 s to 49 transients of 51571 time steps (3.48 ms a step), and 16.9 s to the operating points, the resets between transients and the measurements.
 
 | Cell | Benches | Transients alone | Per bench |
 |---|---|---|---|
@@ -92,7 +94,7 @@ These changes were made where the profile points, and were compared in scratch r
 
 `make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell but xor3_1 at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`. xor3_1 is left out, because its benches cost about 40 ms a time step at tt, and a fine run of one of its slow points would take over half an hour. Its tables rest on the step that the check holds for the other cells, and on signoff's arcs check, which re-simulates them, and `signoff/pending` holds it open.
 
-In both `.ci/run` runs above, 468 figures were compared at each corner, with the same result. The worst at tt was buf_2's fall slew at 1.5 ns and 80 fF, 0.273% off (267.70 ps against 266.97 ps), and at ss a21oi_1's B1 fall delay at 50 ps and 80 fF, 0.203% off (463.54 ps against 464.48 ps). In the first run the fine runs took 10 sessions and 1153 s of ngspice time, in 3.5 minutes of wall time beside the characterisation.
+The committed Liberty was compared with the fine runs of the `.ci/run` of commit e3e2897 on 2026-12-20, 756 figures at each corner from the seven cells compared. The worst at tt was buf_2's fall delay at 10 ps and 80 fF, 0.294% off (263.489 ps against 264.266 ps), and at ss the same figure, 0.220% off (387.362 ps against 388.217 ps), so the margin at tt is thin. The fine runs took 14 sessions and 4154 s of ngspice time, beside the characterisation. Before the step was divided by the drive, xor2_2's fall slew at 1.5 ns and 80 fF was 0.440% off at tt in that run, and the check failed. Earlier, with the five cells of the first milestone, 468 figures were compared at each corner, and the worst was buf_2's fall slew at 1.5 ns and 80 fF at tt, 0.273% off.
 
 The heavy loads have the least margin, and the slew's share of the step leaves them as they were. In the scratch runs on the 3 by 3 grid at tt, a step that added the slew's share to the load's, rather than taking the larger, put that buf_2 slew 0.33% off at 1 ps per ns and 0.29% off at 1.5 ps per ns. The error does not grow smoothly with the step, because it depends on where the time points fall against the 20% and 80% crossings. 2 ps per ns put xnor2_1's fall slew at 1.5 ns and 0.5 fF 0.43% off, where the step of the load alone gave 0.16%. With a largest step of 20 ps and a smaller `chgtol`, ngspice's truncation-error control came within 0.3% only with a tighter `reltol` as well, 0.30% off in 8731 steps for the nine points at 3e-4 and 0.20% off in 12706 at 1e-4, where our step takes about 10000. `method=gear` came 0.8% off.
 
@@ -100,28 +102,34 @@ The heavy loads have the least margin, and the slew's share of the step leaves t
 
 `make resistance` runs `python -m isthmus_slice.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only. `signoff extract` writes `build/extracted` under the folder it runs in, so the study runs it in a project folder of its own, `build/resistance/project`, which links to the layouts and views and holds a copy of `signoff/isthmus.toml` that differs only in `parasitics = "c"`. The rc netlists in `build/extracted` are never touched, and the other steps of `make test` read them meanwhile. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
 
-The `make test` run of 2026-12-20 that made the table gave these delays, in ps, and the `.ci/run` of the same day under Runs gave the same. buf_2 is run at 10 fF here like the others, not at the 20 fF of its balance row.
+The `.ci/run` of commit e3e2897 on 2026-12-20 gave these delays, in ps. buf_2 and the drive-2 cells are run at 10 fF here like the others, not at the 20 fF of their balance rows.
 
 | Cell | Edge | c | rc | Change | rc, inputs ideal |
 |---|---|---|---|---|---|
 | inv_1 | rise | 80.8 | 88.5 | +9.6% | 87.9 |
 | inv_1 | fall | 71.1 | 76.7 | +8.0% | 76.3 |
 | xor2_1 | rise | 183.3 | 199.3 | +8.8% | 198.7 |
-| xor2_1 | fall | 179.5 | 196.9 | +9.7% | 192.0 |
-| xnor2_1 | rise | 164.0 | 175.9 | +7.2% | 174.2 |
-| xnor2_1 | fall | 150.7 | 165.5 | +9.8% | 162.4 |
-| a21oi_1 | rise | 132.8 | 141.9 | +6.8% | 140.3 |
+| xor2_1 | fall | 179.6 | 197.0 | +9.7% | 192.1 |
+| xnor2_1 | rise | 164.1 | 176.0 | +7.2% | 174.4 |
+| xnor2_1 | fall | 150.8 | 165.6 | +9.8% | 162.5 |
+| a21oi_1 | rise | 133.0 | 142.1 | +6.8% | 140.6 |
 | a21oi_1 | fall | 118.7 | 126.7 | +6.8% | 126.0 |
 | buf_2 | rise | 97.2 | 107.3 | +10.4% | 106.7 |
 | buf_2 | fall | 105.0 | 114.6 | +9.2% | 113.9 |
+| xor2_2 | rise | 154.7 | 173.3 | +12.1% | 172.4 |
+| xor2_2 | fall | 186.6 | 203.4 | +9.0% | 198.2 |
+| xnor2_2 | rise | 141.4 | 155.6 | +10.1% | 151.6 |
+| xnor2_2 | fall | 133.0 | 149.8 | +12.6% | 147.0 |
+| xor3_1 | rise | 351.2 | 374.3 | +6.6% | 373.4 |
+| xor3_1 | fall | 397.9 | 413.2 | +3.8% | 412.5 |
 
-Resistance adds 6.8% to 10.4% to every worst delay. Making the inputs ideal takes back only 0.4 to 4.9 ps, so most of the added delay comes from the resistance of the other nets, the output, the rails and the inner nodes. The inputs of xor2_1 and xnor2_1 carry the poly bridges that join their second A and B gates. From A's pin to its farthest gate the study finds 1645 ohm in xor2_1 and 1632 ohm in xnor2_1, and 2132 ohm and 1888 ohm from B's. The hand figure in the template's notes is 1.6 kohm for A in xor2_1. The input nets of these two cells cost at most 4.9 ps (xor2_1 falling) and 3.1 ps (xnor2_1 falling), which is an upper bound on what the bridges take, because the input net also holds the gate contact and the poly over the diffusion. The hand estimate was an RC product of about 4 ps for A in xor2_1. inv_1, which has no bridge and 408 ohm on its input, gets 0.6 ps back. a21oi_1's A1 runs along the gate-contact row to a contact beyond the diffusion, and has 554 ohm to its farthest gate against 508 ohm on A2 and B1.
+Resistance adds 3.8% to 12.6% to every worst delay. Making the inputs ideal takes back only 0.4 to 5.2 ps, so most of the added delay comes from the resistance of the other nets, the output, the rails and the inner nodes. The inputs of xor2_1 and xnor2_1 carry the poly bridges that join their second A and B gates. From A's pin to its farthest gate the study finds 1645 ohm in xor2_1 and 1632 ohm in xnor2_1, and 2132 ohm and 1888 ohm from B's. The hand figure in the template's notes is 1.6 kohm for A in xor2_1. The input nets of these two cells cost at most 4.9 ps (xor2_1 falling) and 3.1 ps (xnor2_1 falling), which is an upper bound on what the bridges take, because the input net also holds the gate contact and the poly over the diffusion. The hand estimate was an RC product of about 4 ps for A in xor2_1. inv_1, which has no bridge and 408 ohm on its input, gets 0.6 ps back. a21oi_1's A1 runs along the gate-contact row to a contact beyond the diffusion, and has 554 ohm to its farthest gate against 508 ohm on A2 and B1. xor3_1's inputs reach their farthest gates through 1153, 1178 and 1233 ohm from A, B and C.
+
+The study runs every cell in one session at one point, which now holds xor3_1 with its longer hold and the drive-2 cells with their shorter step, so its figures move a little from one of these changes to the next. Its check against the Liberty holds within 5% either way.
 
 ## Balance
 
-The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1, xnor2_1, a21oi_1, buf_2, xor2_2, xnor2_2 and xor3_1 in every side state with a 50 ps ramp, into 10 fF on the _1 cells and 20 fF on the _2 cells. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners. The figures below come from the `signoff run` of `make test` on 2026-12-20, on the rc netlists, and all five cells meet the 15% target. With capacitance only, the first three had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt now has the least margin.
-
-xor2_2, xnor2_2 and xor3_1 are not drawn yet, so they have no figures. Until their layouts are extracted, ngspice has no subcircuit for them and can't run the deck at all, so none of the figures of the bench can be taken again meanwhile.
+The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1, xnor2_1, a21oi_1, buf_2, xor2_2, xnor2_2 and xor3_1 in every side state with a 50 ps ramp, into 10 fF on the _1 cells and 20 fF on the _2 cells. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners, and every cell meets the 15% target. The tt figures below come from the bench's run by `make crosscheck` in the `.ci/run` of commit e3e2897 on 2026-12-20, and the ss figures from `signoff sim signoff/isthmus.toml balance --corner ss_100C_1v60` on the same netlists that day, both on the rc netlists. With capacitance only, inv_1, xor2_1 and xnor2_1 had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt has the least margin.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -130,8 +138,11 @@ xor2_2, xnor2_2 and xor3_1 are not drawn yet, so they have no figures. Until the
 | xnor2_1 | 6.1% | 4.4% |
 | a21oi_1 | 11.8% | 10.8% |
 | buf_2 | 2.6% | 4.8% |
+| xor2_2 | 2.0% | 6.8% |
+| xnor2_2 | 0.1% | 0.1% |
+| xor3_1 | 9.9% | 2.5% |
 
-a21oi_1's slowest rise and slowest fall are both A2's, with A1 high, at both corners. Its rise is the slower at tt and its fall at ss.
+a21oi_1's slowest rise and slowest fall are both A2's, with A1 high, at both corners. Its rise is the slower at tt and its fall at ss. xor3_1's pin spread was 3.68 ps at tt and 4.40 ps at ss in the same runs, within the 5 ps limit and past the 2 ps stretch target.
 
 ### Pin spread of xor3_1
 
@@ -150,4 +161,4 @@ The cross-check also compares xor3_1 with the tt Liberty at the same point. For 
 
 The characteriser writes one timing group for each pin, output and sense (see Side states in Liberty). A pin's positive arcs in xor3_1 are the states with no other input high and with both high, so the Liberty can't tell those two groups apart. The check then compares them as one group, each side taking the slowest of their states, and prints a note with the bench's own figure, taken group by group. The group with one other input high holds the negative arcs and is compared alone. The comparison is only as fine as the tables, and the bench's figure is the one that signoff judges.
 
-None of this has run on xor3_1 yet, because the cell is not drawn. The unit tests run it on a made-up Liberty and bench log in `tests/cases/balance`.
+In the `.ci/run` of commit e3e2897 on 2026-12-20, the bench gave a pin spread of 3.68 ps at tt and the tables 3.80 ps, with every pin's worst delay in every group within 0.8% of the tables. The unit tests run the comparison on a made-up Liberty and bench log in `tests/cases/balance`.

@@ -222,7 +222,7 @@ A schematic study of both cells in ngspice on 2026-12-20 chose the widths, at bo
 
 The first row of each cell has the _1 cell's widths. Doubling the two-input gate as well would take twelve sites. With xor2_1's widths, that xor2_2 had a worst delay of 179.3 ps at tt, about 6% less than the 191.5 ps of the drawn one.
 
-On the rc netlists that `signoff extract signoff/isthmus.toml` wrote on 2026-12-20, a deck of the balance bench's conditions (50 ps ramp, 20 fF, every arc and side state) gave the figures below with ngspice-45. The deck was written for this check and is not kept. The same deck, with xor2_1 and xnor2_1 at 10 fF, gave their figures of the characterisation notes to the tenth of a percent. The balance bench has no bench for the drive-2 cells yet, so their rows stay open in sign-off.
+On the rc netlists that `signoff extract signoff/isthmus.toml` wrote on 2026-12-20, a deck of the balance bench's conditions (50 ps ramp, 20 fF, every arc and side state) gave the figures below with ngspice-45. The deck was written for this check and is not kept. The same deck, with xor2_1 and xnor2_1 at 10 fF, gave their figures of the characterisation notes to the tenth of a percent. The balance bench now holds both cells, and its figures are in the characterisation notes, section Balance.
 
 | cell | worst rise tt | worst fall tt | imbalance tt | worst rise ss | worst fall ss | imbalance ss |
 |---|---|---|---|---|---|---|
