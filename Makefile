@@ -12,8 +12,8 @@ BACKEND ?= gdstk
 
 BLOCK := build/block
 THREADS ?= $(shell nproc)
-# make test runs its steps side by side on these many jobs. The corners take two cores while they are
-# characterised, so the fine runs of the accuracy check get the rest.
+# make test runs its steps side by side on these many jobs, and the characteriser runs as many sessions
+# at once. The fine runs of the accuracy check run on two cores fewer, at a lower priority.
 JOBS ?= $(shell nproc)
 WORKERS ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
@@ -82,9 +82,11 @@ crosscheck: models
 resistance: models
 	$(RUN) -m isthmus_slice.resistance --lib build/lib/isthmus__tt_025C_1v80.lib
 
-# The characteriser's time step against sessions at a fine fixed step, one per corner and cell
+# The characteriser's time step against sessions at a fine fixed step, one per corner and cell. They
+# yield the cores to the characterisation, which the steps after it wait for.
 fine: extract
-	$(RUN) -m isthmus_slice.characterise.accuracy run --fine build/accuracy --workers $(WORKERS)
+	PYTHONPATH=$(CURDIR)/src nice -n 10 $(PYTHON) -m isthmus_slice.characterise.accuracy run --fine build/accuracy \
+	  --workers $(WORKERS)
 
 accuracy: fine characterise
 	$(RUN) -m isthmus_slice.characterise.accuracy compare --fine build/accuracy --lib build/lib

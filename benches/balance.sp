@@ -127,7 +127,11 @@ vxor3_c_a1b1 xor3_c_a1b1 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {edge} {vdd} {ed
 xxor3_c_a1b1 high high xor3_c_a1b1 0 0 vpwr vpwr xor3_c_a1b1_x isthmus__xor3_1
 cxor3_c_a1b1 xor3_c_a1b1_x 0 {load}
 
-.tran 1p 6.2n
+* KLU and a largest step of 5 ps. Against a largest step of 1 ps, both with KLU, no delay at ss
+* moved by more than 0.05 ps, and the run took 86 s in place of 295 s. Without KLU, the 1 ps run
+* took 1141 s.
+.options klu
+.tran 1p 6.2n 0 5p
 
 * Output edges at 50% of the supply. A negative arc's output falls on the input's rising edge.
 .meas tran inv_1_a_fall trig v(inv_a) val=half rise=1 targ v(inv_a_y) val=half fall=1

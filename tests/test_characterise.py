@@ -408,8 +408,8 @@ def test_each_transient_takes_about_its_window_over_the_largest_step(good_run):
     assert seconds > 0
     for (slew, load), (steps, _) in good_run.counter.effort.items():
         slew, load = float(slew), float(load)
-        duration = deck.START + 2 * deck.window(slew, load) + deck.TAIL
         step = max(deck.STEP.base + deck.STEP.per_farad * load, deck.STEP.base + deck.STEP.per_slew * slew)
+        duration = deck.START + 2 * deck.window(slew, load) + deck.TAIL + deck.TAIL_STEPS * step
         assert duration / step <= steps <= duration / step * 1.05
     assert good_run.counter.time_steps == sum(steps for steps, _ in good_run.counter.effort.values())
     assert 0 < good_run.counter.reading_seconds < good_run.counter.session_seconds
@@ -507,11 +507,26 @@ def test_a_failing_cell_is_named_and_the_others_go_on(tt, tmp_path):
     assert [result.cell.name for result in run.results] == [INV.name]
 
 
-def test_xor3_1_holds_longer_and_a_session_takes_its_longest_hold():
+def test_xor3_1_holds_its_settle_time_and_a_session_takes_the_longest():
     xor3 = CELLS["isthmus__xor3_1"]
-    assert deck.hold_base([]) == deck.hold_base([INV]) == deck.HOLD_BASE
-    assert deck.hold_base([xor3, INV]) == deck.hold_base([INV, xor3]) == deck.HOLD_BASES[xor3.name]
-    assert deck.HOLD_BASES[xor3.name] > deck.HOLD_BASE
+    assert deck.settle([]) == deck.settle([INV]) == 0
+    assert deck.settle([xor3, INV]) == deck.settle([INV, xor3]) == xor3.settle == 2e-9
+    assert deck.hold(0.5e-15, xor3.settle) == xor3.settle
+    assert deck.hold(0.5e-15) == pytest.approx(deck.HOLD_BASE + 0.5e-15 * deck.HOLD_PER_FARAD)
+    # 0.5 ns and 4.8 ns at 80 fF, past the settle time
+    assert deck.hold(80e-15, xor3.settle) == deck.hold(80e-15) == pytest.approx(5.3e-9)
+
+
+def test_a_deck_of_xor3_1_holds_its_settle_time(tt):
+    xor3 = CELLS["isthmus__xor3_1"]
+    ports = xor3.pins + xor3.supplies
+    plan = deck.plan(tt, [(xor3, netlist.Netlist(xor3.name, Path("none"), ports, 52))])
+    text = deck.text(plan, {xor3.name: netlist.Netlist(xor3.name, Path("none"), ports, 52)}, "models", SLEWS, LOADS)
+    assert "    if hold < 2e-09\n      let hold = 2e-09\n" in text
+    inverter = deck.plan(tt, [(INV, netlist.Netlist(INV.name, Path("none"), INV.pins + INV.supplies, 2))])
+    text = deck.text(inverter, {INV.name: netlist.Netlist(INV.name, Path("none"), INV.pins + INV.supplies, 2)},
+                     "models", SLEWS, LOADS)
+    assert "if hold" not in text
 
 
 def test_drive_comes_from_the_name_and_a_session_takes_its_strongest():

@@ -15,11 +15,11 @@ module isthmus__xor3_1 (A, B, C, X, VPWR, VGND, VPB, VNB);
 
   // Rise and fall delays in ns from the tt_025C_1v80 tables at 50 ps input slew and 10 fF load
   specify
-    if (!B && !C || B && C) (A => X) = (0.3726, 0.3904);
-    if (!B && C || B && !C) (A => X) = (0.3533, 0.4132);
-    if (!A && !C || A && C) (B => X) = (0.3743, 0.3905);
-    if (!A && C || A && !C) (B => X) = (0.3509, 0.4105);
-    if (!A && !B || A && B) (C => X) = (0.3730, 0.3867);
-    if (!A && B || A && !B) (C => X) = (0.3509, 0.4127);
+    if (!B && !C || B && C) (A => X) = (0.3726, 0.3917);
+    if (!B && C || B && !C) (A => X) = (0.3546, 0.4132);
+    if (!A && !C || A && C) (B => X) = (0.3743, 0.3918);
+    if (!A && C || A && !C) (B => X) = (0.3522, 0.4105);
+    if (!A && !B || A && B) (C => X) = (0.3730, 0.3881);
+    if (!A && B || A && !B) (C => X) = (0.3521, 0.4127);
   endspecify
 endmodule

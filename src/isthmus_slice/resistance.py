@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -124,12 +125,19 @@ def worst(cell_result):
 
 
 def measure(corner, folders, work, models, min_width, ngspice):
+    """One session for each set of netlists, the three side by side."""
     figures = {}
     cells = [CELLS[name] for name in TIMED]
-    for variant, folder in folders.items():
-        run = runner.characterise_corner(corner, cells, runner.netlist_paths(cells, folder), Path(work) / variant,
-                                         models, (REFERENCE_SLEW,), (REFERENCE_LOAD,), min_width, ngspice)
-        for name, outcome in run.outcomes.items():
+
+    def run(variant):
+        return runner.characterise_corner(corner, cells, runner.netlist_paths(cells, folders[variant]),
+                                          Path(work) / variant, models, (REFERENCE_SLEW,), (REFERENCE_LOAD,),
+                                          min_width, ngspice)
+
+    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
+        runs = dict(zip(folders, pool.map(run, folders)))
+    for variant, run_found in runs.items():
+        for name, outcome in run_found.outcomes.items():
             if isinstance(outcome, Failure):
                 raise StudyError(f"{variant}: {outcome.message}")
             figures[(variant, name)] = worst(outcome)

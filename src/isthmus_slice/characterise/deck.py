@@ -5,13 +5,11 @@ from .library import (BODY_GROUND, BODY_POWER, DELAY_THRESHOLD, GROUND, POWER, S
 
 # Timing of each transient. The input rises at START and falls at the edge, one ramp and one hold
 # later. The hold grows with the load so that the slowest cell at the slow corner settles, which
-# the settle levels below confirm at every point.
+# the settle levels below confirm at every point. A cell whose inner nodes settle after its output
+# holds at least its own settle time.
 START = 0.05e-9
 HOLD_BASE = 0.5e-9
 HOLD_PER_FARAD = 6e4
-# xor3_1 had crossed only two thirds of the supply 0.53 ns after a 10 ps ramp into 0.5 fF at ss, so
-# its sessions hold longer. Every session holds one cell, and others keep the shorter hold.
-HOLD_BASES = {"isthmus__xor3_1": 0.9e-9}
 
 
 def drive(cells):
@@ -19,8 +17,9 @@ def drive(cells):
     return max((cell.drive for cell in cells), default=1)
 
 
-def hold_base(cells):
-    return max((HOLD_BASES.get(cell.name, HOLD_BASE) for cell in cells), default=HOLD_BASE)
+def settle(cells):
+    """The longest settle time in a session."""
+    return max((cell.settle for cell in cells), default=0.0)
 
 
 @dataclass(frozen=True)
@@ -39,8 +38,13 @@ class Step:
 # 1.5 ns and 80 fF came 0.44% off at tt.
 STEP = Step(1e-12, 250.0, 1e-3)
 FINE_STEP = Step(0.25e-12, 0.0, 0.0)
-# The run goes on a little past the last measurement, which ngspice can't read at the final point
+# The run goes on a little past the last measurement, which ngspice can't read at the final point.
+# After the input's last corner ngspice steps 0.1, 0.2, 0.4 and 0.8 of the largest step and then
+# whole steps, so with a round hold and tail its last step can fall a few ulp short of the stop.
+# xor3_1 at ss, 0.6 ns and 0.5 fF stopped there with "timestep too small" (a hold of 2 ns and 20 ps
+# are 1261.5 steps of 1.6 ps). The tail's share of a step keeps the stop off that grid.
 TAIL = 20e-12
+TAIL_STEPS = 0.37
 
 LEAKAGE_GMIN = 1e-15
 TRANSIENT_GMIN = 1e-12
@@ -55,9 +59,13 @@ LEAKAGE_END = "leakage end"
 DONE = "characterisation done"
 
 
-def window(slew, load, base=HOLD_BASE):
+def hold(load, least=0.0):
+    return max(least, HOLD_BASE + load * HOLD_PER_FARAD)
+
+
+def window(slew, load, least=0.0):
     """Seconds from one input edge to the next, for a slew in s and a load in F, as the deck times it."""
-    return slew / (SLEW_HIGH - SLEW_LOW) + base + load * HOLD_PER_FARAD
+    return slew / (SLEW_HIGH - SLEW_LOW) + hold(load, least)
 
 
 @dataclass(frozen=True)
@@ -221,7 +229,12 @@ def text(plan, netlists, models, slews, loads, step=STEP):
     lines.append(f"  foreach load {' '.join(f'{load * 1e-12:.6g}' for load in loads)}")
     lines += [
         f"    let ramp = $slew / {SLEW_HIGH - SLEW_LOW:g}",
-        f"    let hold = {hold_base(plan.cells):g} + $load * {HOLD_PER_FARAD:g}",
+        f"    let hold = {HOLD_BASE:g} + $load * {HOLD_PER_FARAD:g}",
+    ]
+    least = settle(plan.cells)
+    if least > 0:
+        lines += [f"    if hold < {least:g}", f"      let hold = {least:g}", "    end"]
+    lines += [
         f"    let edge = {START:.6g} + ramp + hold",
         "    let finish = edge + ramp + hold",
         f"    let step = {step.base:g} + $load * {step.per_farad / drive(plan.cells):g}",
@@ -229,7 +242,7 @@ def text(plan, netlists, models, slews, loads, step=STEP):
         "    if ramp_step > step",
         "      let step = ramp_step",
         "    end",
-        f"    let stop = finish + {TAIL:g}",
+        f"    let stop = finish + {TAIL:g} + {TAIL_STEPS:g} * step",
         "    set edge_time = \"$&edge\"",
         "    set finish_time = \"$&finish\"",
         "    alterparam ramp = $&ramp",

@@ -38,6 +38,8 @@ class Cell:
     inputs: tuple
     outputs: dict = field(default_factory=dict)
     body: bool = True
+    # Least hold in s after an input edge, for a cell whose inner nodes settle well after its output
+    settle: float = 0.0
 
     @property
     def supplies(self):
@@ -57,6 +59,10 @@ class Cell:
         return (*self.inputs, *self.outputs)
 
 
+# xor3_1's xnor node and the nodes of its stacks go on settling for about 2 ns after an input edge,
+# well after X has. After a hold of 1 ns, its rise from C at ss, slew 10 ps and 1.5 fF came 14% faster
+# than in signoff's run, which holds longer. At a hold of 2 ns the delay is within 1% of that after 8 ns
+# at both corners.
 CELLS = {cell.name: cell for cell in [
     Cell("isthmus__inv_1", ("A",), {"Y": "!A"}),
     Cell("isthmus__tap_1", (), body=False),
@@ -68,7 +74,8 @@ CELLS = {cell.name: cell for cell in [
     Cell("isthmus__fill_1", ()),
     Cell("isthmus__xor2_2", ("A", "B"), {"X": "(A&!B) | (!A&B)"}),
     Cell("isthmus__xnor2_2", ("A", "B"), {"Y": "(A&B) | (!A&!B)"}),
-    Cell("isthmus__xor3_1", ("A", "B", "C"), {"X": "(A&!B&!C) | (!A&B&!C) | (!A&!B&C) | (A&B&C)"}),
+    Cell("isthmus__xor3_1", ("A", "B", "C"), {"X": "(A&!B&!C) | (!A&B&!C) | (!A&!B&C) | (A&B&C)"},
+         settle=2e-9),
 ]}
 
 

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .deck import QUANTITIES, hold_base, window
+from .deck import QUANTITIES, settle, window
 from .library import REFERENCE_LOAD, REFERENCE_SLEW, condition, states
 from .session import Failure, point_key
 
@@ -97,7 +97,7 @@ def _arc(cell, plan, raw, instance, slews, loads, leakage_nw):
                 if values[quantity] <= 0:
                     _fail(cell, f"{where}: {quantity.replace('_', ' ')} is {values[quantity]:g} s")
 
-            duration = window(slew * 1e-9, load * 1e-12, hold_base(plan.cells))
+            duration = window(slew * 1e-9, load * 1e-12, settle(plan.cells))
             first_energy = -values["supply_first"] * vdd
             second_energy = -values["supply_second"] * vdd
             load_energy = load * 1e-12 * vdd * vdd

@@ -60,7 +60,7 @@ Both run their steps side by side through a second make with `JOBS` jobs (all co
 
 Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
 
-`.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers), and the balance bench that `make crosscheck` runs through `signoff sim` takes several minutes a corner, since it holds xor3_1's twelve benches at a 1 ps step.
+`.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers). The `.ci/run` of commit 5bb9c1e took 96 min, over the 60 min that CI allows. signoff's spec check took 1080 s and its faults 2255 s. Most of that went to the balance bench, which ran xor3_1's twelve benches at a 1 ps step without KLU, in the spec check and twice more in the negative-arc fault, and to the four rule faults, whose `make rules` placed and routed the block again on each copy. The bench now runs with KLU at a largest step of 5 ps, which took 86 s at ss in a scratch run against 1141 s of ngspice time before. The negative-arc fault reads the bench log that `make crosscheck` wrote, the rule faults check the cells alone, the fine runs yield the cores to the characterisation, and the resistance study runs its three sets of netlists side by side.
 
 The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
 
@@ -87,11 +87,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | poly landing pad shrunk to 0.25 by 0.25 um | `poly_pad_shrunk.patch` | `drc:isthmus__inv_1/licon.8` |
 | 0.37 um input pad narrowed to 0.29 um | `input_pad_narrowed.patch` | `drc:isthmus__inv_1/li.5` |
 | met1 spacing cut to 0.125 um between the inner node and the output of xor2_1 and xnor2_1 | `met1_spacing_cut.patch` | `drc:isthmus__xor2_1/m1.2` |
-| npc left off the gate contact of inv_1 | `npc_off.patch` | `make rules`, which names the contact (licon.18) |
-| npc drawn 0.085 um around every poly licon by the template spec | `npc_enclosure_under_kit.patch` | `make rules`, which names licon.15 on inv_1 |
-| psdm started at 1.72 um by the template spec, 0.105 um from the poly licons | `psdm_bottom_low.patch` | `make rules`, which names licon.9 on inv_1 |
-| nsdm run up to 1.725 um by the template spec, 0.125 um from the pfet band | `nsdm_top_high.patch` | `make rules`, which names n/psd.7 on inv_1 |
-| the delays of a negative-unate arc left unswapped by the characteriser, which the fault's build runs on inv_1 at tt alone | `negative_arc_unswapped.patch` | the balance cross-check, which names inv_1's rise delay |
+| npc left off the gate contact of inv_1 | `npc_off.patch` | our rule check on the cells, which names the contact (licon.18) |
+| npc drawn 0.085 um around every poly licon by the template spec | `npc_enclosure_under_kit.patch` | our rule check on the cells, which names licon.15 on inv_1 |
+| psdm started at 1.72 um by the template spec, 0.105 um from the poly licons | `psdm_bottom_low.patch` | our rule check on the cells, which names licon.9 on inv_1 |
+| nsdm run up to 1.725 um by the template spec, 0.125 um from the pfet band | `nsdm_top_high.patch` | our rule check on the cells, which names n/psd.7 on inv_1 |
+| the delays of a negative-unate arc left unswapped by the characteriser, which the fault's build runs on inv_1 at tt alone | `negative_arc_unswapped.patch` | the balance cross-check on the bench log of `make crosscheck`, which names inv_1's rise delay |
 | the cells' mcon and via cuts left out of their LEF | `cuts_left_out_of_lef.patch` | `routed:drc/Magic`, where the router's vias break mcon.2 |
 | labels of inputs A1 and B1 of a21oi_1 swapped in the generator only | `a21oi_labels_swapped.patch` | `lvs:isthmus__a21oi_1` |
 | inputs A1 and B1 of a21oi_1 swapped in the schematic and the generator together | `a21oi_inputs_swapped.patch` | `logic:isthmus__a21oi_1`, since layout and schematic still agree |

@@ -12,6 +12,15 @@ Until the drive-2 cells and xor3_1 came in, each corner was one session of every
 
 An arc is an input, an output and a side state of the other inputs in which the input switches the output. xor2_1 has four: A with B low (positive unate), A with B high (negative unate), and the same for B. Each bench ties the cell's VPB to its own supply and VNB to ground, as a tap would. Each bench drives its input up at 0.05 ns and down again one ramp and one hold later. The hold is 0.5 ns plus 60 ps per fF of load, which lets the slowest cell settle at ss. One transient therefore gives the rising and the falling output of every arc.
 
+A cell whose inner nodes settle well after its output holds at least its own settle time, which its entry in the characteriser's cell list gives. Only xor3_1 has one, 2 ns. After its first edge, the xnor node and the nodes of its stacks that hang on xnor through an open transistor go on moving for about 2 ns, and the next edge is fast while they do. In the `.ci/run` of commit 5bb9c1e, which held xor3_1 for 0.9 ns plus 60 ps per fF, signoff's arcs check found C to X rising at ss, 10 ps and 1.5 fF, at 457.7 ps in its own run and 393.2 ps in the table, 14.1% apart. Scratch runs of that edge at a 0.5 ps step after holds from 0.6 to 8 ns gave the following.
+
+| hold (ns) | 0.6 | 1.0 | 1.5 | 2.0 | 8.0 |
+|---|---|---|---|---|---|
+| delay at ss (ps) | 249.0 | 395.4 | 445.9 | 455.6 | 459.5 |
+| delay at tt (ps) | 221.6 | 276.1 | 286.7 | 288.0 | 289.0 |
+
+At 2 ns the delay is within 1% of that after 8 ns at both corners. The settle check can't see this, because X has settled long before.
+
 | Item | Value |
 |---|---|
 | Input slews, 20% to 80%, straight ramp | 0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5 ns |
@@ -49,7 +58,7 @@ The Liberty of each corner holds every cell that passed, and the command exits 1
 
 ## Runs
 
-The committed Liberty comes from a run of `python -m isthmus_slice.characterise --workers 7` on 2026-12-20, on a machine with 8 cores. Each corner took 15 sessions, one for each cell with benches and seven for xor3_1, and 441 transients and 30 operating points. Both corners took 894 s of wall time together and 6160 s of ngspice time. At tt, 137.2 s of that went to reading the decks and models and 2784 s to transients of 530954 time steps, and xor3_1's seven sessions took 2479 s of those transients. xor3_1's benches hold 624 transistors, against 2 to 64 in the other cells' sessions, and took 38 ms a time step, over 65636 steps at tt. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
+The committed Liberty comes from a run of `make views` on 2026-12-20, which runs the characteriser with `--workers 8` on a machine with 8 cores. Each corner took 15 sessions, one for each cell with benches and seven for xor3_1, and 441 transients and 30 operating points. Both corners took 1011 s of wall time together and 8045 s of ngspice time. At tt, 146.8 s of that went to reading the decks and models and 3726 s to transients of 558846 time steps, and xor3_1's seven sessions took 3412 s of those transients. xor3_1's benches hold 624 transistors, against 2 to 64 in the other cells' sessions, and took 36.5 ms a time step, over 93425 steps at tt. Its 2 ns settle time raised its steps from 65636 in the run before. tap_1 and fill_1 have no transistors, and their Liberty entries hold their area and supply pins.
 
 Before xor2_2, xnor2_2 and xor3_1, one session a corner held every cell. The `.ci/run` of a clean clone of commit 8c73f71 on 2026-12-20 built that Liberty in 229 s for both corners, with 17 benches in each transient, and a second run, of commit 429c368, took 304 s on a slower machine. The previous Liberty, made with the step of the load alone and ngspice's default solver, took 439 s.
 
@@ -92,7 +101,7 @@ These changes were made where the profile points, and were compared in scratch r
 
 ## Accuracy of the time step
 
-`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell but xor3_1 at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`. xor3_1 is left out, because its benches cost about 40 ms a time step at tt, and a fine run of one of its slow points would take over half an hour. Its tables rest on the step that the check holds for the other cells, and on signoff's arcs check, which re-simulates them, and `signoff/pending` holds it open.
+`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell but xor3_1 at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`. xor3_1 is left out, because its benches cost about 40 ms a time step at tt, and a fine run of one of its slow points would take over half an hour. Its tables rest on the step that the check holds for the other cells, and on signoff's arcs check, which re-simulates them, and `signoff/pending` holds it open. One scratch comparison was run at the two grid points of the lightest load, 0.5 fF, with slews of 10 ps and 1.5 ns, where the step is smallest against the edges. Every delay and slew of its twelve benches lay within 0.223% of a fine run at tt and 0.158% at ss. The fine runs held 2.03 ns, 30 ps longer than the characteriser does. At twice the base step the 10 ps point came 0.395% off at tt, in the slew of X, so xor3_1 keeps the step of the other cells.
 
 The committed Liberty was compared with the fine runs of the `.ci/run` of commit e3e2897 on 2026-12-20, 756 figures at each corner from the seven cells compared. The worst at tt was buf_2's fall delay at 10 ps and 80 fF, 0.294% off (263.489 ps against 264.266 ps), and at ss the same figure, 0.220% off (387.362 ps against 388.217 ps), so the margin at tt is thin. The fine runs took 14 sessions and 4154 s of ngspice time, beside the characterisation. Before the step was divided by the drive, xor2_2's fall slew at 1.5 ns and 80 fF was 0.440% off at tt in that run, and the check failed. Earlier, with the five cells of the first milestone, 468 figures were compared at each corner, and the worst was buf_2's fall slew at 1.5 ns and 80 fF at tt, 0.273% off.
 
@@ -100,7 +109,7 @@ The heavy loads have the least margin, and the slew's share of the step leaves t
 
 ## Resistance
 
-`make resistance` runs `python -m isthmus_slice.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only. `signoff extract` writes `build/extracted` under the folder it runs in, so the study runs it in a project folder of its own, `build/resistance/project`, which links to the layouts and views and holds a copy of `signoff/isthmus.toml` that differs only in `parasitics = "c"`. The rc netlists in `build/extracted` are never touched, and the other steps of `make test` read them meanwhile. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
+`make resistance` runs `python -m isthmus_slice.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only. `signoff extract` writes `build/extracted` under the folder it runs in, so the study runs it in a project folder of its own, `build/resistance/project`, which links to the layouts and views and holds a copy of `signoff/isthmus.toml` that differs only in `parasitics = "c"`. The rc netlists in `build/extracted` are never touched, and the other steps of `make test` read them meanwhile. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists, in three sessions side by side. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
 
 The `.ci/run` of commit e3e2897 on 2026-12-20 gave these delays, in ps. buf_2 and the drive-2 cells are run at 10 fF here like the others, not at the 20 fF of their balance rows.
 
@@ -125,7 +134,7 @@ The `.ci/run` of commit e3e2897 on 2026-12-20 gave these delays, in ps. buf_2 an
 
 Resistance adds 3.8% to 12.6% to every worst delay. Making the inputs ideal takes back only 0.4 to 5.2 ps, so most of the added delay comes from the resistance of the other nets, the output, the rails and the inner nodes. The inputs of xor2_1 and xnor2_1 carry the poly bridges that join their second A and B gates. From A's pin to its farthest gate the study finds 1645 ohm in xor2_1 and 1632 ohm in xnor2_1, and 2132 ohm and 1888 ohm from B's. The hand figure in the template's notes is 1.6 kohm for A in xor2_1. The input nets of these two cells cost at most 4.9 ps (xor2_1 falling) and 3.1 ps (xnor2_1 falling), which is an upper bound on what the bridges take, because the input net also holds the gate contact and the poly over the diffusion. The hand estimate was an RC product of about 4 ps for A in xor2_1. inv_1, which has no bridge and 408 ohm on its input, gets 0.6 ps back. a21oi_1's A1 runs along the gate-contact row to a contact beyond the diffusion, and has 554 ohm to its farthest gate against 508 ohm on A2 and B1. xor3_1's inputs reach their farthest gates through 1153, 1178 and 1233 ohm from A, B and C.
 
-The study runs every cell in one session at one point, which now holds xor3_1 with its longer hold and the drive-2 cells with their shorter step, so its figures move a little from one of these changes to the next. Its check against the Liberty holds within 5% either way.
+The study runs one session for each set of netlists, the three side by side, each with every cell at one point. A session holds xor3_1 with its settle time and the drive-2 cells with their shorter step, so its figures move a little when either changes. Its check against the Liberty holds within 5% either way.
 
 ## Balance
 
