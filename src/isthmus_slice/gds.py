@@ -27,3 +27,22 @@ def read(path):
         message = str(error).split(" in Layout.read")[0]
         raise LayoutError(f"{path}: unreadable GDS ({message})") from None
     return layout
+
+
+def read_top(path, name=None):
+    """A GDS file and one of its top cells, by name, or its only top cell when no name is given."""
+    layout = read(path)
+    if name is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            found = ", ".join(cell.name for cell in tops) or "none"
+            raise LayoutError(f"{path}: expected one top cell, found {found}")
+        top = tops[0]
+    else:
+        top = layout.cell(name)
+        if top is None or not top.is_top():
+            found = ", ".join(cell.name for cell in layout.top_cells()) or "none"
+            raise LayoutError(f"{path}: no top cell {name} (top cells: {found})")
+    if top.bbox().empty():
+        raise LayoutError(f"{path}: cell {top.name} holds no shapes")
+    return layout, top

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import cells, layers, template as template_module
-from .gds import LayoutError, read
+from .gds import LayoutError, read_top
 from .kit_rules import (Rule, DIFF_ENCLOSURE, LICON_LANDING, LICON_SIZE, NPC_AROUND, NPC_ENCLOSURE,
                         NPC_GATE_SPACE, NSDM_AREA, OPPOSITE_SPACE, PIN_IN_DRAWING, PSDM_AREA,
                         PSDM_SPACE, TAP_ENCLOSURE, UNDER_IMPLANT)
@@ -40,7 +40,7 @@ class Layout:
 
     def __init__(self, path, name=None):
         self.path = Path(path)
-        self.layout, self.top = _read(self.path, name)
+        self.layout, self.top = read_top(self.path, name)
         self.name = self.top.name
         self.dbu = self.layout.dbu
         self.regions = {}
@@ -77,24 +77,6 @@ class Layout:
         """A violation at box for the closest of the edge pairs, or None when there are none."""
         distances = [pair.distance() for pair in pairs.each()]
         return self.violation(rule, box, min(distances) * self.dbu) if distances else None
-
-
-def _read(path, name):
-    layout = read(path)
-    if name is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            found = ", ".join(cell.name for cell in tops) or "none"
-            raise LayoutError(f"{path}: expected one top cell, found {found}")
-        top = tops[0]
-    else:
-        top = layout.cell(name)
-        if top is None or not top.is_top():
-            found = ", ".join(cell.name for cell in layout.top_cells()) or "none"
-            raise LayoutError(f"{path}: no top cell {name} (top cells: {found})")
-    if top.bbox().empty():
-        raise LayoutError(f"{path}: cell {top.name} holds no shapes")
-    return layout, top
 
 
 def _each(region, judge):
