@@ -17,8 +17,8 @@ THREADS ?= $(shell nproc)
 JOBS ?= $(shell nproc)
 WORKERS ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
-.PHONY: all main gds lef extract characterise models views block sizing unit rules crosscheck resistance fine accuracy \
-  profile signoff pending test steps clean
+.PHONY: all main gds lef extract characterise models views block sizing unit rules magic crosscheck resistance fine \
+  accuracy profile signoff pending test steps clean
 
 # The main job, with the routed block built while the corners are characterised
 all:
@@ -69,6 +69,13 @@ unit: $(INSTALLED)
 rules: gds block
 	$(RUN) -m isthmus_slice.uncoded_rules --gds build/gds --block $(BLOCK)/6_final.gds
 
+# Magic's DRC of every cell, the routed block and signoff's abutment array, on each as read and on a
+# flattened copy. The array comes from signoff's abutment check, run alone in a project folder of its
+# own under build/magic, because every signoff run empties build/signoff/isthmus.
+magic: gds block
+	$(RUN) -m isthmus_slice.magic_drc --gds build/gds --layout $(BLOCK)/6_final.gds --abutment --out build/magic \
+	  --workers 2
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -99,14 +106,14 @@ signoff: gds lef models block
 	$(SIGNOFF) run $(CONFIG)
 
 # make test runs its steps side by side through a second make with JOBS jobs, and each step writes
-# folders of its own. The unit tests, the routed block and our rule check run while the corners are
-# characterised, and the fine runs start once the netlists are extracted. signoff run waits for every
-# other step, because its faults copy the project and build/ with it. A step that fails stops make
-# test, and make names it.
+# folders of its own. The unit tests, the routed block, our rule check and the Magic DRC tool run
+# while the corners are characterised, and the fine runs start once the netlists are extracted.
+# signoff run waits for every other step, because its faults copy the project and build/ with it. A
+# step that fails stops make test, and make names it.
 test:
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target steps
 
-steps: pending .WAIT unit rules crosscheck resistance accuracy .WAIT signoff
+steps: pending .WAIT unit rules magic crosscheck resistance accuracy .WAIT signoff
 
 clean:
 	rm -rf build
