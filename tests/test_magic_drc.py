@@ -45,9 +45,8 @@ def run(capsys, *arguments):
 # Directional enclosures
 
 PLACED_LI_MISS = pytest.mark.xfail(strict=True, reason=(
-    "Magic reads a licon as a contact only where li1 or its poly lies in the licon's own cell, so with "
-    "the licon and its poly in a subcell and the li1 in the parent the hierarchical run has no contact "
-    "to judge (doc/magic_drc.md)"))
+    "with the licon and its poly in a subcell and the li1 in the parent, Magic's GDS input rules make no "
+    "poly contact in either cell, so the hierarchical run has no contact to judge (doc/magic_drc.md)"))
 
 
 @pytest.mark.parametrize("name, rule", [
@@ -68,6 +67,17 @@ def test_directional_limits(results, rule, prefix, limit, axis, under):
     outcome = result(results, f"{prefix}_{axis}_{limit - 5 if under else limit:03d}")
     for found in (outcome.hierarchical, outcome.flattened):
         assert set(found.rules) == ({rule} if under else set())
+
+
+@pytest.mark.parametrize("name", ["li5_split_poly", "li5_split_licon", "li5_split_licon_li1", "li5_split_li1_poly"])
+def test_a_corner_licon_shared_with_a_subcell_fails_both_ways(results, name):
+    outcome = result(results, name)
+    assert outcome.rows() == [("drc count total", 4, 4), ("li.5", 4, 4)]
+
+
+def test_a_parent_read_before_its_subcell_loses_the_licon(results):
+    outcome = result(results, "li5_split_licon_parent_first")
+    assert outcome.differences() == [("drc count total", 0, 4), ("li.5", 0, 4)]
 
 
 def test_known_bad_cell_matches_a_hand_count(cases, tmp_path):

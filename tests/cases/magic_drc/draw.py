@@ -60,6 +60,7 @@ for margin in (MET15, MET15 - STEP):
     LIMITS[f"met15_y_{margin:03d}"] = (mcon, "met1", MET14, 300, margin, margin)
 
 
+# gdstk writes the cells of a library in the order they were made, and Magic reads them in that order.
 def library():
     return gdstk.Library(unit=1e-6, precision=1e-9)
 
@@ -75,12 +76,39 @@ def flat(name, contact, layer, *margins):
 def placed(name, contact, layer, *margins):
     """The contact in a subcell of its own, and the shape around it in the top cell."""
     gds = library()
-    top = gds.new_cell(name)
     sub = gds.new_cell(f"{name}_contact")
+    top = gds.new_cell(name)
     contact(sub)
     top.add(gdstk.Reference(sub))
     around(top, layer, *margins)
     return gds
+
+
+def split(name, below, parent_first=False):
+    """The li.5 corner case with the layers named in below moved into a subcell, and the rest of
+    the licon, its poly and the li1 around it in the top cell."""
+    gds = library()
+    if parent_first:
+        top = gds.new_cell(name)
+        sub = gds.new_cell(f"{name}_below")
+    else:
+        sub = gds.new_cell(f"{name}_below")
+        top = gds.new_cell(name)
+    contact, layer, *margins = ENCLOSURES["li5_corner"]
+    shapes = {"licon": lambda cell: rectangle(cell, "licon", *CONTACT),
+              "poly": lambda cell: rectangle(cell, "poly", -80, -50, 250, 220),
+              "li1": lambda cell: around(cell, layer, *margins)}
+    for shape, draw in shapes.items():
+        draw(sub if shape in below else top)
+    top.add(gdstk.Reference(sub))
+    return gds
+
+
+# Each way of sharing the corner licon, its poly and its li1 between a subcell and the top cell, with
+# the subcell first in the GDS as KLayout writes a hierarchy. The licon and its poly together in the
+# subcell is the li5_corner_placed case.
+SPLITS = {"li5_split_poly": ("poly",), "li5_split_licon": ("licon",), "li5_split_licon_li1": ("licon", "li1"),
+          "li5_split_li1_poly": ("li1", "poly")}
 
 
 def known_bad():
@@ -113,8 +141,7 @@ def nfet(cell, contact_space):
 
 def marker(name, in_parent, child_first=False):
     """An nfet whose diffusion licons are 0.05 um from the gate, which the kit allows only under the
-    standard-cell marker (areaid.sc), drawn in the parent or beside the nfet in its own cell. gdstk
-    writes the cells in the order they were made."""
+    standard-cell marker (areaid.sc), drawn in the parent or beside the nfet in its own cell."""
     gds = library()
     if child_first:
         sub = gds.new_cell(f"{name}_nfet")
@@ -135,6 +162,9 @@ def cases():
         found[f"{name}_placed"] = placed(f"{name}_placed", contact, layer, *margins)
     for name, (contact, layer, *margins) in LIMITS.items():
         found[name] = flat(name, contact, layer, *margins)
+    for name, below in SPLITS.items():
+        found[name] = split(name, below)
+    found["li5_split_licon_parent_first"] = split("li5_split_licon_parent_first", ("licon",), parent_first=True)
     found["known_bad"] = known_bad()
     found["marker_in_parent"] = marker("marker_in_parent", True)
     found["marker_in_parent_child_first"] = marker("marker_in_parent_child_first", True, child_first=True)
