@@ -73,9 +73,13 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# inv_1's balance and xor3_1's delays by pin from the bench against the same figures from the tt tables
+# inv_1's balance and xor3_1's delays by pin from the bench against the same figures from the tt tables.
+# The bench log is kept in build/crosscheck for the negative-arc fault, because signoff's copy of the
+# project for a fault leaves build/signoff out.
 crosscheck: models
 	$(RUN) -m isthmus_slice.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
+	mkdir -p build/crosscheck
+	cp build/signoff/isthmus.sim.balance/spec/balance/tt_025C_1v80/run.log build/crosscheck/balance_tt_025C_1v80.log
 
 # Worst delays at tt from the c and the rc netlists, and from rc with ideal input nets. The c netlists
 # are extracted in a project folder of its own under build/resistance.

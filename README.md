@@ -60,7 +60,7 @@ Both run their steps side by side through a second make with `JOBS` jobs (all co
 
 Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `rules`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
 
-`.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers). The `.ci/run` of commit 5bb9c1e took 96 min, over the 60 min that CI allows. signoff's spec check took 1080 s and its faults 2255 s. Most of that went to the balance bench, which ran xor3_1's twelve benches at a 1 ps step without KLU, in the spec check and twice more in the negative-arc fault, and to the four rule faults, whose `make rules` placed and routed the block again on each copy. The bench now runs with KLU at a largest step of 5 ps, which took 86 s at ss in a scratch run against 1141 s of ngspice time before. The negative-arc fault reads the bench log that `make crosscheck` wrote, the rule faults check the cells alone, the fine runs yield the cores to the characterisation, and the resistance study runs its three sets of netlists side by side.
+`.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers). The `.ci/run` of commit 5bb9c1e took 96 min, over the 60 min that CI allows. signoff's spec check took 1080 s and its faults 2255 s. Most of that went to the balance bench, which ran xor3_1's twelve benches at a 1 ps step without KLU, in the spec check and twice more in the negative-arc fault, and to the four rule faults, whose `make rules` placed and routed the block again on each copy. The bench now runs with KLU at a largest step of 5 ps, which took 86 s at ss in a scratch run against 1141 s of ngspice time before. The negative-arc fault reads the bench log that `make crosscheck` keeps in `build/crosscheck`, the rule faults check the cells alone, the fine runs yield the cores to the characterisation, and the resistance study runs its three sets of netlists side by side.
 
 The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
 
