@@ -2,6 +2,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from . import straps
 from .canvas.shapes import nm
 
 ROUTING_LAYERS = ("li1", "met1", "met2")
@@ -33,6 +34,13 @@ def _wells(canvas, nwell):
     """The nwell as drawn, and the substrate under the cell below it."""
     cell = kdb.Region(kdb.Box(0, 0, canvas.width, canvas.height))
     return {"nwell": nwell, "pwell": cell - nwell}
+
+
+def pins_on(pins, layer):
+    region = kdb.Region()
+    for layer_regions in pins.values():
+        region += layer_regions.get(layer, kdb.Region())
+    return region
 
 
 def write_site(template, path):
@@ -102,6 +110,12 @@ def write_cell(canvas, generator, path):
             lines += _rect_lines(region, "        ")
             covered[layer] += region
         lines += ["    END", f"  END {net}"]
+
+    # A met2 track that a bit strap can't cross is blocked over the whole cell, for the tiler
+    met2 = drawn["met2"] + pins_on(pins, "met2")
+    for index in straps.blocked_tracks(canvas.template, met2, canvas.width, canvas.height):
+        x = straps.track_xs(canvas.template, canvas.width)[index]
+        drawn["met2"].insert(straps.strap(canvas.template, x, 0, canvas.height))
 
     obstruction = []
     for layer in ROUTING_LAYERS:
