@@ -137,7 +137,7 @@ def _box(text, line):
         raise MagicError(f"cannot read the area in {line!r}") from None
 
 
-def _tcl_word(value):
+def tcl_word(value):
     text = str(value)
     if any(character in text for character in "{}\\\n"):
         raise MagicError(f"cannot pass {text!r} to Magic")
@@ -162,8 +162,8 @@ def run_magic(layout, top, folder, flattened=False):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "run.tcl"
-    script.write_text(f"set layout {_tcl_word(Path(layout).resolve())}\nset top {_tcl_word(top)}\n"
-                      f"set margin {MARGIN_UM}um\nset limit {PASSES}\nsource {_tcl_word(SCRIPT)}\n")
+    script.write_text(f"set layout {tcl_word(Path(layout).resolve())}\nset top {tcl_word(top)}\n"
+                      f"set margin {MARGIN_UM}um\nset limit {PASSES}\nsource {tcl_word(SCRIPT)}\n")
     start = time.monotonic()
     completed = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
                                cwd=folder, stdin=subprocess.DEVNULL, capture_output=True)
