@@ -17,14 +17,14 @@ THREADS ?= $(shell nproc)
 JOBS ?= $(shell nproc)
 WORKERS ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
-.PHONY: all main gds lef extract characterise models views block sizing unit rules magic crosscheck resistance fine \
-  accuracy profile signoff pending test steps clean
+.PHONY: all main gds lef extract characterise models views block sampler sizing unit rules magic roundtrip crosscheck \
+  resistance fine accuracy profile signoff pending test steps clean
 
 # The main job, with the routed block built while the corners are characterised
 all:
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target main
 
-main: gds lef extract characterise models block
+main: gds lef extract characterise models block sampler
 
 $(INSTALLED): pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -59,6 +59,12 @@ block: gds lef
 	$(RUN) -m isthmus_slice.block --lef build/lef --gds build/gds --lib lib/isthmus__tt_025C_1v80.lib \
 	  --out $(BLOCK) --threads $(THREADS)
 
+# Every row cell beside every other in two mirrored rows under the datapath's met2 bit straps, with its
+# schematic, which signoff checks as a block
+SAMPLER := build/sampler/isthmus__strap_sampler.gds
+sampler: gds
+	$(RUN) -m isthmus_slice.sampler --gds build/gds --out build/sampler
+
 sizing: $(INSTALLED)
 	$(RUN) benches/sizing.py
 
@@ -69,12 +75,18 @@ unit: $(INSTALLED)
 rules: gds block
 	$(RUN) -m isthmus_slice.uncoded_rules --gds build/gds --block $(BLOCK)/6_final.gds
 
-# Magic's DRC of every cell, the routed block and signoff's abutment array, on each as read and on a
-# flattened copy. The array comes from signoff's abutment check, run alone in a project folder of its
-# own under build/magic, because every signoff run empties build/signoff/isthmus.
-magic: gds block
-	$(RUN) -m isthmus_slice.magic_drc --gds build/gds --layout $(BLOCK)/6_final.gds --abutment --out build/magic \
-	  --workers 2
+# Magic's DRC of every cell, the routed block, the strap sampler and signoff's abutment array, on each
+# as read and on a flattened copy. The array comes from signoff's abutment check, run alone in a
+# project folder of its own under build/magic, because every signoff run empties build/signoff/isthmus.
+magic: gds block sampler
+	$(RUN) -m isthmus_slice.magic_drc --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) --abutment \
+	  --out build/magic --workers 2
+
+# Every cell, the routed block and the strap sampler read into Magic, saved, loaded and written back,
+# and XORed with the original on diff, tap, poly, li1 and met1
+roundtrip: gds block sampler
+	$(RUN) -m isthmus_slice.round_trip --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) \
+	  --out build/roundtrip --workers 2
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -106,18 +118,18 @@ accuracy: fine characterise
 profile: extract
 	$(RUN) -m isthmus_slice.characterise.profile --corner tt_025C_1v80 --work build/profile
 
-signoff: gds lef models block
+signoff: gds lef models block sampler
 	$(SIGNOFF) run $(CONFIG)
 
 # make test runs its steps side by side through a second make with JOBS jobs, and each step writes
-# folders of its own. The unit tests, the routed block, our rule check and the Magic DRC tool run
-# while the corners are characterised, and the fine runs start once the netlists are extracted.
-# signoff run waits for every other step, because its faults copy the project and build/ with it. A
+# folders of its own. The unit tests, the routed block, our rule check, the Magic DRC tool and the
+# round trip run while the corners are characterised, and the fine runs start once the netlists are
+# extracted. signoff run waits for every other step, because its faults copy the project and build/ with it. A
 # step that fails stops make test, and make names it.
 test:
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target steps
 
-steps: pending .WAIT unit rules magic crosscheck resistance accuracy .WAIT signoff
+steps: pending .WAIT unit rules magic roundtrip crosscheck resistance accuracy .WAIT signoff
 
 clean:
 	rm -rf build

@@ -216,8 +216,10 @@ and our own rule checks in view.
      - Body ports go on row cells only. Blocks join each instance's body to the rails in their
        schematics and expose only VPWR and VGND.
      - ``tests/test_body_ports.py`` for the row cells and the tap, and signoff's routed check
-       for the block, whose global connections join the body ports. ``datapath:tiler`` and
-       ``study:strap_sampler`` are not built yet
+       for the block, whose global connections join the body ports. For the strap sampler,
+       signoff's lvs on ``isthmus__strap_sampler``, and ``tests/test_sampler.py``
+       (``test_only_the_rails_are_labelled_in_the_top_cell`` and
+       ``test_the_schematic_joins_every_body_to_a_rail``). ``datapath:tiler`` is not built yet
 
 Template probe
 --------------

@@ -74,6 +74,30 @@ We never draw a device narrower than 0.42. The kit's combined models have no bin
 
 Met2 is reserved for the bit-to-bit signals of the datapath, so cells route internally in li1 and met1 only. Each cell's LEF carries its mcon and via cuts as obstructions, because a router that can't see them drops its own vias too close to them (see the routed block's description). A via stack from li1 is one mcon, with one via on top where it reaches met2. Its metal pads are long in y and grown to the minimum area of their layer (0.23 by 0.37 on met1 alone, 0.26 by 0.32 on met1 and met2 when it reaches met2). Within one gate-contact row the npc boxes of neighbouring contacts are joined wherever the gap between them is narrower than 0.27, because the kit forbids a gap that small.
 
+## Bit straps over the cells
+
+The datapath carries its bit-to-bit signals on met2 straps that run vertically over the rows, on the template's vertical tracks (x = 0.23 + 0.46 k) at the template's met2 width of 0.14. A strap may run over any cell, so a cell's own met2 must keep the kit's met2 space (met2.2, 0.14) from every track it doesn't use for a pin. No cell draws met2 today, so every strap passes over every cell.
+
+If a cell ever needs met2 closer than that to a track, or on it, the track is blocked in that cell. The module `isthmus_slice.straps` finds such tracks with the kit's space, not the template's, and the LEF writer then draws the whole track, 0.14 wide and the cell's full height, as a met2 obstruction in the cell's LEF. The tiler will have to read these obstructions and route that bit's strap round the cell, and the strap sampler leaves the track out over that cell. Take inv_1 with a met2 piece drawn on its middle track as an example: its LEF gets `RECT 0.620 0.000 0.760 4.080` on met2 under OBS, and the sampler paints no strap over either of its instances on that track (`tests/test_sampler.py`).
+
+### The strap sampler
+
+signoff's abutment check samples the neighbours above and below a cell rather than trying every pair, and it paints no straps. The strap sampler, `python -m isthmus_slice.sampler` (`make sampler`), fills that gap. It takes the row cells of `[library] cells` in the signoff configuration, tap_1 and fill_1 included, and forms every pair of them once, a cell with itself included. Each pair lies as A|B in the lower row and as B|A in the upper row, which is mirrored about the shared VPWR rail, and a tap_1 sits at both ends of each pair in both rows. So every ordered pair abuts side by side, and every cell faces every other across the rail. Straps run over both rows on every track of every cell, taps included, as one met2 line per track from the lower VGND rail to the upper one.
+
+| figure | value |
+|---|---|
+| row cells | 11 |
+| pairs | 66, each in both orders (121 ordered pairs) |
+| instances | 398, with 134 taps between and after the pairs |
+| transistors | 2880 |
+| size | 488.98 by 8.16 um |
+| met2 straps | 1063, one per site |
+| blocked tracks | none |
+
+The figures are those of `make sampler` at the commit that added the sampler. The layout places the cells' own GDS as subcells and paints the straps in the top cell. The schematic, `build/sampler/isthmus__strap_sampler.cdl`, is written from the same list of instances, never from the layout. Each instance's inputs and outputs are nets of its own, and its VPB and VNB join VPWR and VGND, because the sampler holds its own taps. Its only ports are VGND and VPWR, labelled on the met1 rails in the top cell, and it labels no VPB or VNB (design review, case 14). The two VGND rails, below the lower row and above the upper one, are joined by no metal in the sampler, only through the taps and the substrate, which Magic's extraction takes as one net. That is enough for a study of DRC and LVS in context, but not for a block that must be powered, which is why the datapath's tiler will join its rails with straps of its own (second review, case 2). The row cells keep their own body labels inside their subcells. signoff's flattened copy for LVS keeps only the top cell's labels, as its `flat.gds` of the sampler shows, so those labels never reach the sampler's extraction.
+
+signoff checks the sampler as a `[[cell]]` with `row = false`. It has no LEF and no Verilog (`lef = ""` and `verilog = ""`), since nothing places it and it has no logic, and signoff's liberty and logic checks note it as a block with no outputs. Its 2880 transistors are extracted with capacitance alone (`parasitics = "c"`), because no bench simulates it. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, the drc, lvs and pex checks took 42 s of wall time with the sampler and 9 s without it. LVS matched 2880 devices and the 2 ports, and drc found no violation in the KLayout deck or Magic's rules. `make magic` also runs our Magic DRC tool on it, hierarchical against flattened (see "Magic DRC, hierarchical and flattened", section "Our cells, the array and the block").
+
 ## Why the bands and edges sit where they do
 
 Everything in the middle of the cell follows from the gate-contact row, and the row follows from routing.
