@@ -42,13 +42,13 @@ It exits 2 when a layout can't be compared. That is a missing or garbled GDS, a 
 
 ## Results
 
-In the run of the tool on 2026-12-20 at the commit that added it, every cell, the routed block and the strap sampler came back unchanged on all five layers. The 13 layouts took 12.5 s of wall time, two at a time.
+In the run of the tool on 2026-12-20 at commit 332709c, as `make roundtrip` runs it, every cell, the routed block and the strap sampler came back unchanged on all five layers. The 13 layouts took 12.4 s of wall time, two at a time.
 
 | layout | cells saved | both sessions |
 |---|---|---|
-| each of the 11 cells | 1 | 1.4 s to 1.9 s |
-| isthmus_block | 20 | 2.1 s |
-| isthmus__strap_sampler | 12 | 2.5 s |
+| each of the 11 cells | 1 | 1.2 s to 1.7 s |
+| isthmus_block | 20 | 1.7 s |
+| isthmus__strap_sampler | 12 | 2.3 s |
 
 Magic gave back the same cells by name in the block and the sampler, with no cells of its own for the contacts. On the layers that we don't compare it changed these.
 

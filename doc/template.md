@@ -94,9 +94,9 @@ signoff's abutment check samples the neighbours above and below a cell rather th
 | met2 straps | 1063, one per site |
 | blocked tracks | none |
 
-The figures are those of `make sampler` at the commit that added the sampler. The layout places the cells' own GDS as subcells and paints the straps in the top cell. The schematic, `build/sampler/isthmus__strap_sampler.cdl`, is written from the same list of instances, never from the layout. Each instance's inputs and outputs are nets of its own, and its VPB and VNB join VPWR and VGND, because the sampler holds its own taps. Its only ports are VGND and VPWR, labelled on the met1 rails in the top cell, and it labels no VPB or VNB (design review, case 14). The two VGND rails, below the lower row and above the upper one, are joined by no metal in the sampler, only through the taps and the substrate, which Magic's extraction takes as one net. That is enough for a study of DRC and LVS in context, but not for a block that must be powered, which is why the datapath's tiler will join its rails with straps of its own (second review, case 2). The row cells keep their own body labels inside their subcells. signoff's flattened copy for LVS keeps only the top cell's labels, as its `flat.gds` of the sampler shows, so those labels never reach the sampler's extraction.
+The figures are those of `make sampler` at commit 332709c. The layout places the cells' own GDS as subcells and paints the straps in the top cell. The schematic, `build/sampler/isthmus__strap_sampler.cdl`, is written from the same list of instances, never from the layout. Each instance's inputs and outputs are nets of its own, and its VPB and VNB join VPWR and VGND, because the sampler holds its own taps. Its only ports are VGND and VPWR, labelled on the met1 rails in the top cell, and it labels no VPB or VNB (design review, case 14). The two VGND rails, below the lower row and above the upper one, are joined by no metal in the sampler, only through the taps and the substrate, which Magic's extraction takes as one net. That is enough for a study of DRC and LVS in context, but not for a block that must be powered, which is why the datapath's tiler will join its rails with straps of its own (second review, case 2). The row cells keep their own body labels inside their subcells. signoff's flattened copy for LVS keeps only the top cell's labels, as its `flat.gds` of the sampler shows, so those labels never reach the sampler's extraction.
 
-signoff checks the sampler as a `[[cell]]` with `row = false`. It has no LEF and no Verilog (`lef = ""` and `verilog = ""`), since nothing places it and it has no logic, and signoff's liberty and logic checks note it as a block with no outputs. Its 2880 transistors are extracted with capacitance alone (`parasitics = "c"`), because no bench simulates it. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, the drc, lvs and pex checks took 42 s of wall time with the sampler and 9 s without it. LVS matched 2880 devices and the 2 ports, and drc found no violation in the KLayout deck or Magic's rules. `make magic` also runs our Magic DRC tool on it, hierarchical against flattened (see "Magic DRC, hierarchical and flattened", section "Our cells, the array and the block").
+signoff checks the sampler as a `[[cell]]` with `row = false`. It has no LEF and no Verilog (`lef = ""` and `verilog = ""`), since nothing places it and it has no logic, and signoff's liberty and logic checks note it as a block with no outputs. Its 2880 transistors are extracted with capacitance alone (`parasitics = "c"`), because no bench simulates it. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, the drc, lvs and pex checks took 42 s of wall time with the sampler and 9 s without it. In the run of `signoff run signoff/isthmus.toml --only drc,lvs -j 2` at commit 332709c, LVS matched 2880 devices and the 2 ports, and drc found no violation in the KLayout deck or Magic's rules. `make magic` also runs our Magic DRC tool on it, hierarchical against flattened (see "Magic DRC, hierarchical and flattened", section "Our cells, the array and the block").
 
 ## Why the bands and edges sit where they do
 
