@@ -72,7 +72,7 @@ Sign-off is the `signoff` command, which is installed and tested on the machine 
 
 `make magic` runs our Magic DRC tool, `python -m isthmus_slice.magic_drc`, on every cell just built, on the routed block, on the strap sampler and on the abutment array that signoff's abutment check writes. It is not part of `signoff`, which stays the judge of zero errors. The tool runs Magic's full rules (`drc(full)`) twice on each layout, once on the hierarchy as read and once on a copy that KLayout has flattened, reads `drc count total` and the rule names of `drc why`, and fails when the two runs count differently, naming the rule and giving both counts. Every signoff run empties `build/signoff/isthmus`, so `make magic` runs signoff's abutment check alone in a project folder of its own under `build/magic`, which links to the cells' GDS and LEF, and checks the array written there. It can therefore run beside the other steps of `make test`, before `signoff run`. The tool exits 1 on a disagreement and 2 when a layout can't be checked, and writes `build/magic/report.md` with each layout's counts by rule. In the run of the tool on 2026-12-20 at commit 4f24055, as `make magic` runs it with two Magic sessions at a time, the runs agreed on all 13 layouts. The block's two sessions took 3.2 s (hierarchical) and 2.7 s (flattened) of wall time, side by side, and the whole step 46 s. `doc/magic_drc.md` describes the tool, the layers and rules that Magic runs, the counts, and the cases we drew where the two runs differ.
 
-`make sampler` draws the strap sampler, `isthmus__strap_sampler`, with `python -m isthmus_slice.sampler`. signoff's abutment check samples the neighbours above and below a cell and paints no straps, so the sampler places every row cell of `[library] cells` beside every other, itself included, in two mirrored rows that share the VPWR rail, each pair in both orders and between taps, with the datapath's met2 bit straps painted over every cell on every vertical track. That is 66 pairs, 398 instances and 2880 transistors in 488.98 by 8.16 um. Its schematic is written from the same pair list, joins every instance's VPB and VNB to VPWR and VGND, and has the ports VGND and VPWR only. `signoff/isthmus.toml` lists it as a cell with `row = false`, with no LEF or Verilog, so that `signoff run` checks it in drc, lvs and pex. Drawing it takes under a second. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, those checks took 42 s of wall time with the sampler and 9 s without it. In the run of `signoff run signoff/isthmus.toml --only drc,lvs -j 2` at commit 332709c, both passed on it (no violation, and 2880 devices and 2 ports match), and the two checks took 36 s. Our Magic DRC tool counted no error on it in either run, with 11.5 s hierarchical and 11.8 s flattened. No cell draws met2, so no strap is blocked. A cell whose met2 comes within the kit's met2 space of a track gets that track as a met2 obstruction in its LEF, which the tiler will have to avoid, and the sampler leaves the track out over it. The template notes, section "Bit straps over the cells", describe the straps, the blocked tracks and the sampler.
+`make sampler` draws the strap sampler, `isthmus__strap_sampler`, with `python -m isthmus_slice.sampler`. signoff's abutment check samples the neighbours above and below a cell and paints no straps, so the sampler places every row cell of `[library] cells` beside every other, itself included, in two mirrored rows that share the VPWR rail, each pair in both orders and between taps, with the datapath's met2 bit straps painted over every cell on every vertical track. That is 66 pairs, 398 instances and 2880 transistors in 488.98 by 8.16 um. Its schematic is written from the same pair list, joins every instance's VPB and VNB to VPWR and VGND, and has the ports VGND and VPWR only. `signoff/isthmus.toml` lists it as a cell with `row = false`, with no LEF or Verilog, so that `signoff run` checks it in drc, lvs and pex. Drawing it takes under a second. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, those checks took 42 s of wall time with the sampler and 9 s without it. In the run of `signoff run signoff/isthmus.toml --only drc,lvs -j 2` at commit 332709c, both passed on it (no violation, and 2880 devices and 2 ports match), and the two checks took 36 s. Our Magic DRC tool counted no error on it in either run, in 12.1 s hierarchical and 11.5 s flattened at commit 9e8323c. No cell draws met2, so no strap is blocked. A cell whose met2 comes within the kit's met2 space of a track gets that track as a met2 obstruction in its LEF, which the tiler will have to avoid, and the sampler leaves the track out over it. The template notes, section "Bit straps over the cells", describe the straps, the blocked tracks and the sampler.
 
 `make roundtrip` runs `python -m isthmus_slice.round_trip` on every cell just built, on the routed block and on the strap sampler. Each is read into Magic, saved as .mag, loaded in a fresh session and written back with the kit's gdsii output style, and KLayout XORs the result with the original, flattened and merged, on diff, tap, poly, li1 and met1. The layers that Magic rebuilds, such as the implants, wells, npc and areaid.sc, are not compared, and the report names them. Every XOR must be empty. The tool exits 1 on a change, naming the layer, its area and the places, and 2 when a layout can't be compared, and writes `build/roundtrip/report.md`. In the run of 2026-12-20 at commit 332709c, all 13 layouts came back unchanged in 12.4 s of wall time, two at a time. "GDS round trip through Magic" describes the tool, what Magic changed on the layers left out, and the off-grid cases where the trip changes a layout.
 

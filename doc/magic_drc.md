@@ -50,13 +50,13 @@ In the run of the tool on 2026-12-20 at commit 4f24055, as `make magic` runs it,
 | isthmus__xor3_1 | 29 | LU.2 28, LU.3 28, nwell.4 1 | 1.4 s | 1.6 s |
 | isthmus_block | 0 | | 3.2 s | 2.7 s |
 | abutment array (checked) | 0 | | 10.5 s | 10.0 s |
-| isthmus__strap_sampler | 0 | | 11.5 s | 11.8 s |
+| isthmus__strap_sampler | 0 | | 12.1 s | 11.5 s |
 
 Every cell but tap_1 and fill_1 has diffusion and no tap, so alone it breaks the latch-up rules LU.2 and LU.3, and every cell but tap_1 has an nwell with no tap, which breaks nwell.4. These are the tap faults of a lone cell. signoff's drc check places each cell between taps, and the block and the array hold taps.
 
 The block's 13 subcell definitions hold 90 more tiles from checking each alone, which neither count of the block includes and which the tool lists in the report without comparing. They are the lone-cell tap faults above and those of the router's via cells, which alone are under their layers' least area or width: VIA_L1M1_PR_MR (li.6 2, met1.6 3), VIA_M2M3_PR (met3.6 3) and VIA_via5_6_1600_1600_1_1_1600_1600 (met5.1 3, met5.4 3). In the block every such area lies where the block's own paint or a neighbour comes near, so the block checks it flattened and finds nothing, and `drc why` over the block leaves the subcells' own errors out there. The flattened block has no subcells and none of these tiles.
 
-The strap sampler (see the template notes, section "The strap sampler") was added later, and its row comes from a run of the tool on it alone on 2026-12-20, two sessions side by side, at the commit that added it. Its top cell holds the met2 straps and 398 instances of the row cells. Both runs count no error, and its 11 subcell definitions hold 80 tiles from checking each alone, the lone-cell tap faults of the ten cells other than tap_1 in the table above (3 + 3 + 7 + 7 + 5 + 5 + 1 + 10 + 10 + 29).
+The strap sampler (see the template notes, section "The strap sampler") was added later, and its row comes from a run of the tool on it alone on 2026-12-20 at commit 9e8323c, with its two sessions side by side. Its top cell holds the met2 straps and 398 instances of the row cells. Both runs count no error, and its 11 subcell definitions hold 80 tiles from checking each alone, the lone-cell tap faults of the ten cells other than tap_1 in the table above (3 + 3 + 7 + 7 + 5 + 5 + 1 + 10 + 10 + 29).
 
 signoff writes the abutment array flat, as one cell named `checked`, so both runs read the same geometry and their agreement says nothing about hierarchy. The array is in the tool's runs so that its count is read the same way as the others'.
 
