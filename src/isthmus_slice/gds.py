@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -46,3 +47,17 @@ def read_top(path, name=None):
     if top.bbox().empty():
         raise LayoutError(f"{path}: cell {top.name} holds no shapes")
     return layout, top
+
+
+@dataclass(frozen=True)
+class Target:
+    """A layout to check, with its top cell when the caller knows it and a name for the report."""
+    path: Path
+    top: str | None = None
+    label: str | None = None
+
+
+def targets(gds_folder, cell_names, layouts):
+    """Each cell's GDS in gds_folder, by full cell name, then each other layout with its only top cell."""
+    found = [Target(Path(gds_folder) / f"{name}.gds", name) for name in cell_names] if gds_folder else []
+    return found + [Target(Path(layout)) for layout in layouts]

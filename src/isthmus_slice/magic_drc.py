@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import cells, template as template_module
-from .gds import LayoutError, read_top
+from .gds import LayoutError, Target, read_top, targets as layout_targets
 
 SCRIPT = Path(__file__).with_name("magic_drc.tcl")
 STYLE = "drc(full)"
@@ -211,13 +211,6 @@ def _rule_order(name):
     return [(0, int(part), "") if part.isdigit() else (1, 0, part) for part in re.split(r"(\d+)", name)]
 
 
-@dataclass(frozen=True)
-class Target:
-    path: Path
-    top: str | None = None
-    label: str | None = None
-
-
 def flattened_copy(layout, top, path):
     """The top cell flattened by KLayout, alone in a GDS of its own."""
     index = top.cell_index()
@@ -361,20 +354,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
 
-    targets = []
+    names = []
     if arguments.gds:
         try:
             template = template_module.load(arguments.template)
         except template_module.TemplateError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
-        for short in arguments.cells or cells.NAMES:
-            name = template.cell_name(short)
-            targets.append(Target(Path(arguments.gds) / f"{name}.gds", name))
+        names = [template.cell_name(short) for short in arguments.cells or cells.NAMES]
     elif arguments.cells:
         print("error: cell names need --gds", file=sys.stderr)
         return 2
-    targets += [Target(Path(layout)) for layout in arguments.layout]
+    targets = layout_targets(arguments.gds, names, arguments.layout)
     unread = []
     if arguments.abutment:
         try:

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import cells, layers, template as template_module
-from .gds import LayoutError, read_top
+from .gds import LayoutError, Target, read_top, targets as layout_targets
 from .magic_drc import MagicError, magicrc, tcl_word
 
 SCRIPT = Path(__file__).with_name("round_trip.tcl")
@@ -167,12 +167,6 @@ def trip(target, out):
     return result
 
 
-@dataclass(frozen=True)
-class Target:
-    path: Path
-    top: str | None = None
-
-
 def check(targets, out, workers=1):
     """A Result or an error for each target, in order."""
     def one(target):
@@ -241,20 +235,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
 
-    targets = []
+    names = []
     if arguments.gds:
         try:
             template = template_module.load(arguments.template)
         except template_module.TemplateError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
-        for short in arguments.cells or cells.NAMES:
-            name = template.cell_name(short)
-            targets.append(Target(Path(arguments.gds) / f"{name}.gds", name))
+        names = [template.cell_name(short) for short in arguments.cells or cells.NAMES]
     elif arguments.cells:
         print("error: cell names need --gds", file=sys.stderr)
         return 2
-    targets += [Target(Path(layout)) for layout in arguments.layout]
+    targets = layout_targets(arguments.gds, names, arguments.layout)
     if not targets:
         print("error: no layouts to compare", file=sys.stderr)
         return 2
