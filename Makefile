@@ -11,20 +11,20 @@ CONFIG := signoff/isthmus.toml
 BACKEND ?= gdstk
 
 BLOCK := build/block
-THREADS ?= $(shell nproc)
+DATAPATH := build/datapath
 # make test runs its steps side by side on these many jobs, and the characteriser runs as many sessions
 # at once. The fine runs of the accuracy check run on two cores fewer, at a lower priority.
 JOBS ?= $(shell nproc)
 WORKERS ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
-.PHONY: all main gds lef extract characterise models views block sampler sizing unit rules magic roundtrip crosscheck \
-  resistance fine accuracy profile signoff pending test steps clean
+.PHONY: all main gds lef extract characterise models views rtl datapath block sampler sizing unit rules magic roundtrip \
+  crosscheck resistance fine accuracy profile signoff pending test steps clean
 
 # The main job, with the routed block built while the corners are characterised
 all:
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target main
 
-main: gds lef extract characterise models block sampler
+main: gds lef extract characterise models datapath block sampler
 
 $(INSTALLED): pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -53,11 +53,21 @@ views: models
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# The test block: our cells placed and routed by OpenROAD, streamed with their GDS by KLayout
-block: gds lef
+# The RTL's self-checking testbench in Icarus Verilog, over every pair of 8-bit inputs
+rtl: $(INSTALLED)
+	$(RUN) -m isthmus_slice.datapath testbench --work build/rtl
+
+# The datapath's structural netlist from the bit-slice description, and Yosys's proof that it equals the RTL
+datapath: $(INSTALLED)
+	$(RUN) -m isthmus_slice.datapath netlist --out $(DATAPATH)
+	$(RUN) -m isthmus_slice.datapath prove --netlist $(DATAPATH)/isthmus_datapath.v --work $(DATAPATH)/proof
+
+# The test block: the datapath's netlist and the spare group placed and routed by OpenROAD on one thread,
+# streamed with the cells' GDS by KLayout
+block: gds lef datapath
 	rm -rf $(BLOCK)
-	$(RUN) -m isthmus_slice.block --lef build/lef --gds build/gds --lib lib/isthmus__tt_025C_1v80.lib \
-	  --out $(BLOCK) --threads $(THREADS)
+	$(RUN) -m isthmus_slice.block --source $(DATAPATH)/isthmus_datapath.v --source flow/block.v --lef build/lef \
+	  --gds build/gds --lib lib/isthmus__tt_025C_1v80.lib --out $(BLOCK) --threads 1
 
 # Every row cell beside every other in two mirrored rows under the datapath's met2 bit straps, with its
 # schematic, which signoff checks as a block
@@ -125,11 +135,11 @@ signoff: gds lef models block sampler
 # folders of its own. The unit tests, the routed block, our rule check, the Magic DRC tool and the
 # round trip run while the corners are characterised, and the fine runs start once the netlists are
 # extracted. signoff run waits for every other step, because its faults copy the project and build/ with it. A
-# step that fails stops make test, and make names it.
+# step that fails stops make test, and make names it. The testbench and the datapath's proof run beside the unit tests.
 test:
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target steps
 
-steps: pending .WAIT unit rules magic roundtrip crosscheck resistance accuracy .WAIT signoff
+steps: pending .WAIT unit rtl datapath rules magic roundtrip crosscheck resistance accuracy .WAIT signoff
 
 clean:
 	rm -rf build

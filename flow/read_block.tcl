@@ -1,7 +1,9 @@
-# Reads the structural netlist of the test block and flattens it. Nothing is mapped or optimised.
+# Reads the structural netlists of the test block and flattens them. Nothing is mapped or optimised.
 yosys -import
 
-read_verilog $::env(BLOCK_SOURCE)
+foreach source [split $::env(BLOCK_SOURCES) "\n"] {
+  read_verilog $source
+}
 read_liberty -lib $::env(BLOCK_LIB)
 hierarchy -check -top $::env(BLOCK_TOP)
 flatten -separator _

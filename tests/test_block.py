@@ -1,11 +1,12 @@
 import re
-import subprocess
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from isthmus_slice import block, build, template
+from isthmus_slice import block, build, equivalence, template
+from isthmus_slice.datapath import netlist, slice as datapath_slice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
@@ -21,50 +22,60 @@ def without(source, *instances):
     return text
 
 
-def run_block(tmp_path, text):
+@pytest.fixture(scope="module")
+def datapath(tmp_path_factory):
+    path = tmp_path_factory.mktemp("datapath") / "isthmus_datapath.v"
+    path.write_text(netlist.write(datapath_slice.rows()))
+    return path
+
+
+def run_block(tmp_path, datapath, text):
     source = tmp_path / "block.v"
     source.write_text(text)
     out = tmp_path / "run"
-    block.run(source, ROOT / "lef", tmp_path, LIBERTY, out, template.load())
+    block.run([datapath, source], ROOT / "lef", tmp_path, LIBERTY, out, template.load())
     return out
 
 
-def prove(tmp_path, reference):
-    """Runs Yosys's SAT proof of the block's netlist, on our cell models, against a reference."""
-    models = " ".join(str(path) for path in sorted((ROOT / "verilog").glob("*.v")))
-    script = tmp_path / "prove.ys"
-    script.write_text("\n".join([
-        f"read_verilog {ROOT / 'flow' / 'block.v'}",
-        f"read_verilog {models}",
-        f"read_verilog {reference}",
-        "hierarchy -check",
-        "flatten",
-        "proc",
-        "opt_clean",
-        "miter -equiv -flatten -make_outputs isthmus_block reference miter",
-        "hierarchy -top miter",
-        "sat -verify -prove trigger 0 miter",
-    ]) + "\n")
-    return subprocess.run(["yosys", "-q", str(script)], capture_output=True, text=True)
+def prove(tmp_path, datapath, reference):
+    """The SAT proof of the block's netlists, on our cell models, against a reference."""
+    return equivalence.prove([datapath, ROOT / "flow" / "block.v"], block.TOP, [reference], "reference",
+                             tmp_path / "proof")
 
 
-def test_the_netlist_computes_the_documented_function(tmp_path):
-    result = prove(tmp_path, CASES / "reference.v")
-    assert result.returncode == 0, result.stdout + result.stderr
+def test_the_netlist_computes_the_documented_function(tmp_path, datapath):
+    assert prove(tmp_path, datapath, CASES / "reference.v").equal
 
 
-def test_the_proof_fails_on_a_wrong_polarity(tmp_path):
+def test_the_proof_fails_on_a_wrong_polarity(tmp_path, datapath):
     wrong = tmp_path / "wrong.v"
-    wrong.write_text((CASES / "reference.v").read_text().replace("assign PARB_N = ~^B;", "assign PARB_N = ^B;"))
-    result = prove(tmp_path, wrong)
-    assert result.returncode != 0 and "proof did fail" in result.stdout + result.stderr
+    wrong.write_text((CASES / "reference.v").read_text().replace(
+        "assign SPARE_E = ~(SPARE_A ^ SPARE_B);", "assign SPARE_E = SPARE_A ^ SPARE_B;"))
+    proof = prove(tmp_path, datapath, wrong)
+    assert not proof.equal and "SPARE_E" in proof.counterexample()
 
 
-def test_the_proof_fails_with_a_and_b_exchanged(tmp_path):
+def test_the_proof_fails_with_a_and_b_exchanged(tmp_path, datapath):
     wrong = tmp_path / "wrong.v"
     wrong.write_text((CASES / "reference.v").read_text().replace("assign GT = A > B;", "assign GT = B > A;"))
-    result = prove(tmp_path, wrong)
-    assert result.returncode != 0 and "proof did fail" in result.stdout + result.stderr
+    assert not prove(tmp_path, datapath, wrong).equal
+
+
+def test_the_proof_covers_every_output_of_the_datapath(tmp_path, datapath):
+    for line in ["assign X = A ^ B;", "assign PAR = ^A;", "assign EQ = A == B;"]:
+        wrong = tmp_path / "wrong.v"
+        name, _, value = line.removeprefix("assign ").partition(" = ")
+        wrong.write_text((CASES / "reference.v").read_text().replace(line, f"assign {name} = ~({value.rstrip(';')});"))
+        assert not prove(tmp_path, datapath, wrong).equal, line
+
+
+def test_the_spare_group_holds_every_row_cell_that_the_datapath_leaves_out():
+    configuration = tomllib.loads((ROOT / "signoff" / "isthmus.toml").read_text())
+    library = set(configuration["library"]["cells"]) - {"isthmus__tap_1", "isthmus__fill_1"}
+    spare = set(re.findall(r"^\s*(isthmus__\w+) ", (ROOT / "flow" / "block.v").read_text(), re.M))
+    used = set(datapath_slice.cells_used(datapath_slice.rows()))
+    assert spare == library - used
+    assert {"isthmus__xor2_2", "isthmus__xnor2_2"} <= spare
 
 
 def test_settings_take_the_tracks_from_the_template():
@@ -84,38 +95,41 @@ def test_layer_map_names_every_routing_and_cut_layer():
     assert "via4 VIA 71 44" in text and "DIEAREA ALL 235 4" in text
 
 
-def test_an_unused_cell_fails_before_placement(tmp_path):
-    text = without(ROOT / "flow" / "block.v", "odd_parity")
-    with pytest.raises(block.BlockError, match=r"row cells unused in the block: isthmus__inv_1 "):
-        run_block(tmp_path, text)
+def test_an_unused_cell_fails_before_placement(tmp_path, datapath):
+    text = without(ROOT / "flow" / "block.v", "equal")
+    with pytest.raises(block.BlockError, match=r"row cells unused in the block: isthmus__xnor2_2 "):
+        run_block(tmp_path, datapath, text)
     assert not (tmp_path / "run" / "3_place.odb").exists()
 
 
-def test_every_unused_cell_is_named(tmp_path):
-    text = without(ROOT / "flow" / "block.v", "tie", "odd_parity")
+def test_every_unused_cell_is_named(tmp_path, datapath):
+    # The datapath's one inv_1 and one cell of the spare group
+    reduced = tmp_path / "isthmus_datapath.v"
+    reduced.write_text(without(datapath, "bit5_equal_out"))
+    text = without(ROOT / "flow" / "block.v", "equal")
     with pytest.raises(block.BlockError,
-                       match=r"row cells unused in the block: isthmus__conb_1, isthmus__inv_1 "):
-        run_block(tmp_path, text)
+                       match=r"row cells unused in the block: isthmus__inv_1, isthmus__xnor2_2 "):
+        run_block(tmp_path, reduced, text)
 
 
-def test_a_fill_that_leaves_out_fill_1_fails_before_routing(tmp_path, monkeypatch):
+def test_a_fill_that_leaves_out_fill_1_fails_before_routing(tmp_path, monkeypatch, datapath):
     settings = block.settings
     monkeypatch.setattr(block, "settings", lambda template: settings(template).replace(
         "set fill_cell isthmus__fill_1", "set fill_cell isthmus__tap_1"))
     with pytest.raises(block.BlockError, match=r"row cells unused in the block: isthmus__fill_1 "):
-        run_block(tmp_path, (ROOT / "flow" / "block.v").read_text())
+        run_block(tmp_path, datapath, (ROOT / "flow" / "block.v").read_text())
     assert (tmp_path / "run" / "2_floorplan.odb").exists()
     assert not (tmp_path / "run" / "3_place.odb").exists()
 
 
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(block.BlockError, match="no such file"):
-        block.run(tmp_path / "none.v", ROOT / "lef", tmp_path, LIBERTY, tmp_path / "run", template.load())
+        block.run([tmp_path / "none.v"], ROOT / "lef", tmp_path, LIBERTY, tmp_path / "run", template.load())
 
 
-def test_a_garbled_netlist_fails(tmp_path):
+def test_a_garbled_netlist_fails(tmp_path, datapath):
     with pytest.raises(block.BlockError, match="yosys failed"):
-        run_block(tmp_path, "module isthmus_block (A);\n  input A\n  isthmus__inv_1 x (.A(A));\n")
+        run_block(tmp_path, datapath, "module isthmus_block (A);\n  input A\n  isthmus__inv_1 x (.A(A));\n")
 
 
 def cell_gds(tmp_path, names):
@@ -178,7 +192,7 @@ def test_a_garbled_def_fails(tmp_path, case):
                      tmp_path / "garbled.gds")
 
 
-def test_a_missing_kit_fails(tmp_path, monkeypatch):
+def test_a_missing_kit_fails(tmp_path, monkeypatch, datapath):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(block.BlockError, match="PDK_ROOT is not set"):
-        run_block(tmp_path, (ROOT / "flow" / "block.v").read_text())
+        run_block(tmp_path, datapath, (ROOT / "flow" / "block.v").read_text())

@@ -138,10 +138,12 @@ def _step(name, command, environment, log):
         raise BlockError(f"{name} failed with exit code {result.returncode}: {last} (see {log})")
 
 
-def run(source, lef_folder, gds_folder, liberty, out, template, threads=1, seed=42):
-    source, lef_folder, gds_folder, liberty = (Path(path).resolve() for path in
-                                                (source, lef_folder, gds_folder, liberty))
-    for path in [source, liberty, tech_lef()]:
+def run(sources, lef_folder, gds_folder, liberty, out, template, threads=1, seed=42):
+    sources = [Path(path).resolve() for path in sources]
+    lef_folder, gds_folder, liberty = (Path(path).resolve() for path in (lef_folder, gds_folder, liberty))
+    if not sources:
+        raise BlockError("no netlist was given")
+    for path in [*sources, liberty, tech_lef()]:
         if not path.is_file():
             raise BlockError(f"{path}: no such file")
     for folder in [lef_folder, gds_folder]:
@@ -150,7 +152,8 @@ def run(source, lef_folder, gds_folder, liberty, out, template, threads=1, seed=
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     (out / "settings.tcl").write_text(settings(template))
-    environment = dict(os.environ, BLOCK_SOURCE=str(source), BLOCK_LIB=str(liberty), BLOCK_TOP=TOP,
+    environment = dict(os.environ, BLOCK_SOURCES="\n".join(str(path) for path in sources), BLOCK_LIB=str(liberty),
+                       BLOCK_TOP=TOP,
                        BLOCK_NETLIST=str(out / "1_synth.v"), BLOCK_SETTINGS=str(out / "settings.tcl"),
                        BLOCK_LEF=str(lef_folder), BLOCK_OUT=str(out), BLOCK_TECH_LEF=str(tech_lef()),
                        BLOCK_THREADS=str(threads), BLOCK_SEED=str(seed))
@@ -165,7 +168,8 @@ def run(source, lef_folder, gds_folder, liberty, out, template, threads=1, seed=
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m isthmus_slice.block")
-    parser.add_argument("--source", default=str(ROOT / "flow" / "block.v"))
+    parser.add_argument("--source", action="append", required=True,
+                        help="a Verilog file of the block, given once for each")
     parser.add_argument("--lef", required=True, help="folder of the site and cell LEF")
     parser.add_argument("--gds", required=True, help="folder of the cell GDS")
     parser.add_argument("--lib", required=True)

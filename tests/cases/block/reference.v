@@ -1,20 +1,20 @@
 // Behaviour of the routed test block, as doc/block.md states it
-module reference (A, B, X, E, PAR, PAR_N, PARB_N, PAR_TREE, GT);
+module reference (A, B, X, PAR, EQ, GT, SPARE_A, SPARE_B, SPARE_X, SPARE_E);
   input [7:0] A;
   input [7:0] B;
   output [7:0] X;
-  output [7:0] E;
   output PAR;
-  output PAR_N;
-  output PARB_N;
-  output PAR_TREE;
+  output EQ;
   output GT;
+  input SPARE_A;
+  input SPARE_B;
+  output SPARE_X;
+  output SPARE_E;
 
   assign X = A ^ B;
-  assign E = ~(A ^ B);
   assign PAR = ^A;
-  assign PAR_N = ~^A;
-  assign PARB_N = ~^B;
-  assign PAR_TREE = ^A;
+  assign EQ = A == B;
   assign GT = A > B;
+  assign SPARE_X = SPARE_A ^ SPARE_B;
+  assign SPARE_E = ~(SPARE_A ^ SPARE_B);
 endmodule
