@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from isthmus_slice import block, build, equivalence, template
+from isthmus_slice import block, build, cells, equivalence, template
 from isthmus_slice.datapath import netlist, slice as datapath_slice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -196,3 +196,16 @@ def test_a_missing_kit_fails(tmp_path, monkeypatch, datapath):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(block.BlockError, match="PDK_ROOT is not set"):
         run_block(tmp_path, datapath, (ROOT / "flow" / "block.v").read_text())
+
+
+def test_two_runs_give_the_same_wires(tmp_path, datapath):
+    gds = tmp_path / "gds"
+    build.write_gds(template.load(), cells.NAMES, "gdstk", gds)
+    source = ROOT / "flow" / "block.v"
+    routed = []
+    for run in ["first", "second"]:
+        out = tmp_path / run
+        block.run([datapath, source], ROOT / "lef", gds, LIBERTY, out, template.load(), threads=1, seed=42)
+        text = (out / "6_final.def").read_text()
+        routed.append(text[text.index("\nNETS "):text.index("\nEND NETS")])
+    assert "ROUTED" in routed[0] and routed[0] == routed[1]
