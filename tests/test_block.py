@@ -209,3 +209,8 @@ def test_two_runs_give_the_same_wires(tmp_path, datapath):
         text = (out / "6_final.def").read_text()
         routed.append(text[text.index("\nNETS "):text.index("\nEND NETS")])
     assert "ROUTED" in routed[0] and routed[0] == routed[1]
+    # Every instance of the description and of the spare group, open outputs and all, is placed
+    rows = datapath_slice.rows()
+    expected = sorted([cell.master for row in rows for cell in row.cells] + ["isthmus__xnor2_2", "isthmus__xor2_2"])
+    placed = re.findall(r"^\s*(isthmus__\w+) \w+ \(", (tmp_path / "first" / "1_synth.v").read_text(), re.M)
+    assert sorted(placed) == expected
