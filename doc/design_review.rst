@@ -149,7 +149,12 @@ so each rule is recorded in the pending row of that part.
      - medium
      - Both the g and the l gate are placed in every row, the unused one as a load, and the bits
        bench drives the inputs through stated driver cells.
-     - ``datapath:input_loads``, not built yet
+     - the bit-slice description, which places both gates in every row, and its input-load check
+       with the tests ``test_the_unused_side_term_is_placed_with_its_output_open``,
+       ``test_a_row_without_its_unused_l_gate_fails`` and
+       ``test_a_row_whose_first_bit_differs_fails_on_every_other_row`` in
+       ``tests/test_datapath.py``. The driver cells stand open as ``datapath:input_loads`` until
+       the bits bench is built
    * - 4
      - From the core onwards the routed block is the datapath netlist, which holds one xor2 and
        one xnor2 drive per bit and no buf_2, so it cannot use every row cell without mixing
@@ -157,10 +162,11 @@ so each rule is recorded in the pending row of that part.
      - medium
      - The routed block gets a separate group with its own ports for the cells that the
        datapath does not use, left out of the comparison.
-     - the check in ``flow/block.tcl`` that every row cell has an instance, run before
-       placement and again after the fill, and signoff's routed check. buf_2 drives only GT,
-       after the last bit, so it loads no bit more than another. The block is not the
-       datapath's netlist yet, and ``block:spare_group`` stays open until it is
+     - the spare group of xor2_2 and xnor2_2 in ``flow/block.v``, beside the datapath's
+       netlist, with ``test_the_spare_group_holds_every_row_cell_that_the_datapath_leaves_out``
+       in ``tests/test_block.py``, the check in ``flow/block.tcl`` that every row cell has an
+       instance, run before placement and again after the fill, and signoff's routed check.
+       buf_2 drives only GT, after the last bit, so it loads no bit more than another
 
 Third review
 ------------

@@ -24,9 +24,13 @@ Each CDL file states its cell's topology and transistor sizes. Every cell but th
 
 xor3_1 is a complex XNOR3 gate between input inverters and an output inverter, whose netlist maps onto itself when the inputs are renamed A to B to C to A, so that each input sees the same stacks as the others. Its wiring is laid out so that each input couples alike to the gate's inner node. `doc/template.md` describes the circuit, the layout and how the spread between its inputs came down after extraction.
 
+## Datapath
+
+`rtl/compare_parity.v` is the datapath's RTL, with the word width as the parameter WIDTH, 8 by default. Its testbench, `rtl/compare_parity_tb.v`, checks every one of the 65,536 pairs of 8-bit inputs against a bit-by-bit reference of its own, and `make rtl` runs it in Icarus Verilog. The bit-slice description, `src/isthmus_slice/datapath/slice.py`, lists the cells of each bit row in their order along the row with their connections, and is checked for one driver on every net, a net on every input pin and the same input cells for A[i] and B[i] in every row. `make datapath` writes the structural netlist from it into `build/datapath/isthmus_datapath.v` and proves with Yosys, on our cells' Verilog models, that it equals the RTL at WIDTH = 8 on all four outputs. In the runs at commit 31e1523 the testbench ran 65,536 vectors with no mismatch and the proof passed. The tiler is not built yet. The datapath note (`doc/datapath.md`) describes the rows, which row holds each tree cell and why, the checks and the proof.
+
 ## Routed test block
 
-Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`: an 8-bit X = A ^ B bus and per-bit equality on xor2_1 and xnor2_1 in the lower four bits and on xor2_2 and xnor2_2 in the upper four, two xor2_1 parity chains seeded by conb_1, inv_1 for the odd-parity output, the parity of A again from two levels of xor3_1, and GT = A > B from a ripple of a21oi_1 stages with buf_2 on its output. The block is a structural netlist of our cells, `flow/block.v`, written directly rather than synthesised, and Yosys only reads and flattens it. `flow/block.tcl` floorplans it, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, places it, fills its gaps with isthmus__fill_1 and routes it with a fixed seed. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell other than fill_1 has no instance in the block, and again after the fill if fill_1 has none. In the run of 2026-12-20 on 8 cores, the whole block, from reading the netlist to the streamed GDS, took 9.0 s of wall time. `doc/block.md` describes the block, the flow and its results.
+Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`: the datapath's structural netlist, as `make datapath` writes it, beside a spare group of xor2_2 and xnor2_2, the two row cells that the datapath does not use, with ports of their own. The routed block is thus the third version of the datapath for the comparison. Both parts are structural netlists of our cells, written rather than synthesised, and Yosys only reads and flattens them. `flow/block.tcl` floorplans the block, taps it with isthmus__tap_1, gives it met1 rails under a met4 and met5 grid, places it, fills its gaps with isthmus__fill_1 and routes it on one thread with a fixed seed, so that two runs give the same wires. KLayout streams the result with our cells' GDS into `build/block/6_final.gds`, which signoff's routed check takes through DRC and LVS. The build stops before placement if a row cell other than fill_1 has no instance in the block, and again after the fill if fill_1 has none. In two runs of `make block` at commit 31e1523 the block took 23 s of wall time each, with the cells' GDS and LEF and the datapath step, and the two DEF files were the same. Until that commit the block was a small circuit of its own in `flow/block.v`, and its router ran on all cores. `doc/block.md` describes the block, the flow and its results.
 
 ## Characterisation
 
@@ -53,16 +57,16 @@ Two commands do all the set-up on a fresh machine. Both create a virtual environ
 
 ```
 make          # the main job: draw every cell, write LEF, extract, characterise, write Verilog, route the block
-make test     # the list of open items, unit tests, our own checks, then `signoff run`
+make test     # the list of open items, unit tests, the testbench and proof, our own checks, then `signoff run`
 ```
 
-Both run their steps side by side through a second make with `JOBS` jobs (all cores by default), and every step writes folders of its own. In `make test` the unit tests, the routed block, the rule check, the Magic DRC tool and the GDS round trip run while the two corners are characterised, and the fine runs of the accuracy check start once the netlists are extracted, on `WORKERS` cores (all but two by default). `signoff run` starts only when every other step has passed, because its faults copy the project with its build folder. make's output comes step by step as each one ends, and a step that fails stops `make test` with make's line naming it, such as `make[1]: *** [Makefile:65: unit] Error 1`.
+Both run their steps side by side through a second make with `JOBS` jobs (all cores by default), and every step writes folders of its own. In `make test` the unit tests, the RTL's testbench, the datapath's proof, the routed block, the rule check, the Magic DRC tool and the GDS round trip run while the two corners are characterised, and the fine runs of the accuracy check start once the netlists are extracted, on `WORKERS` cores (all but two by default). `signoff run` starts only when every other step has passed, because its faults copy the project with its build folder. make's output comes step by step as each one ends, and a step that fails stops `make test` with make's line naming it, such as `make[1]: *** [Makefile:65: unit] Error 1`.
 
-Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `block` (the routed test block, in `build/block`), `sampler` (the strap sampler, in `build/sampler`), `rules`, `magic`, `roundtrip`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own, and `THREADS` sets OpenROAD's threads (all cores by default). `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
+Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `rtl` (the RTL's testbench), `datapath` (the structural netlist and its proof, in `build/datapath`), `block` (the routed test block, in `build/block`), `sampler` (the strap sampler, in `build/sampler`), `rules`, `magic`, `roundtrip`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own. OpenROAD runs on one thread. `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
 
 `.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers). The `.ci/run` of commit 5bb9c1e took 96 min, over the 60 min that CI allows. signoff's spec check took 1080 s and its faults 2255 s. Most of that went to the balance bench, which ran xor3_1's twelve benches at a 1 ps step without KLU, in the spec check and twice more in the negative-arc fault, and to the four rule faults, whose `make rules` placed and routed the block again on each copy. The bench now runs with KLU at a largest step of 5 ps, which took 86 s at ss in a scratch run against 1141 s of ngspice time before. The negative-arc fault reads the bench log that `make crosscheck` keeps in `build/crosscheck`, the rule faults check the cells alone, the fine runs yield the cores to the characterisation, and the resistance study runs its three sets of netlists side by side.
 
-The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
+The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys, OpenROAD and Icarus Verilog, which `.ci/run` installs from apt when it is missing, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
 
 ## Sign-off
 
