@@ -109,8 +109,9 @@ Second review
 -------------
 
 A second review worked through the plan and the specification without simulation. Every case
-below holds for the plan as it was written, and every one falls on a part that is not built yet,
-so each rule is recorded in the pending row of that part.
+below holds for the plan as it was written, and every one fell on a part that was not built then,
+so each rule was recorded in the pending row of that part. The last column names the tests that
+cover the parts built since.
 
 .. list-table::
    :header-rows: 1
