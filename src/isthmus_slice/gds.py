@@ -1,7 +1,11 @@
+import sys
+import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
+
+from . import cells, template as template_module
 
 # A GDS stream opens with its HEADER record: length 6, record type 0x0002.
 GDS_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
@@ -61,3 +65,35 @@ def targets(gds_folder, cell_names, layouts):
     """Each cell's GDS in gds_folder, by full cell name, then each other layout with its only top cell."""
     found = [Target(Path(gds_folder) / f"{name}.gds", name) for name in cell_names] if gds_folder else []
     return found + [Target(Path(layout)) for layout in layouts]
+
+
+def add_layout_arguments(parser):
+    parser.add_argument("--gds", help="folder of CELL.gds files")
+    parser.add_argument("--layout", action="append", default=[], help="GDS with one top cell")
+    parser.add_argument("--template", default=str(template_module.DEFAULT_PATH))
+    parser.add_argument("cells", nargs="*", help="short cell names with --gds (default: every cell of the library)")
+
+
+def chosen_targets(arguments):
+    """The layouts that add_layout_arguments's options name."""
+    names = []
+    if arguments.gds:
+        try:
+            template = template_module.load(arguments.template)
+        except template_module.TemplateError as error:
+            raise LayoutError(str(error)) from None
+        names = [template.cell_name(short) for short in arguments.cells or cells.NAMES]
+    elif arguments.cells:
+        raise LayoutError("cell names need --gds")
+    return targets(arguments.gds, names, arguments.layout)
+
+
+def exit_with(main):
+    """Exit with main's status, or with 2 after a crash. A crash keeps a check from running, and
+    Python's own exit status of 1 would read as the check's finding."""
+    try:
+        status = main()
+    except Exception:
+        traceback.print_exc()
+        status = 2
+    sys.exit(status)

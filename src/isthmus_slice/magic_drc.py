@@ -7,7 +7,6 @@ import shutil
 import subprocess
 import sys
 import time
-import traceback
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,8 +14,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cells, template as template_module
-from .gds import LayoutError, Target, read_top, targets as layout_targets
+from .gds import LayoutError, Target, add_layout_arguments, chosen_targets, exit_with, read_top
 
 SCRIPT = Path(__file__).with_name("magic_drc.tcl")
 STYLE = "drc(full)"
@@ -344,28 +342,18 @@ def _count(number, noun):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m isthmus_slice.magic_drc",
                                      description="Compare Magic's DRC of layouts as read and flattened.")
-    parser.add_argument("--gds", help="folder of CELL.gds files")
-    parser.add_argument("--layout", action="append", default=[], help="GDS with one top cell")
+    add_layout_arguments(parser)
     parser.add_argument("--abutment", action="store_true", help="the array of signoff's abutment check too")
     parser.add_argument("--out", default="build/magic", help="folder for the runs and report.md")
     parser.add_argument("--workers", type=int, default=1, help="Magic sessions at once")
-    parser.add_argument("--template", default=str(template_module.DEFAULT_PATH))
-    parser.add_argument("cells", nargs="*", help="short cell names with --gds (default: every cell of the library)")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
 
-    names = []
-    if arguments.gds:
-        try:
-            template = template_module.load(arguments.template)
-        except template_module.TemplateError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-        names = [template.cell_name(short) for short in arguments.cells or cells.NAMES]
-    elif arguments.cells:
-        print("error: cell names need --gds", file=sys.stderr)
+    try:
+        targets = chosen_targets(arguments)
+    except LayoutError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
-    targets = layout_targets(arguments.gds, names, arguments.layout)
     unread = []
     if arguments.abutment:
         try:
@@ -408,10 +396,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # A crash keeps the check from running, and Python's own exit status of 1 would read as a disagreement.
-    try:
-        status = main()
-    except Exception:
-        traceback.print_exc()
-        status = 2
-    sys.exit(status)
+    exit_with(main)

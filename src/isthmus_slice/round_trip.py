@@ -6,15 +6,14 @@ import shutil
 import subprocess
 import sys
 import time
-import traceback
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cells, layers, template as template_module
-from .gds import LayoutError, Target, read_top, targets as layout_targets
+from . import layers
+from .gds import LayoutError, Target, add_layout_arguments, chosen_targets, exit_with, read_top
 from .magic_drc import MagicError, magicrc, tcl_word
 
 SCRIPT = Path(__file__).with_name("round_trip.tcl")
@@ -226,27 +225,17 @@ def report(outcomes, targets):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m isthmus_slice.round_trip",
                                      description="Round-trip layouts through Magic and XOR them with the originals.")
-    parser.add_argument("--gds", help="folder of CELL.gds files")
-    parser.add_argument("--layout", action="append", default=[], help="GDS with one top cell")
+    add_layout_arguments(parser)
     parser.add_argument("--out", default="build/roundtrip", help="folder for the runs and report.md")
     parser.add_argument("--workers", type=int, default=1, help="layouts at once")
-    parser.add_argument("--template", default=str(template_module.DEFAULT_PATH))
-    parser.add_argument("cells", nargs="*", help="short cell names with --gds (default: every cell of the library)")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
 
-    names = []
-    if arguments.gds:
-        try:
-            template = template_module.load(arguments.template)
-        except template_module.TemplateError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-        names = [template.cell_name(short) for short in arguments.cells or cells.NAMES]
-    elif arguments.cells:
-        print("error: cell names need --gds", file=sys.stderr)
+    try:
+        targets = chosen_targets(arguments)
+    except LayoutError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
-    targets = layout_targets(arguments.gds, names, arguments.layout)
     if not targets:
         print("error: no layouts to compare", file=sys.stderr)
         return 2
@@ -281,10 +270,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # A crash keeps the comparison from running, and Python's own exit status of 1 would read as a change.
-    try:
-        status = main()
-    except Exception:
-        traceback.print_exc()
-        status = 2
-    sys.exit(status)
+    exit_with(main)

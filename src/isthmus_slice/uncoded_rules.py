@@ -2,14 +2,13 @@
 
 import argparse
 import sys
-import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
 from . import cells, layers, template as template_module
-from .gds import LayoutError, read_top
+from .gds import LayoutError, exit_with, read_top
 from .kit_rules import (Rule, DIFF_ENCLOSURE, LICON_LANDING, LICON_SIZE, NPC_AROUND, NPC_ENCLOSURE,
                         NPC_GATE_SPACE, NSDM_AREA, OPPOSITE_SPACE, PIN_IN_DRAWING, PSDM_AREA,
                         PSDM_SPACE, TAP_ENCLOSURE, UNDER_IMPLANT)
@@ -291,10 +290,4 @@ def _count(number, noun):
 
 
 if __name__ == "__main__":
-    # A crash keeps the check from running, and Python's own exit status of 1 would read as a violation.
-    try:
-        status = main()
-    except Exception:
-        traceback.print_exc()
-        status = 2
-    sys.exit(status)
+    exit_with(main)
