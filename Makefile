@@ -12,6 +12,7 @@ BACKEND ?= gdstk
 
 BLOCK := build/block
 DATAPATH := build/datapath
+SAMPLER := build/sampler/isthmus__strap_sampler.gds
 # make test runs its steps side by side on these many jobs, and the characteriser runs as many sessions
 # at once. The fine runs of the accuracy check run on two cores fewer, at a lower priority.
 JOBS ?= $(shell nproc)
@@ -49,18 +50,23 @@ models: characterise
 	$(RUN) -m isthmus_slice.characterise.verilog --lib build/lib/isthmus__tt_025C_1v80.lib --out build/verilog
 
 # Copies the views just built over the committed ones, which signoff compares
-views: models
+views: models datapath
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp $(DATAPATH)/isthmus_datapath.lef lef/
 
 # The RTL's self-checking testbench in Icarus Verilog, over every pair of 8-bit inputs
 rtl: $(INSTALLED)
 	$(RUN) -m isthmus_slice.datapath testbench --work build/rtl
 
-# The datapath's structural netlist from the bit-slice description, and Yosys's proof that it equals the RTL
-datapath: $(INSTALLED)
+# The datapath's structural netlist from the bit-slice description and Yosys's proof that it equals the
+# RTL, then the tiled macro with its DEF, LEF and schematic, and OpenROAD's read of the DEF
+datapath: gds lef
 	$(RUN) -m isthmus_slice.datapath netlist --out $(DATAPATH)
 	$(RUN) -m isthmus_slice.datapath prove --netlist $(DATAPATH)/isthmus_datapath.v --work $(DATAPATH)/proof
+	$(RUN) -m isthmus_slice.datapath tile --gds build/gds --lef build/lef --out $(DATAPATH)
+	$(RUN) -m isthmus_slice.datapath readback --def $(DATAPATH)/isthmus_datapath.def --gds build/gds --lef build/lef \
+	  --work $(DATAPATH)/readback
 
 # The test block: the datapath's netlist and the spare group placed and routed by OpenROAD on one thread,
 # streamed with the cells' GDS by KLayout
@@ -71,7 +77,6 @@ block: gds lef datapath
 
 # Every row cell beside every other in two mirrored rows under the datapath's met2 bit straps, with its
 # schematic, which signoff checks as a block
-SAMPLER := build/sampler/isthmus__strap_sampler.gds
 sampler: gds
 	$(RUN) -m isthmus_slice.sampler --gds build/gds --out build/sampler
 
@@ -81,21 +86,27 @@ sizing: $(INSTALLED)
 unit: $(INSTALLED)
 	$(RUN) -m pytest -q -rx tests
 
-# Kit rules that neither sign-off deck judges, on every cell and on the routed block
-rules: gds block
-	$(RUN) -m isthmus_slice.uncoded_rules --gds build/gds --block $(BLOCK)/6_final.gds
+# Kit rules that neither sign-off deck judges, on every cell, the routed block, the datapath macro and
+# the strap sampler
+MACRO := $(DATAPATH)/isthmus_datapath.gds
+rules: gds block datapath sampler
+	$(RUN) -m isthmus_slice.uncoded_rules --gds build/gds --block $(BLOCK)/6_final.gds --block $(MACRO) \
+	  --block $(SAMPLER)
 
-# Magic's DRC of every cell, the routed block, the strap sampler and signoff's abutment array, on each
-# as read and on a flattened copy. The array comes from signoff's abutment check, run alone in a
-# project folder of its own under build/magic, because every signoff run empties build/signoff/isthmus.
-magic: gds block sampler
-	$(RUN) -m isthmus_slice.magic_drc --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) --abutment \
+# Magic's DRC of every cell, the routed block, the strap sampler, the datapath macro and signoff's
+# abutment array, on each as read and on a flattened copy. The array comes from signoff's abutment
+# check, run alone in a project folder of its own under build/magic, because every signoff run
+# empties build/signoff/isthmus.
+magic: gds block sampler datapath
+	$(RUN) -m isthmus_slice.magic_drc --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) \
+	  --layout $(MACRO) --abutment \
 	  --out build/magic --workers 2
 
-# Every cell, the routed block and the strap sampler read into Magic, saved, loaded and written back,
-# and XORed with the original on diff, tap, poly, li1 and met1
-roundtrip: gds block sampler
+# Every cell, the routed block, the strap sampler and the datapath macro read into Magic, saved, loaded
+# and written back, and XORed with the original on diff, tap, poly, li1 and met1
+roundtrip: gds block sampler datapath
 	$(RUN) -m isthmus_slice.round_trip --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) \
+	  --layout $(MACRO) \
 	  --out build/roundtrip --workers 2
 
 pending:
@@ -128,7 +139,7 @@ accuracy: fine characterise
 profile: extract
 	$(RUN) -m isthmus_slice.characterise.profile --corner tt_025C_1v80 --work build/profile
 
-signoff: gds lef models block sampler
+signoff: gds lef models block sampler datapath
 	$(SIGNOFF) run $(CONFIG)
 
 # make test runs its steps side by side through a second make with JOBS jobs, and each step writes

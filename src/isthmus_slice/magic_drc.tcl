@@ -14,7 +14,8 @@ if {[catch {
     # Check
     # A parent takes copies of its subcells' errors when it is checked. From a GDS that lists the
     # parent first, the parent is checked before its subcells on the first pass and takes none, so a
-    # hierarchy is checked again until its counts stay the same.
+    # hierarchy is checked again until its counts stay the same. Magic lists the cells in no fixed
+    # order, so the lists are sorted before they are compared.
     set passes 0
     set tiles {}
     while 1 {
@@ -22,7 +23,7 @@ if {[catch {
         drc catchup
         incr passes
         set previous $tiles
-        set tiles [drc listall count]
+        set tiles [lsort [drc listall count]]
         if {[llength [cellname list children $top]] == 0 || ($passes > 1 && $tiles eq $previous)} { break }
         if {$passes == $limit} { error "the counts still change after $limit passes of drc check" }
     }

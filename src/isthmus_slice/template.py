@@ -54,7 +54,7 @@ SCHEMA = {
         "met1_via_enclosure_end": NUMBER, "met2_via_enclosure": NUMBER,
         "met2_via_enclosure_end": NUMBER, "met2_min_area": NUMBER,
         "li1_space": NUMBER, "poly_width": NUMBER, "poly_space": NUMBER, "poly_endcap": NUMBER,
-        "implant_space": NUMBER,
+        "implant_space": NUMBER, "met1_space": NUMBER, "met2_space": NUMBER, "mcon_space": NUMBER,
     },
 }
 
