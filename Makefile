@@ -38,8 +38,11 @@ gds: $(INSTALLED)
 lef: $(INSTALLED)
 	$(RUN) -m isthmus_slice.build lef --out build/lef
 
+# The library's cells only. The strap sampler and the datapath macro are built by steps that may not
+# have run yet, and signoff's own checks extract them.
+LIBRARY_CELLS = $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
 extract: gds lef
-	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(LIBRARY_CELLS)
 
 # Liberty at both corners from the extracted netlists, then Verilog from the tt Liberty
 characterise: extract

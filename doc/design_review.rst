@@ -44,7 +44,9 @@ First review
        comparison would have no SPEF for the tiled version.
      - high
      - The tiler also writes a DEF of its placement and wiring for OpenROAD's extraction.
-     - ``datapath:tiler`` and ``report:compare``, not built yet
+     - the tiler's DEF, which ``make datapath`` reads back into OpenROAD and
+       ``test_the_def_reads_back_into_openroad`` in ``tests/test_tiler.py`` reads too.
+       ``report:compare``, not built yet
    * - 4
      - The report asked for the delay from B[i] to PAR. PAR is the parity of A, so OpenSTA finds
        no path and the ngspice measurement fails on every run.
@@ -142,7 +144,11 @@ cover the parts built since.
      - high
      - The tiler draws VPWR and VGND straps on an upper metal with via stacks to every rail and
        exports them as the macro's power pins. LVS runs without joining nets by name.
-     - ``datapath:tiler``, not built yet
+     - the tiler's straps, which are drawn on met2 rather than an upper metal, over the first
+       taps for VGND and the last taps for VPWR, with a via1 on every rail of their net, and are
+       the macro's VGND and VPWR pins with the rails. The macro labels each supply once, on its
+       strap in the top cell, so signoff's lvs on ``isthmus_datapath`` sees the rails joined
+       only through metal
    * - 3
      - Even rows form g = NOR(e, B) and odd rows l = NOR(e, A), so B[i] drives an extra a21oi
        pin on even bits and A[i] on odd bits. About 2.5 fF from a 3 kohm driver adds about 5 ps
@@ -226,7 +232,9 @@ and our own rule checks in view.
        for the block, whose global connections join the body ports. For the strap sampler,
        signoff's lvs on ``isthmus__strap_sampler``, and ``tests/test_sampler.py``
        (``test_only_the_rails_are_labelled_in_the_top_cell`` and
-       ``test_the_schematic_joins_every_body_to_a_rail``). ``datapath:tiler`` is not built yet
+       ``test_the_schematic_joins_every_body_to_a_rail``). For the datapath macro, signoff's lvs
+       on ``isthmus_datapath`` and ``test_the_schematic_joins_every_body_to_its_rail`` in
+       ``tests/test_tiler.py``
 
 Template probe
 --------------

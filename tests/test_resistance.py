@@ -125,6 +125,18 @@ def test_a_configuration_without_the_rc_setting_fails(tmp_path):
         resistance.extract_capacitance_only(config, tmp_path / "c")
 
 
+def test_only_the_library_turns_to_capacitance():
+    text = ('[library]\ncells = ["a"]\nparasitics = "rc"\n\n[[cell]]\nname = "block"\nparasitics = "rc"\n')
+    assert resistance.capacitance_only(text, "isthmus.toml") == text.replace('parasitics = "rc"', 'parasitics = "c"', 1)
+
+
+def test_a_configuration_with_two_library_settings_or_no_library_fails():
+    with pytest.raises(resistance.StudyError, match="exactly once"):
+        resistance.capacitance_only('[library]\nparasitics = "rc"\nparasitics = "rc"\n', "isthmus.toml")
+    with pytest.raises(resistance.StudyError, match="no \\[library\\]"):
+        resistance.capacitance_only('[[cell]]\nparasitics = "rc"\n', "isthmus.toml")
+
+
 def test_a_missing_configuration_fails(tmp_path):
     with pytest.raises(resistance.StudyError, match="cannot read .*nokit.toml"):
         resistance.extract_capacitance_only(tmp_path / "nokit.toml", tmp_path / "c")

@@ -265,3 +265,12 @@ def test_a_pin_the_grid_cannot_reach_is_an_error(template, views, monkeypatch):
     small = tiler.Tiler(template, slice_module.rows(), *views)
     with pytest.raises(tiler.TilerError, match="no free landing|blocked"):
         tiler.route(small)
+
+
+def test_met2_keeps_clear_of_a_cells_met2():
+    grid = open_grid(3, 4)
+    grid.met2_blocked = {(1, 1), (1, 2)}
+    net = router.Net("around", [[(MET2, 1, 0)], [(MET2, 1, 3)]])
+    routing = router.Router(grid)
+    routing.route(net, 10000)
+    assert not {(i, j) for layer, i, j in net.nodes if layer == MET2} & grid.met2_blocked

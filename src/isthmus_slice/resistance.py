@@ -1,6 +1,7 @@
 import argparse
 import heapq
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -165,6 +166,20 @@ def against_tables(figures, library_group):
 
 # Extraction
 
+def capacitance_only(text, config):
+    """The configuration with the library's parasitics set to c. The blocks listed as cells of their
+    own keep theirs, and only the library's cells are extracted here."""
+    start = re.search(r"(?m)^\[library\][ \t]*$", text)
+    if start is None:
+        raise StudyError(f"{config} has no [library] table")
+    following = re.search(r"(?m)^\[", text[start.end():])
+    end = start.end() + following.start() if following else len(text)
+    section = text[start.end():end]
+    if section.count(RC_SETTING) != 1:
+        raise StudyError(f"{config} must set {RC_SETTING} exactly once in its [library]")
+    return text[:start.end()] + section.replace(RC_SETTING, C_SETTING) + text[end:]
+
+
 def extract_capacitance_only(config, out, root=Path(".")):
     """Netlists from signoff extract with parasitics "c". signoff extract writes build/extracted under
     the folder it runs in, so it runs in a project folder of its own beside the output folder, which
@@ -174,8 +189,7 @@ def extract_capacitance_only(config, out, root=Path(".")):
         text = Path(config).read_text()
     except OSError as error:
         raise StudyError(f"cannot read {config} ({error.strerror})") from None
-    if text.count(RC_SETTING) != 1:
-        raise StudyError(f"{config} must set {RC_SETTING} exactly once, for the library")
+    settings = capacitance_only(text, config)
     root = Path(root).resolve()
     out = Path(out)
     project = out.parent / "project"
@@ -189,7 +203,7 @@ def extract_capacitance_only(config, out, root=Path(".")):
         link.parent.mkdir(parents=True, exist_ok=True)
         # Relative links, so that a copy of the project points into its own tree
         link.symlink_to(os.path.relpath(target, link.parent.resolve()))
-    (project / CONFIG).write_text(text.replace(RC_SETTING, C_SETTING))
+    (project / CONFIG).write_text(settings)
     _extract(CONFIG, project)
     out.mkdir(parents=True, exist_ok=True)
     for name in TIMED:

@@ -31,8 +31,9 @@ class Grid:
     # Per horizontal track, the x intervals where a met1 wire's centre line or a via pad's centre may not lie
     wire_blocked: list
     pad_blocked: list
-    # Vertical tracks that carry supply straps
+    # Vertical tracks that carry supply straps, and nodes where met2 would come too close to a cell's
     strap_columns: set = field(default_factory=set)
+    met2_blocked: set = field(default_factory=set)
 
     def __post_init__(self):
         self.edge_free = {}
@@ -90,7 +91,7 @@ class Router:
                 return False
         for layer, i, j in nodes:
             if layer == MET2:
-                if i in self.grid.strap_columns:
+                if i in self.grid.strap_columns or (i, j) in self.grid.met2_blocked:
                     return False
                 # A met2 pad reaches 0.16 um from its track, so other nets keep a track clear above and below
                 if any(self.fixed.get((MET2, i, j + step), name) != name for step in (-1, 1)):
@@ -105,6 +106,8 @@ class Router:
             return True
         layer, i, j = node
         if layer == MET2:
+            if (i, j) in self.grid.met2_blocked:
+                return True
             return any(self.fixed_pads.get((i, j + step), name) != name for step in (-1, 1))
         return False
 

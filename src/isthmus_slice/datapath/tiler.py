@@ -277,7 +277,17 @@ class Tiler:
             wire_blocked.append(intervals(grown, y, rules.wire // 2, rules.wire // 2))
             pad_blocked.append(intervals(grown, y, rules.via_pad1[1] // 2, rules.via_pad1[0] // 2))
         straps = strap_columns(len(xs))
-        return Grid(xs, ys, wire_blocked, pad_blocked, set(straps))
+        return Grid(xs, ys, wire_blocked, pad_blocked, set(straps), self.met2_blocked(xs, ys))
+
+    def met2_blocked(self, xs, ys):
+        """Nodes where a via pad would come closer than the space to the cells' own met2. No cell
+        draws met2 today, so the set is empty unless one does."""
+        met2 = self.placed_region([layers.DRAWING["met2"], layers.PIN["met2"]])
+        if met2.is_empty():
+            return set()
+        grown = met2.sized(self.rules.space)
+        return {(i, j) for i, x in enumerate(xs) for j, y in enumerate(ys)
+                if not (grown & kdb.Region(centred(x, y, self.rules.via_pad2))).is_empty()}
 
     def accesses(self, grid, instance, pin):
         """Every way the grid can reach a pin, best first."""

@@ -2,7 +2,7 @@
 
 isthmus-slice draws `isthmus`, a 12-track standard-cell library for the SkyWater sky130A process, and from it an 8-bit bit-sliced compare-and-parity datapath (X = A ^ B, the parity of A, A == B and A > B) with one row of cells per bit. The same RTL is also built on the kit's sky130_fd_sc_hd cells so that the two versions can be compared after extraction. The datapath is meant for shuttle teams who need bus comparators and parity with the same delay on every bit.
 
-Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 tracks of 0.34 um). Each cell has a hand-written CDL schematic in `cells/` and a Python generator in `src/isthmus_slice/cells/` that draws it on the template's grids. The template spec, `template/isthmus12t.toml`, holds every number of the template, and the generators, the LEF writer and later the tiler read it from there. The template and the sizing sweep that fixed its bands are described in `doc/template.md`.
+Every cell sits on the site `isthmus12t`, 0.46 um wide and 4.08 um tall (12 tracks of 0.34 um). Each cell has a hand-written CDL schematic in `cells/` and a Python generator in `src/isthmus_slice/cells/` that draws it on the template's grids. The template spec, `template/isthmus12t.toml`, holds every number of the template, and the generators, the LEF writer and the tiler read it from there. The template and the sizing sweep that fixed its bands are described in `doc/template.md`.
 
 ## Cells
 
@@ -26,7 +26,7 @@ xor3_1 is a complex XNOR3 gate between input inverters and an output inverter, w
 
 ## Datapath
 
-`rtl/compare_parity.v` is the datapath's RTL, with the word width as the parameter WIDTH, 8 by default. Its testbench, `rtl/compare_parity_tb.v`, checks every one of the 65,536 pairs of 8-bit inputs against a bit-by-bit reference of its own, and `make rtl` runs it in Icarus Verilog. The bit-slice description, `src/isthmus_slice/datapath/slice.py`, lists the cells of each bit row in their order along the row with their connections, and is checked for one driver on every net, a net on every input pin and the same input cells for A[i] and B[i] in every row. `make datapath` writes the structural netlist from it into `build/datapath/isthmus_datapath.v` and proves with Yosys, on our cells' Verilog models, that it equals the RTL at WIDTH = 8 on all four outputs. In the runs at commit 31e1523 the testbench ran 65,536 vectors with no mismatch and the proof passed. The tiler is not built yet. The datapath note (`doc/datapath.md`) describes the rows, which row holds each tree cell and why, the checks and the proof.
+`rtl/compare_parity.v` is the datapath's RTL, with the word width as the parameter WIDTH, 8 by default. Its testbench, `rtl/compare_parity_tb.v`, checks every one of the 65,536 pairs of 8-bit inputs against a bit-by-bit reference of its own, and `make rtl` runs it in Icarus Verilog. The bit-slice description, `src/isthmus_slice/datapath/slice.py`, lists the cells of each bit row in their order along the row with their connections, and is checked for one driver on every net, a net on every input pin and the same input cells for A[i] and B[i] in every row. `make datapath` writes the structural netlist from it into `build/datapath/isthmus_datapath.v` and proves with Yosys, on our cells' Verilog models, that it equals the RTL at WIDTH = 8 on all four outputs. In the runs at commit 31e1523 the testbench ran 65,536 vectors with no mismatch and the proof passed. `make datapath` then tiles the description into the macro `isthmus_datapath`: eight rows, bit 0 at the bottom and every odd row mirrored, each from a tap to a tap and filled to one length, routed on the template's tracks in met1 and met2 and joined to the macro's own VGND and VPWR straps. It writes the macro's GDS and DEF into `build/datapath/`, its schematic from the description, and its LEF, which is committed in `lef/`, and OpenROAD reads the DEF back. In the tiler run of 2026-12-21 that built the committed LEF, the macro was 36.34 by 33.12 um (1203.6 um2), with 266 instances, 61 of them logic cells, and 578 transistors, and the tiler took 66.5 s on one thread. In a scratch run of `signoff run` on 2026-12-21 the macro passed drc, lvs (578 devices and 29 ports), pex (4180 resistors and 488.1 fF of wiring) and lef. The cells' met1 leaves few tracks free, so met2 also runs along the rows, which the plan did not mean and `signoff/pending` keeps open. The datapath note (`doc/datapath.md`) describes the rows, which row holds each tree cell and why, the checks, the proof and the macro.
 
 ## Routed test block
 
@@ -60,9 +60,9 @@ make          # the main job: draw every cell, write LEF, extract, characterise,
 make test     # the list of open items, unit tests, the testbench and proof, our own checks, then `signoff run`
 ```
 
-Both run their steps side by side through a second make with `JOBS` jobs (all cores by default), and every step writes folders of its own. In `make test` the unit tests, the RTL's testbench, the datapath's proof, the routed block, the rule check, the Magic DRC tool and the GDS round trip run while the two corners are characterised, and the fine runs of the accuracy check start once the netlists are extracted, on `WORKERS` cores (all but two by default). `signoff run` starts only when every other step has passed, because its faults copy the project with its build folder. make's output comes step by step as each one ends, and a step that fails stops `make test` with make's line naming it, such as `make[1]: *** [Makefile:65: unit] Error 1`.
+Both run their steps side by side through a second make with `JOBS` jobs (all cores by default), and every step writes folders of its own. In `make test` the unit tests, the RTL's testbench, the datapath's proof and tiler, the routed block, the rule check, the Magic DRC tool and the GDS round trip run while the two corners are characterised, and the fine runs of the accuracy check start once the netlists are extracted, on `WORKERS` cores (all but two by default). `signoff run` starts only when every other step has passed, because its faults copy the project with its build folder. make's output comes step by step as each one ends, and a step that fails stops `make test` with make's line naming it, such as `make[1]: *** [Makefile:65: unit] Error 1`.
 
-Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `rtl` (the RTL's testbench), `datapath` (the structural netlist and its proof, in `build/datapath`), `block` (the routed test block, in `build/block`), `sampler` (the strap sampler, in `build/sampler`), `rules`, `magic`, `roundtrip`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own. OpenROAD runs on one thread. `make views` copies the Liberty and Verilog just built over the committed files, after a change that moves them.
+Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `rtl` (the RTL's testbench), `datapath` (the structural netlist, its proof and the tiled macro, in `build/datapath`), `block` (the routed test block, in `build/block`), `sampler` (the strap sampler, in `build/sampler`), `rules`, `magic`, `roundtrip`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own. OpenROAD runs on one thread. `make views` copies the Liberty, the Verilog and the macro's LEF just built over the committed files, after a change that moves them.
 
 `.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers). The `.ci/run` of commit 5bb9c1e took 96 min, over the 60 min that CI allows. signoff's spec check took 1080 s and its faults 2255 s. Most of that went to the balance bench, which ran xor3_1's twelve benches at a 1 ps step without KLU, in the spec check and twice more in the negative-arc fault, and to the four rule faults, whose `make rules` placed and routed the block again on each copy. The bench now runs with KLU at a largest step of 5 ps, which took 86 s at ss in a scratch run against 1141 s of ngspice time before. The negative-arc fault reads the bench log that `make crosscheck` keeps in `build/crosscheck`, the rule faults check the cells alone, the fine runs yield the cores to the characterisation, and the resistance study runs its three sets of netlists side by side.
 
@@ -76,7 +76,7 @@ Sign-off is the `signoff` command, which is installed and tested on the machine 
 
 `make magic` runs our Magic DRC tool, `python -m isthmus_slice.magic_drc`, on every cell just built, on the routed block, on the strap sampler and on the abutment array that signoff's abutment check writes. It is not part of `signoff`, which stays the judge of zero errors. The tool runs Magic's full rules (`drc(full)`) twice on each layout, once on the hierarchy as read and once on a copy that KLayout has flattened, reads `drc count total` and the rule names of `drc why`, and fails when the two runs count differently, naming the rule and giving both counts. Every signoff run empties `build/signoff/isthmus`, so `make magic` runs signoff's abutment check alone in a project folder of its own under `build/magic`, which links to the cells' GDS and LEF, and checks the array written there. It can therefore run beside the other steps of `make test`, before `signoff run`. The tool exits 1 on a disagreement and 2 when a layout can't be checked, and writes `build/magic/report.md` with each layout's counts by rule. In the run of the tool on 2026-12-20 at commit 4f24055, as `make magic` runs it with two Magic sessions at a time, the runs agreed on all 13 layouts. The block's two sessions took 3.2 s (hierarchical) and 2.7 s (flattened) of wall time, side by side, and the whole step 46 s. `doc/magic_drc.md` describes the tool, the layers and rules that Magic runs, the counts, and the cases we drew where the two runs differ.
 
-`make sampler` draws the strap sampler, `isthmus__strap_sampler`, with `python -m isthmus_slice.sampler`. signoff's abutment check samples the neighbours above and below a cell and paints no straps, so the sampler places every row cell of `[library] cells` beside every other, itself included, in two mirrored rows that share the VPWR rail, each pair in both orders and between taps, with the datapath's met2 bit straps painted over every cell on every vertical track. That is 66 pairs, 398 instances and 2880 transistors in 488.98 by 8.16 um. Its schematic is written from the same pair list, joins every instance's VPB and VNB to VPWR and VGND, and has the ports VGND and VPWR only. `signoff/isthmus.toml` lists it as a cell with `row = false`, with no LEF or Verilog, so that `signoff run` checks it in drc, lvs and pex. Drawing it takes under a second. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, those checks took 42 s of wall time with the sampler and 9 s without it. In the run of `signoff run signoff/isthmus.toml --only drc,lvs -j 2` at commit 332709c, both passed on it (no violation, and 2880 devices and 2 ports match), and the two checks took 36 s. Our Magic DRC tool counted no error on it in either run, in 12.1 s hierarchical and 11.5 s flattened at commit 9e8323c. No cell draws met2, so no strap is blocked. A cell whose met2 comes within the kit's met2 space of a track gets that track as a met2 obstruction in its LEF, which the tiler will have to avoid, and the sampler leaves the track out over it. The template notes, section "Bit straps over the cells", describe the straps, the blocked tracks and the sampler.
+`make sampler` draws the strap sampler, `isthmus__strap_sampler`, with `python -m isthmus_slice.sampler`. signoff's abutment check samples the neighbours above and below a cell and paints no straps, so the sampler places every row cell of `[library] cells` beside every other, itself included, in two mirrored rows that share the VPWR rail, each pair in both orders and between taps, with the datapath's met2 bit straps painted over every cell on every vertical track. That is 66 pairs, 398 instances and 2880 transistors in 488.98 by 8.16 um. Its schematic is written from the same pair list, joins every instance's VPB and VNB to VPWR and VGND, and has the ports VGND and VPWR only. `signoff/isthmus.toml` lists it as a cell with `row = false`, with no LEF or Verilog, so that `signoff run` checks it in drc, lvs and pex. Drawing it takes under a second. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, those checks took 42 s of wall time with the sampler and 9 s without it. In the run of `signoff run signoff/isthmus.toml --only drc,lvs -j 2` at commit 332709c, both passed on it (no violation, and 2880 devices and 2 ports match), and the two checks took 36 s. Our Magic DRC tool counted no error on it in either run, in 12.1 s hierarchical and 11.5 s flattened at commit 9e8323c. No cell draws met2, so no strap is blocked. A cell whose met2 comes within the kit's met2 space of a track gets that track as a met2 obstruction in its LEF, the tiler keeps its own met2 away from such met2, and the sampler leaves the track out over it. The template notes, section "Bit straps over the cells", describe the straps, the blocked tracks and the sampler.
 
 `make roundtrip` runs `python -m isthmus_slice.round_trip` on every cell just built, on the routed block and on the strap sampler. Each is read into Magic, saved as .mag, loaded in a fresh session and written back with the kit's gdsii output style, and KLayout XORs the result with the original, flattened and merged, on diff, tap, poly, li1 and met1. The layers that Magic rebuilds, such as the implants, wells, npc and areaid.sc, are not compared, and the report names them. Every XOR must be empty. The tool exits 1 on a change, naming the layer, its area and the places, and 2 when a layout can't be compared, and writes `build/roundtrip/report.md`. In the run of 2026-12-20 at commit 332709c, all 13 layouts came back unchanged in 12.4 s of wall time, two at a time. "GDS round trip through Magic" describes the tool, what Magic changed on the layers left out, and the off-grid cases where the trip changes a layout.
 

@@ -1,6 +1,6 @@
 # The datapath
 
-The datapath compares two 8-bit words A and B bit by bit. It gives X = A ^ B, the parity of A (PAR), A == B (EQ) and A > B, unsigned (GT), with one row of cells per bit. It exists in three versions that we compare later: the RTL, `rtl/compare_parity.v`, which the hd flow will synthesise, the structural netlist of our cells, which the tiler lays out and which the routed test block places and routes, and the tiled layout. This note covers the RTL and its testbench, the bit-slice description, the netlist written from it and the proof that the netlist equals the RTL. The tiler is not built yet.
+The datapath compares two 8-bit words A and B bit by bit. It gives X = A ^ B, the parity of A (PAR), A == B (EQ) and A > B, unsigned (GT), with one row of cells per bit. It exists in three versions that we compare later: the RTL, `rtl/compare_parity.v`, which the hd flow will synthesise, the structural netlist of our cells, which the tiler lays out and which the routed test block places and routes, and the tiled layout. This note covers the RTL and its testbench, the bit-slice description, the netlist written from it, the proof that the netlist equals the RTL, and the tiled macro.
 
 | port | direction | function |
 |---|---|---|
@@ -18,7 +18,7 @@ The datapath compares two 8-bit words A and B bit by bit. It gives X = A ^ B, th
 
 ## The bit-slice description
 
-`src/isthmus_slice/datapath/slice.py` lists, for each bit row, the cells in their order along the row and the net on every pin. The structural netlist is written from it, and the tiler and the datapath's LVS schematic are to be written from it too, never from a layout. Every row starts with the same six cells.
+`src/isthmus_slice/datapath/slice.py` lists, for each bit row, the cells in their order along the row and the net on every pin. The structural netlist, the tiler's placement and the macro's LVS schematic are all written from it, never from a layout. Every row starts with the same six cells.
 
 | order | instance | cell | function |
 |---|---|---|---|
@@ -83,3 +83,69 @@ The proof, `src/isthmus_slice/equivalence.py`, reads our cells' Verilog models f
 ## Tests
 
 `tests/test_datapath.py` holds the tests. The description passes its own checks, and each check fails on a case that breaks it: two cells driving one net, a net with no driver, a cell driving an input port, an open or missing input pin, an unknown pin, an even row without its unused l gate, a first row whose B[0] drives another pin than the other rows, and an xor3_1 input moved from A[5] to A[6]. A bit entering its xor3_1 on another of the three inputs passes. The testbench passes on the RTL with 65,536 vectors and no mismatch, and must fail on the fault `rtl_gt_or_equal`, in which GT is A >= B, with 256 mismatches. A bench that runs no vector, garbled RTL, a missing Icarus and a missing or garbled summary line fail too. The proof passes on the netlist and must fail against the RTL with A and B exchanged in GT (`rtl_gt_exchanged`) and on the netlist with one xor3_1 input moved to another bit (`parity_input_moved`). A missing or garbled netlist, a netlist without GT, a missing Yosys, a Yosys run with no verdict and one that crashes are errors. The three faults are patches in `tests/faults/` that the tests apply to copies.
+
+## The tiled macro
+
+`make datapath` tiles the description into the macro `isthmus_datapath` with `python -m isthmus_slice.datapath tile`, after the netlist and its proof. The tiler places bit i in row i, bit 0 at the bottom, and mirrors every odd row so that each row shares a rail with the row below. Each row runs from an isthmus__tap_1 to an isthmus__tap_1, with the cells in the order of the description. A tap goes in wherever the next cell would end farther than the template's tap distance (15 um) from the last tap, and fill_1 brings every row to the length of the longest. Two fill sites follow each of the six cells that every row holds, because the router found no way through the rows without them (see "Wiring" below). All four xor3_1 rows come out the same length, and the others end in fill.
+
+| figure | value |
+|---|---|
+| size | 36.34 by 33.12 um, 1203.6 um2 |
+| instances | 266, of which 61 are logic cells and 205 taps and fill |
+| transistors | 578 |
+| signal nets | 74, routed in 46 passes |
+| tiler's wall time | 66.5 s on one thread |
+
+These are the figures of the tiler run of 2026-12-21 that built the committed LEF. The transistor count agrees with a hand count (per row 10 + 10 + 2 + 3 x 6, then 4 x 52 for the xor3_1, 7 x 6 for the tree's a21oi_1, 2 for inv_1 and 6 for buf_2), and `tests/test_tiler.py` repeats that count. A second run gave the same LEF and DEF byte for byte.
+
+The macro sits 0.24 um above its origin, so that the half rails at its bottom and top lie inside its outline.
+
+### Ports
+
+| port | layer | edge | row and track |
+|---|---|---|---|
+| A[i] | met1 | west | row i, track 9 |
+| B[i] | met1 | west | row i, track 10 |
+| X[i] | met1 | east | row i, track 1 |
+| PAR | met1 | east | row 3, track 2 |
+| EQ | met1 | east | row 5, track 2 |
+| GT | met1 | east | row 6, track 2 |
+| VGND | met2 strap and met1 rails | west | over the first tap of every row |
+| VPWR | met2 strap and met1 rails | east | over the last tap of every row |
+
+Tracks count from a row's VGND rail, so a mirrored row counts them from its top. A[i] and B[i] come in on tracks that xor2_1, xnor2_1 and a21oi_1 leave free of met1, and every row places the same six cells first, so the two inputs see nearly the same wires in every row. X[i] leaves on the first track because xor3_1 leaves part of that track free too.
+
+The macro joins its rails itself. A met2 strap 0.3 um wide runs the height of the macro over the first taps, with a via1 on each VGND rail, and another over the last taps with a via1 on each VPWR rail. The macro thus works without a router's power grid (second review, case 2). Both straps are the macro's VGND and VPWR pins, with the rails.
+
+### Wiring
+
+The router (`src/isthmus_slice/datapath/router.py`) works on the crossings of the template's tracks: the vertical tracks every 0.46 um and the horizontal tracks every 0.34 um, which line up in every row because a mirrored row's tracks fall on the same heights. met1 runs along the horizontal tracks and met2 along the vertical ones, joined by via1 with the kit's enclosures (a met1 pad of 0.32 by 0.26 um and a met2 pad of 0.26 by 0.32 um). A met1 wire or pad may lie on a track only where it keeps the kit's 0.14 um from the cells' own met1 and rails, and met2 keeps clear of the supply straps and of any met2 that a cell draws. Every pin of the description gets a landing first. The landing is a via1 on a vertical track, reached from an input's li1 pad through an mcon at the crossing, from an output's li1 through an mcon half a site to the side, or from a pin's met1 directly. A landing is taken only if its met1 keeps the kit's space to the rest of the cell and its mcon the kit's mcon space.
+
+Nets are then routed longest first. Each joins its pins one by one, the nearest first, to the tree that grows from its first pin or port, with an A* search that costs a via as much as about two pitches of wire. Two nets may want the same node. On each pass every net is routed again, a node that another net holds costs more, and a node that has been shared on earlier passes costs more still, as in PathFinder. Routing ends on the first pass with nothing shared. Two via pads one track apart are only 0.08 um apart, and a via pad comes within 0.11 um of met2 one track away, so neither is allowed between two nets. Within one net, the gap is filled with metal instead.
+
+The cells' met1 leaves only three or four of a row's ten horizontal tracks free over xor2_1, xnor2_1 and a21oi_1, and almost none over xor3_1. So met2 also runs along the rows where met1 is full, at three times the cost of met1, and each pin reaches its met1 track through a short piece of met2. The plan kept met2 to the vertical tracks and the wires inside a row to li1 and met1, so `signoff/pending` keeps this open as `datapath:row_wiring`. In the run above, the signal wires were 826.6 um of met1, 457.0 um of met2 along the vertical tracks and 200.6 um of met2 along the rows, with 265 vias and 197 pin landings. In scratch runs on 2026-12-21 with one fill site after each cell instead of two, the router still had four to seven shared nodes after 80 passes in each of five settings of the costs. With met2 kept to the vertical tracks, three scratch runs had not finished after 20 minutes and were stopped.
+
+### Views
+
+The tiler writes four files into `build/datapath/`.
+
+| file | what it holds |
+|---|---|
+| isthmus_datapath.gds | the cells' GDS as subcells, placed, with the wires, vias, straps, pins and labels in the top cell |
+| isthmus_datapath.def | the rows, the placement as FIXED components, the pins, the straps as special nets, and every signal net's wires and vias on li1, met1 and met2 |
+| isthmus_datapath.lef | the abstract, CLASS BLOCK, with the ports, VGND and VPWR on their metal and an obstruction over the rest of li1, met1 and met2 |
+| isthmus_datapath.cdl | the schematic |
+
+The GDS and the DEF are built only. The LEF is committed in `lef/` and compared with the one just built by a `[[rebuilt]]` pair, and `make views` copies it over. The DEF names its two vias in a VIAS section of its own, so that it reads with any technology LEF that has the kit's layers. `python -m isthmus_slice.datapath readback` reads the DEF into OpenROAD with the kit's technology LEF and our cells' abstracts, and fails unless OpenROAD finds every placed instance, every net of the description with wires, and VGND and VPWR with their special wires. In the run above it found 266 instances and 76 nets, all routed.
+
+The schematic is written from the description and the placement, never from the layout. Every instance's VPB and VNB join VPWR and VGND, because the macro taps its own wells, and the macro exposes only its ports, VGND and VPWR. It labels no VPB or VNB.
+
+### Sign-off and checks
+
+`signoff/isthmus.toml` lists the macro as a cell with `row = false` and `parasitics = "rc"`, so that `signoff run` takes it through drc, lvs, pex and lef. In a scratch run of those four checks on the macro on 2026-12-21, all four passed: no violation in DRC, 578 devices and 29 ports matched in LVS, the ports in the LEF's order, every piece of metal under a PIN or an OBS, and an extraction with 4180 resistors and 488.1 fF of wiring. `make rules`, the Magic DRC tool (hierarchical against flattened) and the GDS round trip take the macro too. In their runs on the macro on 2026-12-21, our rule check found it clean, the Magic DRC runs agreed on no error tile (7.4 s hierarchical and 5.8 s flattened), and the round trip came back unchanged on diff, tap, poly, li1 and met1.
+
+That Magic DRC run first failed on the macro, because Magic lists the cells of `drc listall count` in no fixed order, and our tool took two lists of equal counts in another order for counts that still changed. The tool now sorts the lists before it compares them.
+
+The fault `strap_moved` is a patch to the tiler that draws the met2 of gt[3], bit 3's ripple output to bit 4, one vertical track to the right of its vias. signoff applies it to a copy of the project, tiles again and must see LVS of the macro fail.
+
+`tests/test_tiler.py` builds the macro from freshly drawn cells and checks that every row runs from a tap to a tap at one length with no cell farther than the tap distance from a tap, that each row holds its bit in the order of the description, that odd rows are mirrored, that the schematic joins every body to its rail and follows the description, that the LEF is a block with each input on the west edge and each X[i] on the east edge within its row, and that OpenROAD reads the DEF back complete. Its other cases check a tap just inside and just past the tap distance, a garbled, cut or incomplete OpenROAD read, a missing OpenROAD or DEF, a missing or garbled cell abstract, two nets that must negotiate a node, a net with no way through, via pads of two nets one track apart in either order, met2 beside another net's via pad, met2 near a cell's own met2, and a pin that no landing can reach.

@@ -17,7 +17,7 @@ A rule name is what Magic's why string holds in its last parentheses, such as `l
 
 The 20 um margin is there because a marker lies beside the edge it judges, and the longest rule distance that our layers can meet is 15 um (LU.2 and LU.3). On a flattened copy, a count of zero tiles must come with no markers and the other way round.
 
-`make magic` runs the tool on every cell in `build/gds`, on the routed block, on the strap sampler and on signoff's abutment array, and writes `build/magic/report.md` with a table of rule, hierarchical and flattened counts for each layout. Each session leaves its script and log under `build/magic/LAYOUT/`. The tool exits 0 when the two runs agree on every layout, 1 when they differ anywhere, and 2 when a layout could not be checked. It prints each difference with the rule, both counts and Magic's text. A missing or garbled GDS, a missing top cell, a missing `magic` or `$PDK_ROOT`, a crash, a session that ends without the script's closing line, a why string with no rule name and any line that the driver can't read are all exit 2, never a count of zero.
+`make magic` runs the tool on every cell in `build/gds`, on the routed block, on the strap sampler, on the datapath macro and on signoff's abutment array, and writes `build/magic/report.md` with a table of rule, hierarchical and flattened counts for each layout. Each session leaves its script and log under `build/magic/LAYOUT/`. The tool exits 0 when the two runs agree on every layout, 1 when they differ anywhere, and 2 when a layout could not be checked. It prints each difference with the rule, both counts and Magic's text. A missing or garbled GDS, a missing top cell, a missing `magic` or `$PDK_ROOT`, a crash, a session that ends without the script's closing line, a why string with no rule name and any line that the driver can't read are all exit 2, never a count of zero.
 
 ### drc count total
 
@@ -51,12 +51,15 @@ In the run of the tool on 2026-12-20 at commit 4f24055, as `make magic` runs it,
 | isthmus_block | 0 | | 3.2 s | 2.7 s |
 | abutment array (checked) | 0 | | 10.5 s | 10.0 s |
 | isthmus__strap_sampler | 0 | | 12.1 s | 11.5 s |
+| isthmus_datapath | 0 | | 7.4 s | 5.8 s |
 
 Every cell but tap_1 and fill_1 has diffusion and no tap, so alone it breaks the latch-up rules LU.2 and LU.3, and every cell but tap_1 has an nwell with no tap, which breaks nwell.4. These are the tap faults of a lone cell. signoff's drc check places each cell between taps, and the block and the array hold taps.
 
 The block's 13 subcell definitions hold 90 more tiles from checking each alone, which neither count of the block includes and which the tool lists in the report without comparing. They are the lone-cell tap faults above and those of the router's via cells, which alone are under their layers' least area or width: VIA_L1M1_PR_MR (li.6 2, met1.6 3), VIA_M2M3_PR (met3.6 3) and VIA_via5_6_1600_1600_1_1_1600_1600 (met5.1 3, met5.4 3). In the block every such area lies where the block's own paint or a neighbour comes near, so the block checks it flattened and finds nothing, and `drc why` over the block leaves the subcells' own errors out there. The flattened block has no subcells and none of these tiles.
 
 The strap sampler (see the template notes, section "The strap sampler") was added later, and its row comes from a run of the tool on it alone on 2026-12-20 at commit 9e8323c, with its two sessions side by side. Its top cell holds the met2 straps and 398 instances of the row cells. Both runs count no error, and its 11 subcell definitions hold 80 tiles from checking each alone, the lone-cell tap faults of the ten cells other than tap_1 in the table above (3 + 3 + 7 + 7 + 5 + 5 + 1 + 10 + 10 + 29).
+
+The datapath macro's row comes from a run of the tool on it alone on 2026-12-21, two sessions side by side. Both runs count no error, and its subcells hold 60 tiles from checking each alone, the same lone-cell tap faults of the eight cells other than tap_1 that it places. The first run on the macro stopped with "the counts still change after 5 passes", although every pass had found the same counts: Magic lists the cells of `drc listall count` in no fixed order, and the script compared the lists as they came. It now sorts them first.
 
 signoff writes the abutment array flat, as one cell named `checked`, so both runs read the same geometry and their agreement says nothing about hierarchy. The array is in the tool's runs so that its count is read the same way as the others'.
 

@@ -30,7 +30,7 @@ Every XOR must be empty. Magic may rename cells, add cells for its contacts or s
 
 ## Running it
 
-`make roundtrip` runs the tool on every cell in `build/gds`, on the routed block and on the strap sampler, two layouts at a time, and `make test` runs it beside the other own checks. Each session leaves its script and log in the layout's folder, with the .mag files and the GDS that Magic wrote, `returned.gds`. The tool writes `build/roundtrip/report.md` with each layout's areas before and after and its XOR on each compared layer.
+`make roundtrip` runs the tool on every cell in `build/gds`, on the routed block, on the strap sampler and on the datapath macro, two layouts at a time, and `make test` runs it beside the other own checks. Each session leaves its script and log in the layout's folder, with the .mag files and the GDS that Magic wrote, `returned.gds`. The tool writes `build/roundtrip/report.md` with each layout's areas before and after and its XOR on each compared layer.
 
 It exits 0 when every XOR is empty and 1 when any is not, and it prints each change with its layer, its area and the first three places as boxes in um, such as
 
@@ -49,6 +49,9 @@ In the run of the tool on 2026-12-20 at commit 332709c, as `make roundtrip` runs
 | each of the 11 cells | 1 | 1.2 s to 1.7 s |
 | isthmus_block | 20 | 1.7 s |
 | isthmus__strap_sampler | 12 | 2.3 s |
+| isthmus_datapath | 10 | 3.2 s |
+
+The datapath macro's row comes from a run of the tool on it alone on 2026-12-21, in which it came back unchanged on all five layers.
 
 Magic gave back the same cells by name in the block and the sampler, with no cells of its own for the contacts. On the layers that we don't compare it changed these.
 

@@ -78,7 +78,7 @@ Met2 is reserved for the bit-to-bit signals of the datapath, so cells route inte
 
 The datapath carries its bit-to-bit signals on met2 straps that run vertically over the rows, on the template's vertical tracks (x = 0.23 + 0.46 k) at the template's met2 width of 0.14. A strap may run over any cell, so a cell's own met2 must keep the kit's met2 space (met2.2, 0.14) from every track it doesn't use for a pin. No cell draws met2 today, so every strap passes over every cell.
 
-If a cell ever needs met2 closer than that to a track, or on it, the track is blocked in that cell. The module `isthmus_slice.straps` finds such tracks with the kit's space, not the template's, and the LEF writer then draws the whole track, 0.14 wide and the cell's full height, as a met2 obstruction in the cell's LEF. The tiler will have to read these obstructions and route that bit's strap round the cell, and the strap sampler leaves the track out over that cell. Take inv_1 with a met2 piece drawn on its middle track as an example: its LEF gets `RECT 0.620 0.000 0.760 4.080` on met2 under OBS, and the sampler paints no strap over either of its instances on that track (`tests/test_sampler.py`).
+If a cell ever needs met2 closer than that to a track, or on it, the track is blocked in that cell. The module `isthmus_slice.straps` finds such tracks with the kit's space, not the template's, and the LEF writer then draws the whole track, 0.14 wide and the cell's full height, as a met2 obstruction in the cell's LEF. The tiler reads the cells' met2 from their GDS and keeps its own met2 the kit's space away, and the strap sampler leaves the track out over that cell. Take inv_1 with a met2 piece drawn on its middle track as an example: its LEF gets `RECT 0.620 0.000 0.760 4.080` on met2 under OBS, and the sampler paints no strap over either of its instances on that track (`tests/test_sampler.py`).
 
 ### The strap sampler
 
@@ -94,7 +94,7 @@ signoff's abutment check samples the neighbours above and below a cell rather th
 | met2 straps | 1063, one per site |
 | blocked tracks | none |
 
-The figures are those of `make sampler` at commit 332709c. The layout places the cells' own GDS as subcells and paints the straps in the top cell. The schematic, `build/sampler/isthmus__strap_sampler.cdl`, is written from the same list of instances, never from the layout. Each instance's inputs and outputs are nets of its own, and its VPB and VNB join VPWR and VGND, because the sampler holds its own taps. Its only ports are VGND and VPWR, labelled on the met1 rails in the top cell, and it labels no VPB or VNB (design review, case 14). The two VGND rails, below the lower row and above the upper one, are joined by no metal in the sampler, only through the taps and the substrate, which Magic's extraction takes as one net. That is enough for a study of DRC and LVS in context, but not for a block that must be powered, which is why the datapath's tiler will join its rails with straps of its own (second review, case 2). The row cells keep their own body labels inside their subcells. signoff's flattened copy for LVS keeps only the top cell's labels, as its `flat.gds` of the sampler shows, so those labels never reach the sampler's extraction.
+The figures are those of `make sampler` at commit 332709c. The layout places the cells' own GDS as subcells and paints the straps in the top cell. The schematic, `build/sampler/isthmus__strap_sampler.cdl`, is written from the same list of instances, never from the layout. Each instance's inputs and outputs are nets of its own, and its VPB and VNB join VPWR and VGND, because the sampler holds its own taps. Its only ports are VGND and VPWR, labelled on the met1 rails in the top cell, and it labels no VPB or VNB (design review, case 14). The two VGND rails, below the lower row and above the upper one, are joined by no metal in the sampler, only through the taps and the substrate, which Magic's extraction takes as one net. That is enough for a study of DRC and LVS in context, but not for a block that must be powered, which is why the datapath's tiler joins its rails with straps of its own (second review, case 2). The row cells keep their own body labels inside their subcells. signoff's flattened copy for LVS keeps only the top cell's labels, as its `flat.gds` of the sampler shows, so those labels never reach the sampler's extraction.
 
 signoff checks the sampler as a `[[cell]]` with `row = false`. It has no LEF and no Verilog (`lef = ""` and `verilog = ""`), since nothing places it and it has no logic, and signoff's liberty and logic checks note it as a block with no outputs. Its 2880 transistors are extracted with capacitance alone (`parasitics = "c"`), because no bench simulates it. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, the drc, lvs and pex checks took 42 s of wall time with the sampler and 9 s without it. In the run of `signoff run signoff/isthmus.toml --only drc,lvs -j 2` at commit 332709c, LVS matched 2880 devices and the 2 ports, and drc found no violation in the KLayout deck or Magic's rules. `make magic` also runs our Magic DRC tool on it, hierarchical against flattened (see "Magic DRC, hierarchical and flattened", section "Our cells, the array and the block").
 

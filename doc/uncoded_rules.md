@@ -2,7 +2,7 @@
 
 signoff judges our cells, their abutments and the routed block with two decks: the kit's KLayout deck for sky130A (release 2024.2.11_01.09, with its front-end, back-end and grid rules) and Magic's sky130A rules in the drc(full) style. Between them they leave a handful of the kit's periphery rules unjudged on our layouts. Some are not coded in the KLayout deck at all, some are coded only inside areaid.ce (81/2), which we never draw, and Magic has no equivalent for them. It ignores npc on input, reads implants only to type diffusion, drops a licon with nothing above or below it, and reads pin shapes as part of their layer.
 
-Our own check, `make rules`, holds those rules. It is `python -m isthmus_slice.uncoded_rules`, and it runs on the GDS of every cell just built and on the routed block. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads, so a wrong value in the template spec can't move a limit. It prints one line for each violation, with the rule, the layout and the place in um, and ends with a summary.
+Our own check, `make rules`, holds those rules. It is `python -m isthmus_slice.uncoded_rules`, and it runs on the GDS of every cell just built and, as blocks, on the routed block, the datapath macro and the strap sampler. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads, so a wrong value in the template spec can't move a limit. It prints one line for each violation, with the rule, the layout and the place in um, and ends with a summary.
 
 | rule | value | what our check holds | where |
 |---|---|---|---|
@@ -19,7 +19,7 @@ Our own check, `make rules`, holds those rules. It is `python -m isthmus_slice.u
 | n/psd.10a, n/psd.10b | 0.265, 0.255 um2 | each merged nsdm and psdm shape has at least that area | block only |
 | x.5 | | every pin shape lies inside the drawing of its layer | cells and block |
 
-A poly licon is a licon over poly and over no diffusion or tap, and a gate is poly over diffusion. A diffusion's type is the implant it lies inside. The routed block places only some of the abutments and flips that signoff's abutment check lays out, and our check does not run on that abutment array yet, which stays open in the pending list. Implant area is judged only in a block, because tap_1's implant strips at the rails are 0.175 um2 alone and join a neighbour's implant in every row. A diffusion that lies across both implants fails n/psd.5a with a note, because the kit excepts a butting edge there and our cells never draw one. A pwell pin (122/16) has no drawing layer to lie inside, so x.5 does not judge it.
+A poly licon is a licon over poly and over no diffusion or tap, and a gate is poly over diffusion. A diffusion's type is the implant it lies inside. The routed block, the datapath macro and the strap sampler place only some of the abutments and flips that signoff's abutment check lays out, and our check does not run on that abutment array yet, which stays open in the pending list. Implant area is judged only in a block, because tap_1's implant strips at the rails are 0.175 um2 alone and join a neighbour's implant in every row. A diffusion that lies across both implants fails n/psd.5a with a note, because the kit excepts a butting edge there and our cells never draw one. A pwell pin (122/16) has no drawing layer to lie inside, so x.5 does not judge it.
 
 The check exits 1 on a violation and 2 when a layout can't be read: a missing or garbled GDS, a missing top cell, a cell with no shapes, poly with no poly licon, or poly licons with no psdm anywhere (which would leave licon.9 with nothing to measure). Its tests are in `tests/test_uncoded_rules.py`, and four faults in `signoff/isthmus.toml` plant a missing npc or template values that only this check catches.
 
