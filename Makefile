@@ -62,11 +62,13 @@ views: models datapath
 rtl: $(INSTALLED)
 	$(RUN) -m isthmus_slice.datapath testbench --work build/rtl
 
-# The datapath's structural netlist from the bit-slice description and Yosys's proof that it equals the
-# RTL, then the tiled macro with its DEF, LEF and schematic, and OpenROAD's read of the DEF
+# The datapath's structural netlist from the bit-slice description and Yosys's proofs that it and the
+# macro's behavioural model equal the RTL, then the tiled macro with its DEF, LEF and schematic, and
+# OpenROAD's read of the DEF
 datapath: gds lef
 	$(RUN) -m isthmus_slice.datapath netlist --out $(DATAPATH)
 	$(RUN) -m isthmus_slice.datapath prove --netlist $(DATAPATH)/isthmus_datapath.v --work $(DATAPATH)/proof
+	$(RUN) -m isthmus_slice.datapath prove --netlist rtl/isthmus_datapath.v --work $(DATAPATH)/model_proof
 	$(RUN) -m isthmus_slice.datapath tile --gds build/gds --lef build/lef --out $(DATAPATH)
 	$(RUN) -m isthmus_slice.datapath readback --def $(DATAPATH)/isthmus_datapath.def --gds build/gds --lef build/lef \
 	  --work $(DATAPATH)/readback

@@ -26,7 +26,7 @@ xor3_1 is a complex XNOR3 gate between input inverters and an output inverter, w
 
 ## Datapath
 
-`rtl/compare_parity.v` is the datapath's RTL, with the word width as the parameter WIDTH, 8 by default. Its testbench, `rtl/compare_parity_tb.v`, checks every one of the 65,536 pairs of 8-bit inputs against a bit-by-bit reference of its own, and `make rtl` runs it in Icarus Verilog. The bit-slice description, `src/isthmus_slice/datapath/slice.py`, lists the cells of each bit row in their order along the row with their connections, and is checked for one driver on every net, a net on every input pin and the same input cells for A[i] and B[i] in every row. `make datapath` writes the structural netlist from it into `build/datapath/isthmus_datapath.v` and proves with Yosys, on our cells' Verilog models, that it equals the RTL at WIDTH = 8 on all four outputs. In the runs at commit 31e1523 the testbench ran 65,536 vectors with no mismatch and the proof passed. `make datapath` then tiles the description into the macro `isthmus_datapath`: eight rows, bit 0 at the bottom and every odd row mirrored, each from a tap to a tap and filled to one length, routed on the template's tracks in met1 and met2 and joined to the macro's own VGND and VPWR straps. It writes the macro's GDS and DEF into `build/datapath/`, its schematic from the description, and its LEF, which is committed in `lef/`, and OpenROAD reads the DEF back. In the tiler run of 2026-12-21 that built the committed LEF, the macro was 36.34 by 33.12 um (1203.6 um2), with 266 instances, 61 of them logic cells, and 578 transistors, and the tiler took 66.5 s on one thread. In a scratch run of `signoff run` on 2026-12-21 the macro passed drc, lvs (578 devices and 29 ports), pex (4180 resistors and 488.1 fF of wiring) and lef. The cells' met1 leaves few tracks free, so met2 also runs along the rows, which the plan did not mean and `signoff/pending` keeps open. The datapath note (`doc/datapath.md`) describes the rows, which row holds each tree cell and why, the checks, the proof and the macro.
+`rtl/compare_parity.v` is the datapath's RTL, with the word width as the parameter WIDTH, 8 by default. Its testbench, `rtl/compare_parity_tb.v`, checks every one of the 65,536 pairs of 8-bit inputs against a bit-by-bit reference of its own, and `make rtl` runs it in Icarus Verilog. The bit-slice description, `src/isthmus_slice/datapath/slice.py`, lists the cells of each bit row in their order along the row with their connections, and is checked for one driver on every net, a net on every input pin and the same input cells for A[i] and B[i] in every row. `make datapath` writes the structural netlist from it into `build/datapath/isthmus_datapath.v` and proves with Yosys, on our cells' Verilog models, that it equals the RTL at WIDTH = 8 on all four outputs. In the runs at commit 31e1523 the testbench ran 65,536 vectors with no mismatch and the proof passed. `make datapath` then tiles the description into the macro `isthmus_datapath`: eight rows, bit 0 at the bottom and every odd row mirrored, each from a tap to a tap and filled to one length, routed on the template's tracks in met1 and met2 and joined to the macro's own VGND and VPWR straps. It writes the macro's GDS and DEF into `build/datapath/`, its schematic from the description, and its LEF, which is committed in `lef/`, and OpenROAD reads the DEF back. In the tiler run of 2026-12-21 that built the committed LEF, the macro was 36.34 by 33.12 um (1203.6 um2), with 266 instances, 61 of them logic cells, and 578 transistors, and the tiler took 66.5 s on one thread. In a scratch run of `signoff run` on 2026-12-21 the macro passed drc, lvs (578 devices and 29 ports), pex (4180 resistors and 488.1 fF of wiring) and lef. signoff's logic check on it stays open in `signoff/pending`, because the check asks ngspice for v(eq) and v(gt), which ngspice reads as its comparison operators. The cells' met1 leaves few tracks free, so met2 also runs along the rows, which the plan did not mean and `signoff/pending` keeps open. The datapath note (`doc/datapath.md`) describes the rows, which row holds each tree cell and why, the checks, the proof and the macro.
 
 ## Routed test block
 

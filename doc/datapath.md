@@ -142,7 +142,9 @@ The schematic is written from the description and the placement, never from the 
 
 ### Sign-off and checks
 
-`signoff/isthmus.toml` lists the macro as a cell with `row = false` and `parasitics = "rc"`, so that `signoff run` takes it through drc, lvs, pex and lef. In a scratch run of those four checks on the macro on 2026-12-21, all four passed: no violation in DRC, 578 devices and 29 ports matched in LVS, the ports in the LEF's order, every piece of metal under a PIN or an OBS, and an extraction with 4180 resistors and 488.1 fF of wiring. `make rules`, the Magic DRC tool (hierarchical against flattened) and the GDS round trip take the macro too. In their runs on the macro on 2026-12-21, our rule check found it clean, the Magic DRC runs agreed on no error tile (7.4 s hierarchical and 5.8 s flattened), and the round trip came back unchanged on diff, tap, poly, li1 and met1.
+`signoff/isthmus.toml` lists the macro as a cell with `row = false` and `parasitics = "rc"`, so that `signoff run` takes it through drc, lvs, pex and lef. In a scratch run of those four checks on the macro on 2026-12-21, all four passed: no violation in DRC, 578 devices and 29 ports matched in LVS, the ports in the LEF's order, every piece of metal under a PIN or an OBS, and an extraction with 4180 resistors and 488.1 fF of wiring. signoff's logic check simulates the macro's transistors against `rtl/isthmus_datapath.v`, a behavioural model that `make datapath` proves equal to the RTL as it does the structural netlist. The check's own 300 vectors would take a 1.8 us transient of the whole macro, so the configuration gives it five of ours, which move every X[i] both ways and EQ, GT and PAR too: A's even bits high, B's odd bits, A's odd bits, B's even bits, then A[0] low again. The check does not pass yet, and not because of the macro. After the transient it asks ngspice for v(eq) and v(gt), and eq and gt are ngspice's comparison operators, so that line stops with a syntax error (a scratch run on 2026-12-21, at both corners). `signoff/pending` keeps it open with a reason that begins with "tool:". Until the bits bench stands in, the macro's function rests on LVS against the schematic written from the description, on the proof that the description's netlist equals the RTL, and on each cell's own logic check.
+
+`make rules`, the Magic DRC tool (hierarchical against flattened) and the GDS round trip take the macro too. In their runs on the macro on 2026-12-21, our rule check found it clean, the Magic DRC runs agreed on no error tile (7.4 s hierarchical and 5.8 s flattened), and the round trip came back unchanged on diff, tap, poly, li1 and met1.
 
 That Magic DRC run first failed on the macro, because Magic lists the cells of `drc listall count` in no fixed order, and our tool took two lists of equal counts in another order for counts that still changed. The tool now sorts the lists before it compares them.
 
