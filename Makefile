@@ -19,7 +19,7 @@ JOBS ?= $(shell nproc)
 WORKERS ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 .PHONY: all main gds lef extract characterise models views rtl datapath block sampler sizing unit rules magic roundtrip \
-  crosscheck resistance fine accuracy profile signoff pending test steps clean
+  crosscheck resistance fine accuracy profile signoff bitscheck pending test steps clean
 
 # The main job, with the routed block built while the corners are characterised
 all:
@@ -126,6 +126,12 @@ crosscheck: models
 	mkdir -p build/crosscheck
 	cp build/signoff/isthmus.sim.balance/spec/balance/tt_025C_1v80/run.log build/crosscheck/balance_tt_025C_1v80.log
 
+# The bits bench's X figures at tt from the run of signoff run, against a second simulation of the
+# slowest and the fastest bit, with a deck and a reader of its own, on the netlist that the bench used
+bitscheck:
+	$(RUN) -m isthmus_slice.datapath.bits_check --bench build/signoff/isthmus/spec/bits/tt_025C_1v80 \
+	  --work build/bitscheck
+
 # Worst delays at tt from the c and the rc netlists, and from rc with ideal input nets. The c netlists
 # are extracted in a project folder of its own under build/resistance.
 resistance: models
@@ -150,12 +156,13 @@ signoff: gds lef models block sampler datapath
 # make test runs its steps side by side through a second make with JOBS jobs, and each step writes
 # folders of its own. The unit tests, the routed block, our rule check, the Magic DRC tool and the
 # round trip run while the corners are characterised, and the fine runs start once the netlists are
-# extracted. signoff run waits for every other step, because its faults copy the project and build/ with it. A
-# step that fails stops make test, and make names it. The testbench and the datapath's proof run beside the unit tests.
+# extracted. signoff run waits for every other step, because its faults copy the project and build/ with it, and
+# the bits bench's second simulation reads its run. A step that fails stops make test, and make names it. The
+# testbench and the datapath's proof run beside the unit tests.
 test:
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target steps
 
-steps: pending .WAIT unit rtl datapath rules magic roundtrip crosscheck resistance accuracy .WAIT signoff
+steps: pending .WAIT unit rtl datapath rules magic roundtrip crosscheck resistance accuracy .WAIT signoff .WAIT bitscheck
 
 clean:
 	rm -rf build

@@ -52,7 +52,9 @@ First review
        no path and the ngspice measurement fails on every run.
      - medium
      - PAR is reported from A[i] only, and the report states that B has no path to it.
-     - ``report:compare``, not built yet
+     - the bits bench, which takes no delay from B[i] to PAR and says so in ``doc/bits.md``
+       (``test_every_bit_has_its_fourteen_delays_once`` in ``tests/test_bits.py``).
+       ``report:compare``, not built yet
    * - 5
      - The B1 arc of a21oi_1 switches in three side states. At tt the all-low state is 30 to 40%
        faster than the slowest, so a table taken there fails signoff's arcs check at both corners.
@@ -94,7 +96,10 @@ First review
      - high
      - EQ is a balanced NAND2 and NOR2 tree, PAR is two levels of xor3, and X[i] drives only its
        port in every row. GT keeps the ripple, and its skew is reported as structural.
-     - ``isthmus:spec:x_skew`` and ``report:compare``, not built yet
+     - the bits bench's x_skew, par_skew and eq_skew rows, which it measures on the extracted
+       macro and which are still open as ``isthmus:spec:x_skew``, ``isthmus:spec:par_skew`` and
+       ``isthmus:spec:eq_skew``, with GT's spread printed as gt_ripple_ps and gating nothing.
+       ``report:compare``, not built yet
    * - 10
      - A balanced two-high pfet stack does not fit a 1.68 um pfet band, and the balancing ratio
        moves from about 2.5 at tt to 1.9 at ss, so no single sizing balances both corners within
@@ -135,8 +140,9 @@ cover the parts built since.
      - for the cell, the locked row ``xor3_1_pin_spread`` at both corners, which the balance
        bench measures on xor3_1 as drawn and ``make crosscheck`` compares with the tt Liberty,
        pin by pin and group by group (``tests/test_balance.py`` tests both). For the datapath,
-       the ``par_skew`` and ``eq_skew`` rows, open as ``isthmus:spec:par_skew`` and
-       ``isthmus:spec:eq_skew`` until the tiled datapath exists
+       the ``par_skew`` and ``eq_skew`` rows of the bits bench, which measures them on the
+       extracted macro at both corners. Both are still missed, and stay open in
+       ``signoff/pending`` with the stage that makes each
    * - 2
      - Eight mirrored rows give five VGND and four VPWR rails on met1, and the tiler draws
        nothing that joins them. Extraction can merge rails by label, so LVS and the benches
@@ -160,8 +166,8 @@ cover the parts built since.
        with the tests ``test_the_unused_side_term_is_placed_with_its_output_open``,
        ``test_a_row_without_its_unused_l_gate_fails`` and
        ``test_a_row_whose_first_bit_differs_fails_on_every_other_row`` in
-       ``tests/test_datapath.py``. The driver cells stand open as ``datapath:input_loads`` until
-       the bits bench is built
+       ``tests/test_datapath.py``. The bits bench drives every input through isthmus__buf_2
+       from the specification's ramp and measures from the driver's input
    * - 4
      - From the core onwards the routed block is the datapath netlist, which holds one xor2 and
        one xnor2 drive per bit and no buf_2, so it cannot use every row cell without mixing

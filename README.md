@@ -26,7 +26,7 @@ xor3_1 is a complex XNOR3 gate between input inverters and an output inverter, w
 
 ## Datapath
 
-`rtl/compare_parity.v` is the datapath's RTL, with the word width as the parameter WIDTH, 8 by default. Its testbench, `rtl/compare_parity_tb.v`, checks every one of the 65,536 pairs of 8-bit inputs against a bit-by-bit reference of its own, and `make rtl` runs it in Icarus Verilog. The bit-slice description, `src/isthmus_slice/datapath/slice.py`, lists the cells of each bit row in their order along the row with their connections, and is checked for one driver on every net, a net on every input pin and the same input cells for A[i] and B[i] in every row. `make datapath` writes the structural netlist from it into `build/datapath/isthmus_datapath.v` and proves with Yosys, on our cells' Verilog models, that it equals the RTL at WIDTH = 8 on all four outputs. In the runs at commit 31e1523 the testbench ran 65,536 vectors with no mismatch and the proof passed. `make datapath` then tiles the description into the macro `isthmus_datapath`: eight rows, bit 0 at the bottom and every odd row mirrored, each from a tap to a tap and filled to one length, routed on the template's tracks in met1 and met2 and joined to the macro's own VGND and VPWR straps. It writes the macro's GDS and DEF into `build/datapath/`, its schematic from the description, and its LEF, which is committed in `lef/`, and OpenROAD reads the DEF back. In the tiler run of 2026-12-21 that built the committed LEF, the macro was 36.34 by 33.12 um (1203.6 um2), with 266 instances, 61 of them logic cells, and 578 transistors, and the tiler took 66.5 s on one thread. In a scratch run of `signoff run` on 2026-12-21 the macro passed drc, lvs (578 devices and 29 ports), pex (4180 resistors and 488.1 fF of wiring) and lef. signoff's logic check on it stays open in `signoff/pending`, because the check asks ngspice for v(eq) and v(gt), which ngspice reads as its comparison operators. The cells' met1 leaves few tracks free, so met2 also runs along the rows, which the plan did not mean and `signoff/pending` keeps open. The datapath note (`doc/datapath.md`) describes the rows, which row holds each tree cell and why, the checks, the proof and the macro.
+`rtl/compare_parity.v` is the datapath's RTL, with the word width as the parameter WIDTH, 8 by default. Its testbench, `rtl/compare_parity_tb.v`, checks every one of the 65,536 pairs of 8-bit inputs against a bit-by-bit reference of its own, and `make rtl` runs it in Icarus Verilog. The bit-slice description, `src/isthmus_slice/datapath/slice.py`, lists the cells of each bit row in their order along the row with their connections, and is checked for one driver on every net, a net on every input pin and the same input cells for A[i] and B[i] in every row. `make datapath` writes the structural netlist from it into `build/datapath/isthmus_datapath.v` and proves with Yosys, on our cells' Verilog models, that it equals the RTL at WIDTH = 8 on all four outputs. In the runs at commit 31e1523 the testbench ran 65,536 vectors with no mismatch and the proof passed. `make datapath` then tiles the description into the macro `isthmus_datapath`: eight rows, bit 0 at the bottom and every odd row mirrored, each from a tap to a tap and filled to one length, routed on the template's tracks in met1 and met2 and joined to the macro's own VGND and VPWR straps. It writes the macro's GDS and DEF into `build/datapath/`, its schematic from the description, and its LEF, which is committed in `lef/`, and OpenROAD reads the DEF back. In the tiler run of 2026-12-21 that built the committed LEF, the macro was 36.34 by 33.12 um (1203.6 um2), with 266 instances, 61 of them logic cells, and 578 transistors, and the tiler took 66.5 s on one thread. In a scratch run of `signoff run` on 2026-12-21 the macro passed drc, lvs (578 devices and 29 ports), pex (4180 resistors and 488.1 fF of wiring) and lef. signoff's logic check can't run on it, because the check asks ngspice for v(eq) and v(gt), which ngspice reads as its comparison operators, so the bits bench stands in for it. The cells' met1 leaves few tracks free, so met2 also runs along the rows, which the plan did not mean and `signoff/pending` keeps open. The bench "bits", which signoff runs at both corners, drives every input of the macro's rc netlist through isthmus__buf_2 from a 50 ps ramp, loads every output with 10 fF and measures every bit's delays to X[i], PAR, EQ and GT. In the bench runs of 2026-12-21, x_balance was met at both corners (13.0% at tt and 7.6% at ss), while x_skew (19.9 and 30.2 ps against 5 ps), par_skew (11.5 and 17.6 ps against 10 ps) and eq_skew (94.6 and 154.3 ps against 10 ps) were not, and `signoff/pending` keeps each open with the stage that makes it. `make bitscheck` repeats the slowest and the fastest bit of X at tt in a second ngspice run with a deck and a reader of its own. The datapath note (`doc/datapath.md`) describes the rows, which row holds each tree cell and why, the checks, the proof, the macro and the bench, and `doc/bits.md` holds every bit's delays.
 
 ## Routed test block
 
@@ -60,9 +60,9 @@ make          # the main job: draw every cell, write LEF, extract, characterise,
 make test     # the list of open items, unit tests, the testbench and proof, our own checks, then `signoff run`
 ```
 
-Both run their steps side by side through a second make with `JOBS` jobs (all cores by default), and every step writes folders of its own. In `make test` the unit tests, the RTL's testbench, the datapath's proof and tiler, the routed block, the rule check, the Magic DRC tool and the GDS round trip run while the two corners are characterised, and the fine runs of the accuracy check start once the netlists are extracted, on `WORKERS` cores (all but two by default). `signoff run` starts only when every other step has passed, because its faults copy the project with its build folder. make's output comes step by step as each one ends, and a step that fails stops `make test` with make's line naming it, such as `make[1]: *** [Makefile:65: unit] Error 1`.
+Both run their steps side by side through a second make with `JOBS` jobs (all cores by default), and every step writes folders of its own. In `make test` the unit tests, the RTL's testbench, the datapath's proof and tiler, the routed block, the rule check, the Magic DRC tool and the GDS round trip run while the two corners are characterised, and the fine runs of the accuracy check start once the netlists are extracted, on `WORKERS` cores (all but two by default). `signoff run` starts only when every other step has passed, because its faults copy the project with its build folder. `make bitscheck` follows it, because it reads the bits bench's run. make's output comes step by step as each one ends, and a step that fails stops `make test` with make's line naming it, such as `make[1]: *** [Makefile:65: unit] Error 1`.
 
-Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `rtl` (the RTL's testbench), `datapath` (the structural netlist, its proof and the tiled macro, in `build/datapath`), `block` (the routed test block, in `build/block`), `sampler` (the strap sampler, in `build/sampler`), `rules`, `magic`, `roundtrip`, `crosscheck`, `resistance`, `fine`, `accuracy` and `profile`. `make block BLOCK=build/block2` puts a second run in a folder of its own. OpenROAD runs on one thread. `make views` copies the Liberty, the Verilog and the macro's LEF just built over the committed files, after a change that moves them.
+Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `rtl` (the RTL's testbench), `datapath` (the structural netlist, its proof and the tiled macro, in `build/datapath`), `block` (the routed test block, in `build/block`), `sampler` (the strap sampler, in `build/sampler`), `rules`, `magic`, `roundtrip`, `crosscheck`, `resistance`, `fine`, `accuracy`, `profile` and `bitscheck` (the second simulation of the bits bench, after `signoff run`). `make block BLOCK=build/block2` puts a second run in a folder of its own. OpenROAD runs on one thread. `make views` copies the Liberty, the Verilog and the macro's LEF just built over the committed files, after a change that moves them.
 
 `.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers). The `.ci/run` of commit 5bb9c1e took 96 min, over the 60 min that CI allows. signoff's spec check took 1080 s and its faults 2255 s. Most of that went to the balance bench, which ran xor3_1's twelve benches at a 1 ps step without KLU, in the spec check and twice more in the negative-arc fault, and to the four rule faults, whose `make rules` placed and routed the block again on each copy. The bench now runs with KLU at a largest step of 5 ps, which took 86 s at ss in a scratch run against 1141 s of ngspice time before. The negative-arc fault reads the bench log that `make crosscheck` keeps in `build/crosscheck`, the rule faults check the cells alone, the fine runs yield the cores to the characterisation, and the resistance study runs its three sets of netlists side by side.
 

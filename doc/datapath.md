@@ -1,6 +1,6 @@
 # The datapath
 
-The datapath compares two 8-bit words A and B bit by bit. It gives X = A ^ B, the parity of A (PAR), A == B (EQ) and A > B, unsigned (GT), with one row of cells per bit. It exists in three versions that we compare later: the RTL, `rtl/compare_parity.v`, which the hd flow will synthesise, the structural netlist of our cells, which the tiler lays out and which the routed test block places and routes, and the tiled layout. This note covers the RTL and its testbench, the bit-slice description, the netlist written from it, the proof that the netlist equals the RTL, and the tiled macro.
+The datapath compares two 8-bit words A and B bit by bit. It gives X = A ^ B, the parity of A (PAR), A == B (EQ) and A > B, unsigned (GT), with one row of cells per bit. It exists in three versions that we compare later: the RTL, `rtl/compare_parity.v`, which the hd flow will synthesise, the structural netlist of our cells, which the tiler lays out and which the routed test block places and routes, and the tiled layout. This note covers the RTL and its testbench, the bit-slice description, the netlist written from it, the proof that the netlist equals the RTL, the tiled macro and the bits bench, which measures every bit's delays after extraction.
 
 | port | direction | function |
 |---|---|---|
@@ -142,7 +142,7 @@ The schematic is written from the description and the placement, never from the 
 
 ### Sign-off and checks
 
-`signoff/isthmus.toml` lists the macro as a cell with `row = false` and `parasitics = "rc"`, so that `signoff run` takes it through drc, lvs, pex and lef. In a scratch run of those four checks on the macro on 2026-12-21, all four passed: no violation in DRC, 578 devices and 29 ports matched in LVS, the ports in the LEF's order, every piece of metal under a PIN or an OBS, and an extraction with 4180 resistors and 488.1 fF of wiring. signoff's logic check simulates the macro's transistors against `rtl/isthmus_datapath.v`, a behavioural model that `make datapath` proves equal to the RTL as it does the structural netlist. The check's own 300 vectors would take a 1.8 us transient of the whole macro, so the configuration gives it five of ours, which move every X[i] both ways and EQ, GT and PAR too: A's even bits high, B's odd bits, A's odd bits, B's even bits, then A[0] low again. The check does not pass yet, and not because of the macro. After the transient it asks ngspice for v(eq) and v(gt), and eq and gt are ngspice's comparison operators, so that line stops with a syntax error (a scratch run on 2026-12-21, at both corners). `signoff/pending` keeps it open with a reason that begins with "tool:". Until the bits bench stands in, the macro's function rests on LVS against the schematic written from the description, on the proof that the description's netlist equals the RTL, and on each cell's own logic check.
+`signoff/isthmus.toml` lists the macro as a cell with `row = false` and `parasitics = "rc"`, so that `signoff run` takes it through drc, lvs, pex and lef. In a scratch run of those four checks on the macro on 2026-12-21, all four passed: no violation in DRC, 578 devices and 29 ports matched in LVS, the ports in the LEF's order, every piece of metal under a PIN or an OBS, and an extraction with 4180 resistors and 488.1 fF of wiring. signoff's logic check cannot simulate the macro. After its transient it asks ngspice for v(eq) and v(gt), and eq and gt are ngspice's comparison operators, so that line stops with a syntax error (a scratch run on 2026-12-21, at both corners). The bits bench therefore stands in for it (`bench` and `reason` in the macro's `[[cell]]`), and its binding rows fail when an edge that should reach an output does not. The macro's Verilog, `rtl/isthmus_datapath.v`, is a behavioural model that `make datapath` proves equal to the RTL as it does the structural netlist.
 
 `make rules`, the Magic DRC tool (hierarchical against flattened) and the GDS round trip take the macro too. In their runs on the macro on 2026-12-21, our rule check found it clean, the Magic DRC runs agreed on no error tile (7.4 s hierarchical and 5.8 s flattened), and the round trip came back unchanged on diff, tap, poly, li1 and met1.
 
@@ -151,3 +151,62 @@ That Magic DRC run first failed on the macro, because Magic lists the cells of `
 The fault `strap_moved` is a patch to the tiler that draws the met2 of gt[3], bit 3's ripple output to bit 4, one vertical track to the right of its vias. signoff applies it to a copy of the project, tiles again and must see LVS of the macro fail.
 
 `tests/test_tiler.py` builds the macro from freshly drawn cells and checks that every row runs from a tap to a tap at one length with no cell farther than the tap distance from a tap, that each row holds its bit in the order of the description, that odd rows are mirrored, that the schematic joins every body to its rail and follows the description, that the LEF is a block with each input on the west edge and each X[i] on the east edge within its row, and that OpenROAD reads the DEF back complete. Its other cases check a tap just inside and just past the tap distance, a garbled, cut or incomplete OpenROAD read, a missing OpenROAD or DEF, a missing or garbled cell abstract, two nets that must negotiate a node, a net with no way through, via pads of two nets one track apart in either order, met2 beside another net's via pad, met2 near a cell's own met2, and a pin that no landing can reach.
+
+## The bits bench
+
+The bench "bits" measures the delay of every bit to every output on the macro's netlist that signoff extracts with resistance and capacitance, at both corners. It is a command bench, `benches/bits.py`, which runs `python -m isthmus_slice.datapath.bits` under signoff. Every input of the macro is driven through its own isthmus__buf_2, whose input gets the specification's 50 ps ramp (20% to 80%), and every output carries 10 fF. A row that loads its A[i] or B[i] more than another row therefore shows it in the delay (second review, case 3). Delays run from the 50% point of the driver's input to the 50% point of the output.
+
+Each bit runs in an ngspice session of its own, from its operating point with every input low, four sessions at a time. The bit under test then takes four edges, a window apart, while every other bit of A and B stays low. So for EQ every other bit is equal, and for GT every higher bit is.
+
+| edge | held | X[i] | PAR | EQ | GT |
+|---|---|---|---|---|---|
+| A[i] rises | B[i] low | rise | rise | fall | rise |
+| B[i] rises | A[i] high | fall | | rise | fall |
+| B[i] falls | A[i] high | rise | | fall | rise |
+| A[i] falls | B[i] low | fall | fall | rise | fall |
+
+B has no path to PAR, and the bench takes no delay there rather than a zero. The window is 2.5 ns at tt and 4 ns at ss, because GT from bit 0 ripples through all eight stages in about 1.7 ns at tt and 2.6 ns at ss. The largest time step is 10 ps. In scratch runs of bit 3 at tt, its delays came within 0.18 ps on X, 0.17 ps on PAR, 0.41 ps on EQ and 0.75 ps on GT of those at 5 ps, in half the time, while at 25 ps they moved by up to 1.3 ps on X and 4.1 ps on GT.
+
+### Figures
+
+| figure | definition | limit |
+|---|---|---|
+| x_skew_ps | for each of A[i] and B[i] and each edge of X[i], the slowest bit less the fastest, and then the widest of the four | 5 ps |
+| x_imbalance_pct | for each bit, the difference between the worst X[i] rise and the worst X[i] fall over A[i] and B[i], over their mean, and then the worst bit | 15% |
+| par_skew_ps | as x_skew_ps, from A[i] to PAR | 10 ps |
+| eq_skew_ps | as x_skew_ps, to EQ | 10 ps |
+| gt_ripple_ps | as x_skew_ps, to GT, printed as the ripple's structural skew | none |
+
+For each output the bench also prints the slowest and the fastest bit of its widest spread with their delays, and it writes every delay into `bits.csv` in its run folder. A delay that is missing, not a number or not positive fails the bench. `python -m isthmus_slice.datapath.bits report` turns the tables of both corners into `doc/bits.md`, a table per output with every bit's delays.
+
+### Results
+
+In the bench runs of 2026-12-21, `signoff sim signoff/isthmus.toml bits` once for each corner on the macro that commit 4988985 builds, the figures were these. The two runs took 5.5 min at tt and 7.2 min at ss side by side, four sessions each on 8 cores. `doc/bits.md` holds every bit's delays from the same runs.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | limit |
+|---|---|---|---|
+| x_skew_ps | 19.9 | 30.2 | 5 ps |
+| x_imbalance_pct | 13.0 | 7.6 | 15% |
+| par_skew_ps | 11.5 | 17.6 | 10 ps |
+| eq_skew_ps | 94.6 | 154.3 | 10 ps |
+| gt_ripple_ps | 1268.0 | 1898.2 | none |
+
+x_balance is met at both corners, with bit 4 the least balanced. The three skew rows are not, and `signoff/pending` keeps each with its figures and the stage that makes it.
+
+X[i] is slowest in bit 3 and fastest in bit 0 at both corners, from B[i]. The stage is X[i]'s wire. In the xor3_1 rows (1, 3, 4 and 7), xor3_1 leaves its own row no free met1 track, so X[i] leaves through the row beside it. Its extracted capacitance is 8.9 to 9.8 fF in those rows and 7.5 to 8.5 fF in the others, and xor2_1 slows by about 8 ps a fF at 10 fF.
+
+PAR is slowest from bit 7 and fastest from bit 3. The stage is the driver's load. A[i] runs to an xor3_1 as well as to its own row's cells, and its extracted capacitance runs from 13.7 fF on A[3] and A[4] to 15.4 fF on A[7] and 16.4 fF on A[2]. The same load makes every A[i] to X[i] delay 100 to 180 ps longer than B[i]'s.
+
+EQ is slowest from bit 1 and fastest from bit 6, and its spread is the largest. The stage is the equality tree. Bits 0 to 3 pass equal_nand[0] or [1] and then equal_nor[0], whose wires climb from rows 0 and 2 to row 5, while bits 4 to 7 stay within rows 5 and 6. The tree also enters its a21oi_1 on unlike pins, A1 or A2 at the first NAND2, A1 or B1 at the NOR2 and A1 or A2 at the last NAND2.
+
+GT ripples from bit 0 upwards, 1766.8 ps from bit 0 and 498.7 ps from bit 7 at tt.
+
+### The second simulation
+
+`make bitscheck` checks the bench's X figures at tt with a second ngspice run, written apart from the bench in `src/isthmus_slice/datapath/bits_check.py`, with a deck of its own and a reader of its own. It reads the slowest and the fastest bit of the bench's widest X spread from the bench's run folder, and simulates those two bits again on the netlist that the bench used (`cells.spice` in that folder), in the bench's conditions. ngspice writes the driver inputs and X[i] as waveforms, and the check finds the 50% crossings itself by interpolating between time points. It fails when a delay differs from the bench's by more than 0.5 ps plus 0.5%, when either bit's imbalance differs by more than one percentage point, or when the skew between the two bits differs from the bench's x_skew_ps by more than 0.5 ps plus 10%. A skew twice the bench's, or a rise and a fall swapped, breaks those bounds, and the tests hold it to both.
+
+In its run of 2026-12-21 on the tt bench run above, the check simulated bits 3 and 0 and found an X skew of 19.92 ps between them, as the bench did, with each of their eight delays within 0.05 ps of the bench's. The two sessions took 3 min side by side. A tighter agreement than the tolerances is to be expected, since both runs simulate the same netlist in the same conditions and at the same step, and differ in how the decks are written and how the crossings are found.
+
+### Tests
+
+`tests/test_bits.py` checks that every bit has its fourteen delays once and B none to PAR, that each measure starts on its input's edge and ends on its output's, that only the bit under test moves and every input has its driver, and that a netlist without the driver or the macro is an error. The figures pick the slowest bit with bit 0 slowest and with bit 7 slowest, and the worst imbalance with bit 1 and with bit 6 worst. A skew just past each limit reads past it, a swapped rise and fall shows in the bit's worst rise and fall, and a missing, negative or garbled delay fails. For the second simulation, a run that matches the bench agrees, a skew twice the bench's disagrees, a delay just inside and just past the tolerance agrees and disagrees, rise and fall swapped in either bit disagree, and a bench folder without its figures or with a garbled table, garbled or short waveforms and a missing crossing are errors.
