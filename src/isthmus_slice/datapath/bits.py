@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..balance import BalanceError, imbalance, read
 from . import slice as slice_module
 
 WIDTH = slice_module.WIDTH
@@ -38,7 +39,6 @@ EDGES = ("rise", "fall")
 TABLE = "bits.csv"
 
 SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)\s+(.*)$")
-VALUE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)", re.I)
 
 
 class BitsError(RuntimeError):
@@ -159,19 +159,6 @@ def run_bit(bit, header, netlist, netlist_text, folder, width=WIDTH, apart=WINDO
 
 # Figures
 
-def read(text):
-    """Every 'name = number' line of an ngspice log, by lower-case name."""
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                continue
-    return values
-
-
 def delays(values, width=WIDTH):
     """{(port, bit, output, edge): seconds} of every delay the bench takes. A delay that is missing,
     not a number or not positive fails the bench."""
@@ -226,11 +213,6 @@ def spreads(found, output):
 
 def widest(found, output):
     return max(spreads(found, output), key=lambda spread: (spread.skew, spread.port, spread.edge))
-
-
-def imbalance(rise, fall):
-    """|rise - fall| over their mean, in percent, as the library's limits define a cell's imbalance."""
-    return abs(rise - fall) / ((rise + fall) / 2) * 100
 
 
 def bit_imbalance(found, output, bit):
@@ -376,7 +358,7 @@ def main(argv=None):
         apart = window(arguments.process)
         found = run(arguments.header, arguments.netlist, arguments.work, arguments.workers, apart=apart)
         result = figures(found)
-    except (BitsError, OSError) as error:
+    except (BitsError, BalanceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     write_table(found, Path(arguments.work) / TABLE)

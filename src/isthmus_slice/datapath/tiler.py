@@ -1,22 +1,19 @@
 """The datapath's tiler: the bit rows of the bit-slice description placed one above the other,
 routed on the template's tracks and written as GDS, DEF, a LEF macro and a schematic."""
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import layers
+from .. import layers, sampler
 from ..canvas.shapes import nm
-from ..gds import LayoutError, read_top
 from . import slice as slice_module
 from .router import MET1, MET2, Grid, Net, RouteError, Router, clear
 
 ROOT = Path(__file__).resolve().parents[3]
 SCHEMATICS = ROOT / "cells"
-SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)\s+(.*)$")
-BODIES = {"VPB": "VPWR", "VNB": "VGND"}
+BODIES = sampler.BODIES
 SUPPLIES = ("VGND", "VPWR")
 
 # The whole macro sits this far above the origin, so that the outer rails lie inside its outline
@@ -88,21 +85,17 @@ def centred(x, y, size):
 # Cells
 
 def read_cells(masters, gds_folder):
-    found = {}
-    for name in masters:
-        try:
-            found[name] = read_top(Path(gds_folder) / f"{name}.gds", name)
-        except LayoutError as error:
-            raise TilerError(str(error)) from None
-    return found
+    try:
+        return sampler.read_cells(masters, gds_folder)
+    except sampler.SamplerError as error:
+        raise TilerError(str(error)) from None
 
 
 def width_of(layout, top):
-    index = layout.find_layer(*layers.DRAWING["boundary"])
-    box = kdb.Region(top.begin_shapes_rec(index)).bbox() if index is not None else kdb.Box()
-    if box.empty():
-        raise TilerError(f"{top.name} has no boundary on {layers.DRAWING['boundary']}")
-    return box.width()
+    try:
+        return sampler.outline(layout, top).width()
+    except sampler.SamplerError as error:
+        raise TilerError(str(error)) from None
 
 
 def region_of(layout, top, names):
@@ -144,16 +137,10 @@ def lef_pins(path):
 
 
 def ports_of(master, folder=SCHEMATICS):
-    path = Path(folder) / f"{master}.cdl"
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise TilerError(f"{path}: cannot read ({error.strerror})") from None
-    match = SUBCKT.search(text)
-    if match is None or match.group(1) != master:
-        raise TilerError(f"{path}: no .SUBCKT {master}")
-    devices = sum(1 for line in text.splitlines() if line[:1].upper() == "M")
-    return match.group(2).split(), devices
+        return sampler.ports_of(master, folder)
+    except sampler.SamplerError as error:
+        raise TilerError(str(error)) from None
 
 
 # Placement
@@ -387,7 +374,7 @@ class Routed:
     nets: dict
     accesses: dict
     ports: dict
-    attempts: int
+    passes: int
 
 
 def port_places(rows, columns):
@@ -769,4 +756,4 @@ def build(template, gds_folder, lef_folder, out, schematics=SCHEMATICS):
     logic = sum(1 for instance in tiler.placed if instance.pins)
     return {"views": views, "width_um": tiler.width / 1000, "height_um": tiler.top / 1000,
             "instances": len(tiler.placed), "logic": logic, "transistors": transistors,
-            "nets": len(routed.nets), "passes": routed.attempts}
+            "nets": len(routed.nets), "passes": routed.passes}
