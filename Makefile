@@ -83,7 +83,7 @@ block: gds lef datapath
 # Every row cell beside every other in two mirrored rows under the datapath's met2 bit straps, with its
 # schematic, which signoff checks as a block
 sampler: gds
-	$(RUN) -m isthmus_slice.sampler --gds build/gds --out build/sampler
+	$(RUN) -m isthmus_slice.studies.sampler --gds build/gds --out build/sampler
 
 sizing: $(INSTALLED)
 	$(RUN) benches/sizing.py
@@ -95,7 +95,7 @@ unit: $(INSTALLED)
 # the strap sampler
 MACRO := $(DATAPATH)/isthmus_datapath.gds
 rules: gds block datapath sampler
-	$(RUN) -m isthmus_slice.uncoded_rules --gds build/gds --block $(BLOCK)/6_final.gds --block $(MACRO) \
+	$(RUN) -m isthmus_slice.studies.uncoded_rules --gds build/gds --block $(BLOCK)/6_final.gds --block $(MACRO) \
 	  --block $(SAMPLER)
 
 # Magic's DRC of every cell, the routed block, the strap sampler, the datapath macro and signoff's
@@ -103,14 +103,14 @@ rules: gds block datapath sampler
 # check, run alone in a project folder of its own under build/magic, because every signoff run
 # empties build/signoff/isthmus.
 magic: gds block sampler datapath
-	$(RUN) -m isthmus_slice.magic_drc --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) \
+	$(RUN) -m isthmus_slice.studies.magic_drc --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) \
 	  --layout $(MACRO) --abutment \
 	  --out build/magic --workers 2
 
 # Every cell, the routed block, the strap sampler and the datapath macro read into Magic, saved, loaded
 # and written back, and XORed with the original on diff, tap, poly, li1 and met1
 roundtrip: gds block sampler datapath
-	$(RUN) -m isthmus_slice.round_trip --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) \
+	$(RUN) -m isthmus_slice.studies.round_trip --gds build/gds --layout $(BLOCK)/6_final.gds --layout $(SAMPLER) \
 	  --layout $(MACRO) \
 	  --out build/roundtrip --workers 2
 
@@ -122,7 +122,7 @@ pending:
 # The bench log is kept in build/crosscheck for the negative-arc fault, because signoff's copy of the
 # project for a fault leaves build/signoff out.
 crosscheck: models
-	$(RUN) -m isthmus_slice.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
+	$(RUN) -m isthmus_slice.studies.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
 	mkdir -p build/crosscheck
 	cp build/signoff/isthmus.sim.balance/spec/balance/tt_025C_1v80/run.log build/crosscheck/balance_tt_025C_1v80.log
 
@@ -135,7 +135,7 @@ bitscheck:
 # Worst delays at tt from the c and the rc netlists, and from rc with ideal input nets. The c netlists
 # are extracted in a project folder of its own under build/resistance.
 resistance: models
-	$(RUN) -m isthmus_slice.resistance --lib build/lib/isthmus__tt_025C_1v80.lib
+	$(RUN) -m isthmus_slice.studies.resistance --lib build/lib/isthmus__tt_025C_1v80.lib
 
 # The characteriser's time step against sessions at a fine fixed step, one per corner and cell. They
 # yield the cores to the characterisation, which the steps after it wait for.

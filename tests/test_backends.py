@@ -8,7 +8,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from isthmus_slice import build, cells, gds, layers, template as template_module, xor
+from isthmus_slice import build, cells, gds, layers, template as template_module
+from isthmus_slice.studies import xor
 from isthmus_slice.canvas import BACKENDS, canvas_class
 from isthmus_slice.canvas.shapes import Box, Shapes, nm
 
@@ -210,7 +211,7 @@ def test_xor_runs_as_a_module(tmp_path):
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
 
     def run(*paths):
-        return subprocess.run([sys.executable, "-m", "isthmus_slice.xor", *map(str, paths)],
+        return subprocess.run([sys.executable, "-m", "isthmus_slice.studies.xor", *map(str, paths)],
                               env=environment, capture_output=True, text=True)
 
     assert run(first, first).returncode == 0

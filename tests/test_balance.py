@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from isthmus_slice import balance, balance_check
+from isthmus_slice import balance
 from isthmus_slice.characterise import liberty, library
+from isthmus_slice.studies import balance_check
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "balance.sp"

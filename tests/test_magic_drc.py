@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from isthmus_slice import magic_drc
+from isthmus_slice.studies import magic_drc
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAW = ROOT / "tests" / "cases" / "magic_drc" / "draw.py"

@@ -3,10 +3,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from isthmus_slice import resistance
-from isthmus_slice.balance_check import liberty_delays
 from isthmus_slice.characterise import liberty
 from isthmus_slice.characterise.library import CELLS
+from isthmus_slice.studies import resistance
+from isthmus_slice.studies.balance_check import liberty_delays
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "resistance" / "two_gates.spice"

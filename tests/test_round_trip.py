@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from isthmus_slice import round_trip
+from isthmus_slice.studies import round_trip
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAW = ROOT / "tests" / "cases" / "round_trip" / "draw.py"

@@ -5,8 +5,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from isthmus_slice import build, cells, layers, lef, sampler, straps, template as template_module
+from isthmus_slice import build, cells, layers, lef, straps, template as template_module
 from isthmus_slice.canvas.shapes import Box, nm
+from isthmus_slice.studies import sampler
 
 ROOT = Path(__file__).resolve().parents[1]
 

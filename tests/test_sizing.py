@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from isthmus_slice import sizing, template as template_module
+from isthmus_slice import template as template_module
+from isthmus_slice.studies import sizing
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 TT = CASES / "tt_025C_1v80.out"

@@ -7,7 +7,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from isthmus_slice import cells, layers, template as template_module, uncoded_rules
+from isthmus_slice import cells, layers, template as template_module
+from isthmus_slice.studies import uncoded_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "isthmus__probe"
@@ -410,7 +411,7 @@ def build_and_check(folder, template=None):
     built = subprocess.run([sys.executable, "-m", "isthmus_slice.build", "gds", "--out", str(folder), *options],
                            env=environment, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    return subprocess.run([sys.executable, "-m", "isthmus_slice.uncoded_rules", "--gds", str(folder), *options],
+    return subprocess.run([sys.executable, "-m", "isthmus_slice.studies.uncoded_rules", "--gds", str(folder), *options],
                           env=environment, capture_output=True, text=True)
 
 

@@ -1,4 +1,4 @@
-"""sky130 rule values held by our own layout checks, named as in the kit's periphery rules."""
+"""sky130 rule values for our own layout checks and the bit straps, named as in the kit's periphery rules."""
 
 from dataclasses import dataclass
 
@@ -11,8 +11,9 @@ class Rule:
     unit: str = "um"
 
 
-# No generator reads these. The template spec keeps the values that the cells are drawn with, which
-# may be larger, so that a wrong template value can't move the limit it is checked against.
+# The cells are drawn with the template spec's values, which may be larger, and never with these, so
+# that a wrong template value can't move the limit it is checked against. The bit straps take the
+# kit's met2 space from here to find the tracks that a cell's met2 blocks.
 LICON_SIZE = Rule("licon.1", "licon size", 0.17)
 LICON_LANDING = Rule("licon.4", "licon landing")
 PSDM_SPACE = Rule("licon.9", "poly licon space to psdm", 0.11)

@@ -6,14 +6,14 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import layers, sampler
+from .. import cell_views, layers
 from ..canvas.shapes import nm
 from . import slice as slice_module
 from .router import MET1, MET2, Grid, Net, RouteError, Router, clear
 
 ROOT = Path(__file__).resolve().parents[3]
 SCHEMATICS = ROOT / "cells"
-BODIES = sampler.BODIES
+BODIES = cell_views.BODIES
 SUPPLIES = ("VGND", "VPWR")
 
 # The whole macro sits this far above the origin, so that the outer rails lie inside its outline
@@ -86,15 +86,15 @@ def centred(x, y, size):
 
 def read_cells(masters, gds_folder):
     try:
-        return sampler.read_cells(masters, gds_folder)
-    except sampler.SamplerError as error:
+        return cell_views.read_cells(masters, gds_folder)
+    except cell_views.CellViewError as error:
         raise TilerError(str(error)) from None
 
 
 def width_of(layout, top):
     try:
-        return sampler.outline(layout, top).width()
-    except sampler.SamplerError as error:
+        return cell_views.outline(layout, top).width()
+    except cell_views.CellViewError as error:
         raise TilerError(str(error)) from None
 
 
@@ -138,8 +138,8 @@ def lef_pins(path):
 
 def ports_of(master, folder=SCHEMATICS):
     try:
-        return sampler.ports_of(master, folder)
-    except sampler.SamplerError as error:
+        return cell_views.ports_of(master, folder)
+    except cell_views.CellViewError as error:
         raise TilerError(str(error)) from None
 
 

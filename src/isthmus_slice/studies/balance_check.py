@@ -4,10 +4,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance
-from .characterise import liberty
-from .characterise.library import (CELLS, REFERENCE_LOAD, REFERENCE_SLEW, CellError, arcs, condition, evaluate,
-                                   states)
+from .. import balance
+from ..characterise import liberty
+from ..characterise.library import (CELLS, REFERENCE_LOAD, REFERENCE_SLEW, CellError, arcs, condition, evaluate,
+                                    states)
 
 CELL = "isthmus__inv_1"
 CORNER = "tt_025C_1v80"
@@ -205,7 +205,7 @@ def run_bench(corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.balance_check")
+    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.studies.balance_check")
     parser.add_argument("--lib", default=f"build/lib/isthmus__{CORNER}.lib")
     parser.add_argument("--log", help="a bench log already run; without it, signoff sim runs the bench")
     arguments = parser.parse_args(argv)

@@ -10,11 +10,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import template as template_module
-from .balance import imbalance
-from .spice import (KIT, LIMITS_PATH, MODEL_LIBRARY, ROOT, SPICEINIT, corners, model_library,
-                    ngspice_version, read_limits)
-from .spice import SpiceError as SizingError
+from .. import template as template_module
+from ..balance import imbalance
+from ..spice import (KIT, LIMITS_PATH, MODEL_LIBRARY, ROOT, SPICEINIT, corners, model_library,
+                     ngspice_version, read_limits)
+from ..spice import SpiceError as SizingError
 
 BUILD_FOLDER = ROOT / "build" / "sizing"
 

@@ -1,4 +1,4 @@
-# Magic DRC of one GDS and top cell, for python -m isthmus_slice.magic_drc, which sets layout, top,
+# Magic DRC of one GDS and top cell, for python -m isthmus_slice.studies.magic_drc, which sets layout, top,
 # margin and limit before it sources this file and reads the lines that begin with @@.
 
 crashbackups stop

@@ -7,11 +7,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cells, layers, template as template_module
-from .gds import LayoutError, exit_with, read_top
-from .kit_rules import (Rule, DIFF_ENCLOSURE, LICON_LANDING, LICON_SIZE, NPC_AROUND, NPC_ENCLOSURE,
-                        NPC_GATE_SPACE, NSDM_AREA, OPPOSITE_SPACE, PIN_IN_DRAWING, PSDM_AREA,
-                        PSDM_SPACE, TAP_ENCLOSURE, UNDER_IMPLANT)
+from .. import cells, layers, template as template_module
+from ..gds import LayoutError, exit_with, read_top
+from ..kit_rules import (Rule, DIFF_ENCLOSURE, LICON_LANDING, LICON_SIZE, NPC_AROUND, NPC_ENCLOSURE,
+                         NPC_GATE_SPACE, NSDM_AREA, OPPOSITE_SPACE, PIN_IN_DRAWING, PSDM_AREA,
+                         PSDM_SPACE, TAP_ENCLOSURE, UNDER_IMPLANT)
 
 
 @dataclass(frozen=True)
@@ -238,7 +238,7 @@ def _worst_first(violation):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.uncoded_rules",
+    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.studies.uncoded_rules",
                                      description="Check the kit rules that neither sign-off deck judges.")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds files")
     parser.add_argument("--block", action="append", default=[],

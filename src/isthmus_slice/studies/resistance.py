@@ -9,11 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice, template as template_module
+from .. import spice, template as template_module
 from .balance_check import CheckError, liberty_delays
-from .characterise import liberty, runner
-from .characterise.library import CELLS, REFERENCE_LOAD, REFERENCE_SLEW, TIMED
-from .characterise.session import Failure
+from ..characterise import liberty, runner
+from ..characterise.library import CELLS, REFERENCE_LOAD, REFERENCE_SLEW, TIMED
+from ..characterise.session import Failure
 
 CONFIG = Path("signoff/isthmus.toml")
 # What signoff extract reads besides the configuration
@@ -219,7 +219,7 @@ def _extract(settings, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.resistance")
+    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.studies.resistance")
     parser.add_argument("--extracted", default="build/extracted", help="the rc netlists of signoff extract")
     parser.add_argument("--lib", default="build/lib/isthmus__tt_025C_1v80.lib")
     parser.add_argument("--work", default="build/resistance")

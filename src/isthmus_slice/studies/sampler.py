@@ -2,7 +2,6 @@
 under the datapath's met2 bit straps, with its schematic written from the same pair list."""
 
 import argparse
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -10,18 +9,16 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import layers, straps, template as template_module
-from .canvas.shapes import nm
-from .gds import LayoutError, read_top
+from .. import layers, straps, template as template_module
+from ..canvas.shapes import nm
+from ..cell_views import BODIES, CellViewError, outline, ports_of, read_cells
 
 NAME = "isthmus__strap_sampler"
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 CONFIG = ROOT / "signoff" / "isthmus.toml"
 SCHEMATICS = ROOT / "cells"
-# The schematic's ports. The wells are tapped inside, so the body ports of every instance join the rails.
+# The schematic's ports
 PORTS = ("VGND", "VPWR")
-BODIES = {"VPB": "VPWR", "VNB": "VGND"}
-SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)\s+(.*)$")
 
 
 class SamplerError(ValueError):
@@ -74,28 +71,6 @@ def place(pair_list, widths, tap):
 
 
 # Layout
-
-def read_cells(names, gds_folder):
-    """{cell: (layout, top)} from each cell's GDS."""
-    found = {}
-    for name in names:
-        try:
-            found[name] = read_top(Path(gds_folder) / f"{name}.gds", name)
-        except LayoutError as error:
-            raise SamplerError(str(error)) from None
-    return found
-
-
-def outline(layout, top):
-    """The cell's boundary (235/4) in nm."""
-    index = layout.find_layer(*layers.DRAWING["boundary"])
-    box = kdb.Region(top.begin_shapes_rec(index)).bbox() if index is not None else kdb.Box()
-    if box.empty():
-        raise SamplerError(f"{top.name} has no boundary on {layers.DRAWING['boundary']}")
-    if box.left != 0 or box.bottom != 0:
-        raise SamplerError(f"{top.name}'s boundary does not start at the origin")
-    return box
-
 
 def met2(layout, top):
     region = kdb.Region()
@@ -152,22 +127,9 @@ def write_layout(instances, read, template, path):
 
 # Schematic
 
-def ports_of(name, folder=SCHEMATICS):
-    path = Path(folder) / f"{name}.cdl"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SamplerError(f"{path}: cannot read ({error.strerror})") from None
-    match = SUBCKT.search(text)
-    if match is None or match.group(1) != name:
-        raise SamplerError(f"{path}: no .SUBCKT {name}")
-    devices = sum(1 for line in text.splitlines() if line[:1].upper() == "M")
-    return match.group(2).split(), devices
-
-
 def schematic(instances, ports):
     """CDL of the sampler from its instances. Every net but the rails is the instance's own."""
-    lines = [f"* {NAME}: written by python -m isthmus_slice.sampler from its pair list, not from the layout",
+    lines = [f"* {NAME}: written by python -m isthmus_slice.studies.sampler from its pair list, not from the layout",
              f".SUBCKT {NAME} {' '.join(PORTS)}"]
     for instance in instances:
         nets = []
@@ -181,10 +143,13 @@ def schematic(instances, ports):
 def build(gds_folder, out, template, config=CONFIG, schematics=SCHEMATICS):
     names, tap = library(config)
     pair_list = pairs(names)
-    read = read_cells(sorted(set(names) | {tap}), gds_folder)
-    widths = {name: outline(*read[name]).width() for name in read}
+    try:
+        read = read_cells(sorted(set(names) | {tap}), gds_folder)
+        widths = {name: outline(*read[name]).width() for name in read}
+        ports = {name: ports_of(name, schematics) for name in read}
+    except CellViewError as error:
+        raise SamplerError(str(error)) from None
     instances = place(pair_list, widths, tap)
-    ports = {name: ports_of(name, schematics) for name in read}
 
     out = Path(out)
     layout = out / f"{NAME}.gds"
@@ -199,7 +164,7 @@ def build(gds_folder, out, template, config=CONFIG, schematics=SCHEMATICS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.sampler")
+    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.studies.sampler")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds files")
     parser.add_argument("--out", required=True)
     parser.add_argument("--config", default=str(CONFIG), help="signoff configuration that lists the row cells")

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .gds import LayoutError, Target, add_layout_arguments, chosen_targets, exit_with, read_top
+from ..gds import LayoutError, Target, add_layout_arguments, chosen_targets, exit_with, read_top
 
 SCRIPT = Path(__file__).with_name("magic_drc.tcl")
 STYLE = "drc(full)"
@@ -340,7 +340,7 @@ def _count(number, noun):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.magic_drc",
+    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.studies.magic_drc",
                                      description="Compare Magic's DRC of layouts as read and flattened.")
     add_layout_arguments(parser)
     parser.add_argument("--abutment", action="store_true", help="the array of signoff's abutment check too")

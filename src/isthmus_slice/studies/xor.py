@@ -4,7 +4,7 @@ from collections import Counter
 
 import klayout.db as kdb
 
-from .gds import LayoutError, read
+from ..gds import LayoutError, read
 
 
 def _read(path):
@@ -55,7 +55,7 @@ def xor_files(a, b):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.xor",
+    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.studies.xor",
                                      description="XOR two GDS files on every layer.")
     parser.add_argument("first")
     parser.add_argument("second")

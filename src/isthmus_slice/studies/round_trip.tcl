@@ -1,4 +1,4 @@
-# One stage of the GDS round trip through Magic, for python -m isthmus_slice.round_trip, which sets
+# One stage of the GDS round trip through Magic, for python -m isthmus_slice.studies.round_trip, which sets
 # stage, layout, top and output before it sources this file and reads the lines that begin with @@.
 # The save stage runs in the scratch folder that the write stage, a fresh session, reads from.
 

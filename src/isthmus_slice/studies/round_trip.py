@@ -12,8 +12,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import layers
-from .gds import LayoutError, Target, add_layout_arguments, chosen_targets, exit_with, read_top
+from .. import layers
+from ..gds import LayoutError, Target, add_layout_arguments, chosen_targets, exit_with, read_top
 from .magic_drc import MagicError, magicrc, tcl_word
 
 SCRIPT = Path(__file__).with_name("round_trip.tcl")
@@ -223,7 +223,7 @@ def report(outcomes, targets):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.round_trip",
+    parser = argparse.ArgumentParser(prog="python -m isthmus_slice.studies.round_trip",
                                      description="Round-trip layouts through Magic and XOR them with the originals.")
     add_layout_arguments(parser)
     parser.add_argument("--out", default="build/roundtrip", help="folder for the runs and report.md")

@@ -72,17 +72,17 @@ The project needs these tools on the machine, where they are already installed: 
 
 Sign-off is the `signoff` command, which is installed and tested on the machine and which this project does not change. `make test` builds the cells, their views and the routed block, and runs `signoff run signoff/isthmus.toml` over everything that was just built. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints before the run. No release is cut while that list holds a row.
 
-`make rules` runs our own check of the kit rules that neither sign-off deck judges, `python -m isthmus_slice.uncoded_rules`, on every cell just built and on the routed block. It is not part of `signoff`. The kit's KLayout deck leaves these rules uncoded, or codes them only inside areaid.ce, which we never draw, and Magic's sky130A rules ignore npc and use implants only to type diffusion. The check holds npc around every poly licon (licon.15, licon.18) and away from every gate (npc.4), every poly licon 0.11 um from psdm (licon.9), the implants' enclosure of diffusion and tap and their space to the other type (n/psd.5a, n/psd.5b, n/psd.7, n/psd.9), implant area in the block (n/psd.10a, n/psd.10b), licon size and landing (licon.1, licon.4) and pins inside their drawing (x.5). npc width and space (npc.1, npc.2) and npc's space to diffusion licons (licon.13, which the KLayout deck calls licon.4) are held by the kit's KLayout deck in `signoff run`, so our check leaves them out. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads. Each violation is printed with its rule, its layout and its place in um. The check exits 1 on a violation and 2 when a layout can't be read. `make test` runs it once the routed block is built, and before `signoff run`. `doc/uncoded_rules.md` lists every rule that the KLayout deck leaves out and says which deck, or our check, holds it.
+`make rules` runs our own check of the kit rules that neither sign-off deck judges, `python -m isthmus_slice.studies.uncoded_rules`, on every cell just built and on the routed block. It is not part of `signoff`. The kit's KLayout deck leaves these rules uncoded, or codes them only inside areaid.ce, which we never draw, and Magic's sky130A rules ignore npc and use implants only to type diffusion. The check holds npc around every poly licon (licon.15, licon.18) and away from every gate (npc.4), every poly licon 0.11 um from psdm (licon.9), the implants' enclosure of diffusion and tap and their space to the other type (n/psd.5a, n/psd.5b, n/psd.7, n/psd.9), implant area in the block (n/psd.10a, n/psd.10b), licon size and landing (licon.1, licon.4) and pins inside their drawing (x.5). npc width and space (npc.1, npc.2) and npc's space to diffusion licons (licon.13, which the KLayout deck calls licon.4) are held by the kit's KLayout deck in `signoff run`, so our check leaves them out. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which the cells are never drawn with. Each violation is printed with its rule, its layout and its place in um. The check exits 1 on a violation and 2 when a layout can't be read. `make test` runs it once the routed block is built, and before `signoff run`. `doc/uncoded_rules.md` lists every rule that the KLayout deck leaves out and says which deck, or our check, holds it.
 
-`make magic` runs our Magic DRC tool, `python -m isthmus_slice.magic_drc`, on every cell just built, on the routed block, on the strap sampler and on the abutment array that signoff's abutment check writes. It is not part of `signoff`, which stays the judge of zero errors. The tool runs Magic's full rules (`drc(full)`) twice on each layout, once on the hierarchy as read and once on a copy that KLayout has flattened, reads `drc count total` and the rule names of `drc why`, and fails when the two runs count differently, naming the rule and giving both counts. Every signoff run empties `build/signoff/isthmus`, so `make magic` runs signoff's abutment check alone in a project folder of its own under `build/magic`, which links to the cells' GDS and LEF, and checks the array written there. It can therefore run beside the other steps of `make test`, before `signoff run`. The tool exits 1 on a disagreement and 2 when a layout can't be checked, and writes `build/magic/report.md` with each layout's counts by rule. In the run of the tool on 2026-12-20 at commit 4f24055, as `make magic` runs it with two Magic sessions at a time, the runs agreed on all 13 layouts. The block's two sessions took 3.2 s (hierarchical) and 2.7 s (flattened) of wall time, side by side, and the whole step 46 s. `doc/magic_drc.md` describes the tool, the layers and rules that Magic runs, the counts, and the cases we drew where the two runs differ.
+`make magic` runs our Magic DRC tool, `python -m isthmus_slice.studies.magic_drc`, on every cell just built, on the routed block, on the strap sampler and on the abutment array that signoff's abutment check writes. It is not part of `signoff`, which stays the judge of zero errors. The tool runs Magic's full rules (`drc(full)`) twice on each layout, once on the hierarchy as read and once on a copy that KLayout has flattened, reads `drc count total` and the rule names of `drc why`, and fails when the two runs count differently, naming the rule and giving both counts. Every signoff run empties `build/signoff/isthmus`, so `make magic` runs signoff's abutment check alone in a project folder of its own under `build/magic`, which links to the cells' GDS and LEF, and checks the array written there. It can therefore run beside the other steps of `make test`, before `signoff run`. The tool exits 1 on a disagreement and 2 when a layout can't be checked, and writes `build/magic/report.md` with each layout's counts by rule. In the run of the tool on 2026-12-20 at commit 4f24055, as `make magic` runs it with two Magic sessions at a time, the runs agreed on all 13 layouts. The block's two sessions took 3.2 s (hierarchical) and 2.7 s (flattened) of wall time, side by side, and the whole step 46 s. `doc/magic_drc.md` describes the tool, the layers and rules that Magic runs, the counts, and the cases we drew where the two runs differ.
 
-`make sampler` draws the strap sampler, `isthmus__strap_sampler`, with `python -m isthmus_slice.sampler`. signoff's abutment check samples the neighbours above and below a cell and paints no straps, so the sampler places every row cell of `[library] cells` beside every other, itself included, in two mirrored rows that share the VPWR rail, each pair in both orders and between taps, with the datapath's met2 bit straps painted over every cell on every vertical track. That is 66 pairs, 398 instances and 2880 transistors in 488.98 by 8.16 um. Its schematic is written from the same pair list, joins every instance's VPB and VNB to VPWR and VGND, and has the ports VGND and VPWR only. `signoff/isthmus.toml` lists it as a cell with `row = false`, with no LEF or Verilog, so that `signoff run` checks it in drc, lvs and pex. Drawing it takes under a second. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, those checks took 42 s of wall time with the sampler and 9 s without it. In the run of `signoff run signoff/isthmus.toml --only drc,lvs -j 2` at commit 332709c, both passed on it (no violation, and 2880 devices and 2 ports match), and the two checks took 36 s. Our Magic DRC tool counted no error on it in either run, in 12.1 s hierarchical and 11.5 s flattened at commit 9e8323c. No cell draws met2, so no strap is blocked. A cell whose met2 comes within the kit's met2 space of a track gets that track as a met2 obstruction in its LEF, the tiler keeps its own met2 away from such met2, and the sampler leaves the track out over it. The template notes, section "Bit straps over the cells", describe the straps, the blocked tracks and the sampler.
+`make sampler` draws the strap sampler, `isthmus__strap_sampler`, with `python -m isthmus_slice.studies.sampler`. signoff's abutment check samples the neighbours above and below a cell and paints no straps, so the sampler places every row cell of `[library] cells` beside every other, itself included, in two mirrored rows that share the VPWR rail, each pair in both orders and between taps, with the datapath's met2 bit straps painted over every cell on every vertical track. That is 66 pairs, 398 instances and 2880 transistors in 488.98 by 8.16 um. Its schematic is written from the same pair list, joins every instance's VPB and VNB to VPWR and VGND, and has the ports VGND and VPWR only. `signoff/isthmus.toml` lists it as a cell with `row = false`, with no LEF or Verilog, so that `signoff run` checks it in drc, lvs and pex. Drawing it takes under a second. In a scratch run of `signoff run --only drc,lvs,pex -j 2` on 2026-12-20, those checks took 42 s of wall time with the sampler and 9 s without it. In the run of `signoff run signoff/isthmus.toml --only drc,lvs -j 2` at commit 332709c, both passed on it (no violation, and 2880 devices and 2 ports match), and the two checks took 36 s. Our Magic DRC tool counted no error on it in either run, in 12.1 s hierarchical and 11.5 s flattened at commit 9e8323c. No cell draws met2, so no strap is blocked. A cell whose met2 comes within the kit's met2 space of a track gets that track as a met2 obstruction in its LEF, the tiler keeps its own met2 away from such met2, and the sampler leaves the track out over it. The template notes, section "Bit straps over the cells", describe the straps, the blocked tracks and the sampler.
 
-`make roundtrip` runs `python -m isthmus_slice.round_trip` on every cell just built, on the routed block and on the strap sampler. Each is read into Magic, saved as .mag, loaded in a fresh session and written back with the kit's gdsii output style, and KLayout XORs the result with the original, flattened and merged, on diff, tap, poly, li1 and met1. The layers that Magic rebuilds, such as the implants, wells, npc and areaid.sc, are not compared, and the report names them. Every XOR must be empty. The tool exits 1 on a change, naming the layer, its area and the places, and 2 when a layout can't be compared, and writes `build/roundtrip/report.md`. In the run of 2026-12-20 at commit 332709c, all 13 layouts came back unchanged in 12.4 s of wall time, two at a time. "GDS round trip through Magic" describes the tool, what Magic changed on the layers left out, and the off-grid cases where the trip changes a layout.
+`make roundtrip` runs `python -m isthmus_slice.studies.round_trip` on every cell just built, on the routed block and on the strap sampler. Each is read into Magic, saved as .mag, loaded in a fresh session and written back with the kit's gdsii output style, and KLayout XORs the result with the original, flattened and merged, on diff, tap, poly, li1 and met1. The layers that Magic rebuilds, such as the implants, wells, npc and areaid.sc, are not compared, and the report names them. Every XOR must be empty. The tool exits 1 on a change, naming the layer, its area and the places, and 2 when a layout can't be compared, and writes `build/roundtrip/report.md`. In the run of 2026-12-20 at commit 332709c, all 13 layouts came back unchanged in 12.4 s of wall time, two at a time. "GDS round trip through Magic" describes the tool, what Magic changed on the layers left out, and the off-grid cases where the trip changes a layout.
 
 `make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It also compares xor3_1's worst rise and fall delay for each pin and group of side states with the timing groups whose `when` allows those states, within 5%, and the pin spread from both within 1 ps. A pin that the Liberty or the bench lacks fails by name. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
 
-`make resistance` runs `python -m isthmus_slice.resistance`. It extracts the timed cells again with capacitance only, in a project folder of its own under `build/resistance` that holds a copy of the configuration differing in that one setting, so that the rc netlists in `build/extracted` are never touched. It runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
+`make resistance` runs `python -m isthmus_slice.studies.resistance`. It extracts the timed cells again with capacitance only, in a project folder of its own under `build/resistance` that holds a copy of the configuration differing in that one setting, so that the rc netlists in `build/extracted` are never touched. It runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
 
 `make accuracy` runs `python -m isthmus_slice.characterise.accuracy compare`. It compares every delay and slew of the Liberty just built, on a 3 by 3 grid of the index at both corners, with the same figures from runs at a fixed 0.25 ps step that `make fine` makes, and exits 1 when any lies more than 0.3% apart. It exits 2 when a file or a timing group is missing or can't be read. It is our own check of the characteriser's time step, not part of `signoff`, and `make test` runs it before `signoff run`.
 
@@ -113,7 +113,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|
 | `template/` | the template spec |
 | `cells/` | CDL schematics |
-| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the characteriser with its accuracy check and profile, the block's driver, the strap sampler, our own rule check, the Magic DRC tool, the GDS round trip and the resistance study |
+| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the bit straps with the kit's rule values, the readers of a cell's GDS and schematic, the characteriser with its accuracy check and profile, the datapath with its tiler, and the block's driver |
+| `src/isthmus_slice/studies/` | the strap sampler, our own rule check, the Magic DRC tool, the GDS round trip, the balance cross-check, the resistance study, the sizing sweep and the XOR of two GDS files, none of which the code that draws the library imports |
 | `flow/` | the test block's netlist, its Yosys script and its OpenROAD script |
 | `lef/` | generated LEF of every cell and of the site |
 | `lib/` | generated Liberty, one file per corner |

@@ -109,7 +109,7 @@ The heavy loads have the least margin, and the slew's share of the step leaves t
 
 ## Resistance
 
-`make resistance` runs `python -m isthmus_slice.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only. `signoff extract` writes `build/extracted` under the folder it runs in, so the study runs it in a project folder of its own, `build/resistance/project`, which links to the layouts and views and holds a copy of `signoff/isthmus.toml` that differs only in `parasitics = "c"`. The rc netlists in `build/extracted` are never touched, and the other steps of `make test` read them meanwhile. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists, in three sessions side by side. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
+`make resistance` runs `python -m isthmus_slice.studies.resistance`, which shows what resistance costs each cell. It extracts the timed cells again with capacitance only. `signoff extract` writes `build/extracted` under the folder it runs in, so the study runs it in a project folder of its own, `build/resistance/project`, which links to the layouts and views and holds a copy of `signoff/isthmus.toml` that differs only in `parasitics = "c"`. The rc netlists in `build/extracted` are never touched, and the other steps of `make test` read them meanwhile. It runs each cell's arcs at tt, with a 50 ps ramp into 10 fF, on three sets of netlists, in three sessions side by side. These are the c netlists, the rc netlists, and the rc netlists with every input net made one node again (its resistors dropped and its pieces joined), which keeps the input's capacitance and takes away its resistance. Each figure is the slowest delay of that edge over the cell's arcs and side states. The rc figures are checked against the tt Liberty at the same point and must agree within 5%, which catches a swapped edge or a wrong pick.
 
 The `.ci/run` of commit e3e2897 on 2026-12-20 gave these delays, in ps. buf_2 and the drive-2 cells are run at 10 fF here like the others, not at the 20 fF of their balance rows.
 

@@ -1,6 +1,6 @@
 # Magic DRC, hierarchical and flattened
 
-Magic checks a hierarchy cell by cell. Each cell is checked alone, and a parent then checks, flattened, the areas where its own paint or its subcells come near one another. Errors can therefore appear in a hierarchy that vanish when the same layout is flattened, and the other way round (see the thread "sky130_fd_sc_hvl_lsbufhv2lv_1 is showing some DRC errors", where a marker layer that Magic reads per cell gave errors in a parent only). signoff runs Magic's full rules on a flattened copy of each cell, the abutment array and the block, and it stays the judge of zero errors. Our tool, `python -m isthmus_slice.magic_drc`, checks something else: that Magic counts the same errors on the hierarchy as read and on a flattened copy.
+Magic checks a hierarchy cell by cell. Each cell is checked alone, and a parent then checks, flattened, the areas where its own paint or its subcells come near one another. Errors can therefore appear in a hierarchy that vanish when the same layout is flattened, and the other way round (see the thread "sky130_fd_sc_hvl_lsbufhv2lv_1 is showing some DRC errors", where a marker layer that Magic reads per cell gave errors in a parent only). signoff runs Magic's full rules on a flattened copy of each cell, the abutment array and the block, and it stays the judge of zero errors. Our tool, `python -m isthmus_slice.studies.magic_drc`, checks something else: that Magic counts the same errors on the hierarchy as read and on a flattened copy.
 
 ## The tool
 

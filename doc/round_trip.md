@@ -1,6 +1,6 @@
 # GDS round trip through Magic
 
-signoff judges a layout as Magic reads it, and a layout that someone later edits in Magic is saved as .mag and written back to GDS. Our round trip checks that this path leaves the drawing of our cells alone. `python -m isthmus_slice.round_trip` reads a GDS into Magic, saves every cell as .mag, loads the top cell from the .mag files in a fresh Magic session, writes GDS again, and XORs the result with the original in KLayout.
+signoff judges a layout as Magic reads it, and a layout that someone later edits in Magic is saved as .mag and written back to GDS. Our round trip checks that this path leaves the drawing of our cells alone. `python -m isthmus_slice.studies.round_trip` reads a GDS into Magic, saves every cell as .mag, loads the top cell from the .mag files in a fresh Magic session, writes GDS again, and XORs the result with the original in KLayout.
 
 ## The tool
 

@@ -82,7 +82,7 @@ If a cell ever needs met2 closer than that to a track, or on it, the track is bl
 
 ### The strap sampler
 
-signoff's abutment check samples the neighbours above and below a cell rather than trying every pair, and it paints no straps. The strap sampler, `python -m isthmus_slice.sampler` (`make sampler`), fills that gap. It takes the row cells of `[library] cells` in the signoff configuration, tap_1 and fill_1 included, and forms every pair of them once, a cell with itself included. Each pair lies as A|B in the lower row and as B|A in the upper row, which is mirrored about the shared VPWR rail, and a tap_1 sits at both ends of each pair in both rows. So every ordered pair abuts side by side, and every cell faces every other across the rail. Straps run over both rows on every track of every cell, taps included, as one met2 line per track from the lower VGND rail to the upper one.
+signoff's abutment check samples the neighbours above and below a cell rather than trying every pair, and it paints no straps. The strap sampler, `python -m isthmus_slice.studies.sampler` (`make sampler`), fills that gap. It takes the row cells of `[library] cells` in the signoff configuration, tap_1 and fill_1 included, and forms every pair of them once, a cell with itself included. Each pair lies as A|B in the lower row and as B|A in the upper row, which is mirrored about the shared VPWR rail, and a tap_1 sits at both ends of each pair in both rows. So every ordered pair abuts side by side, and every cell faces every other across the rail. Straps run over both rows on every track of every cell, taps included, as one met2 line per track from the lower VGND rail to the upper one.
 
 | figure | value |
 |---|---|
@@ -228,7 +228,7 @@ The drive-2 cells keep the circuits of xor2_1 and xnor2_1 and double the output 
 
 We call the row with the rail contacts the rail row and the other the stack row, as in the _1 cells. N and both halves of the output cross between them in li1, each straight along its own contact column. N leaves its rail-row contact on column 4 and meets its stack-row contact on column 2 along that contact's inner end, and the pad of the first N gate (column 7) runs to it along the gate-contact row. The output's stack-row contacts on columns 10 and 14 each cross over the rail row's open column below or above them and meet the rail-row output contact beside them, on column 8 or 16. The two halves of the output are joined in met1 across the rail row, and the second N gate (column 17) is reached in met1 along the track two tracks off the gate-contact row into the stack row, at 2.21 in xor2_2 and 0.85 in xnor2_2. P is joined in li1 around the ends of the output strips, as in the _1 cells.
 
-The crossings on columns 4, 10 and 14 leave no room for a contact on the gates beside them. A's gates (columns 5, 11 and 13) are joined under the nfets, and its contact sits on column 12, on a poly run across the gates of columns 11 and 13. B's gates (columns 3, 9 and 15) are joined over the pfets, and its contact is led along the gate-contact row in poly to the left of its first gate, 0.09 in from column 1, so that its npc keeps 0.135 from the cell's side. B's bridge spans twelve columns, and the resistance study, run with `python -m isthmus_slice.resistance` on 2026-12-20, gives 2578 ohm from B's pin to its farthest gate in xor2_2, against 2132 ohm in xor2_1. The met1 of both cells comes no closer than 0.41 to an input pad, which leaves room for an mcon and its met1 on each pad.
+The crossings on columns 4, 10 and 14 leave no room for a contact on the gates beside them. A's gates (columns 5, 11 and 13) are joined under the nfets, and its contact sits on column 12, on a poly run across the gates of columns 11 and 13. B's gates (columns 3, 9 and 15) are joined over the pfets, and its contact is led along the gate-contact row in poly to the left of its first gate, 0.09 in from column 1, so that its npc keeps 0.135 from the cell's side. B's bridge spans twelve columns, and the resistance study, run with `python -m isthmus_slice.studies.resistance` on 2026-12-20, gives 2578 ohm from B's pin to its farthest gate in xor2_2, against 2132 ohm in xor2_1. The met1 of both cells comes no closer than 0.41 to an input pad, which leaves room for an mcon and its met1 on each pad.
 
 A schematic study of both cells in ngspice on 2026-12-20 chose the widths, at both corners with 20 fF and a 50 ps ramp over all eight arcs and side states. Each diffusion was given the area and perimeter of a contacted one 0.29 long, as in the template's sweep. The study was a one-off script and is not kept in the project. Each row has one width, since a row is one diffusion. The single two-input gate drives twice the gate load of the _1 cell, and its output N is on every slowest path, so we widened both rows beyond the _1 widths to speed it up. The bridges allow nfets up to 0.66 and pfets up to 1.63. The table gives the worst rise and fall in ps.
 

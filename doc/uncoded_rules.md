@@ -2,7 +2,7 @@
 
 signoff judges our cells, their abutments and the routed block with two decks: the kit's KLayout deck for sky130A (release 2024.2.11_01.09, with its front-end, back-end and grid rules) and Magic's sky130A rules in the drc(full) style. Between them they leave a handful of the kit's periphery rules unjudged on our layouts. Some are not coded in the KLayout deck at all, some are coded only inside areaid.ce (81/2), which we never draw, and Magic has no equivalent for them. It ignores npc on input, reads implants only to type diffusion, drops a licon with nothing above or below it, and reads pin shapes as part of their layer.
 
-Our own check, `make rules`, holds those rules. It is `python -m isthmus_slice.uncoded_rules`, and it runs on the GDS of every cell just built and, as blocks, on the routed block, the datapath macro and the strap sampler. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which no generator reads, so a wrong value in the template spec can't move a limit. It prints one line for each violation, with the rule, the layout and the place in um, and ends with a summary.
+Our own check, `make rules`, holds those rules. It is `python -m isthmus_slice.studies.uncoded_rules`, and it runs on the GDS of every cell just built and, as blocks, on the routed block, the datapath macro and the strap sampler. Its limits are the kit's values in `src/isthmus_slice/kit_rules.py`, which the cells are never drawn with, so a wrong value in the template spec can't move a limit. It prints one line for each violation, with the rule, the layout and the place in um, and ends with a summary.
 
 | rule | value | what our check holds | where |
 |---|---|---|---|
