@@ -15,6 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..gds import LayoutError, Target, add_layout_arguments, chosen_targets, exit_with, read_top
+from .project import ProjectError, linked_project
 
 SCRIPT = Path(__file__).with_name("magic_drc.tcl")
 STYLE = "drc(full)"
@@ -270,16 +271,14 @@ def abutment_array(out, root=Path(".")):
     configuration. signoff empties build/signoff/isthmus on every run, so the run there is left alone."""
     root = Path(root).resolve()
     project = Path(out) / "project"
-    shutil.rmtree(project, ignore_errors=True)
-    (project / "build").mkdir(parents=True)
-    for entry in LINKED:
-        target = root / entry
-        if not target.exists():
-            raise MagicError(f"{target} does not exist")
-        link = project / entry
-        link.parent.mkdir(parents=True, exist_ok=True)
-        link.symlink_to(os.path.relpath(target, link.parent.resolve()))
-    shutil.copy(root / CONFIG, project / CONFIG)
+    try:
+        text = (root / CONFIG).read_text()
+    except OSError as error:
+        raise MagicError(f"cannot read {root / CONFIG} ({error.strerror})") from None
+    try:
+        linked_project(root, project, LINKED, CONFIG, text)
+    except ProjectError as error:
+        raise MagicError(str(error)) from None
     try:
         completed = subprocess.run(["signoff", "run", str(CONFIG), "--only", "abutment"], cwd=project,
                                    stdin=subprocess.DEVNULL, capture_output=True, text=True)

@@ -1,6 +1,5 @@
 import argparse
 import heapq
-import os
 import re
 import shutil
 import subprocess
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from .. import spice, template as template_module
 from .balance_check import CheckError, liberty_delays
+from .project import ProjectError, linked_project
 from ..characterise import liberty, runner
 from ..characterise.library import CELLS, REFERENCE_LOAD, REFERENCE_SLEW, TIMED
 from ..characterise.session import Failure
@@ -190,20 +190,12 @@ def extract_capacitance_only(config, out, root=Path(".")):
     except OSError as error:
         raise StudyError(f"cannot read {config} ({error.strerror})") from None
     settings = capacitance_only(text, config)
-    root = Path(root).resolve()
     out = Path(out)
     project = out.parent / "project"
-    shutil.rmtree(project, ignore_errors=True)
-    (project / "build").mkdir(parents=True)
-    for entry in LINKED:
-        target = root / entry
-        if not target.exists():
-            raise StudyError(f"{target} does not exist")
-        link = project / entry
-        link.parent.mkdir(parents=True, exist_ok=True)
-        # Relative links, so that a copy of the project points into its own tree
-        link.symlink_to(os.path.relpath(target, link.parent.resolve()))
-    (project / CONFIG).write_text(settings)
+    try:
+        linked_project(root, project, LINKED, CONFIG, settings)
+    except ProjectError as error:
+        raise StudyError(str(error)) from None
     _extract(CONFIG, project)
     out.mkdir(parents=True, exist_ok=True)
     for name in TIMED:
