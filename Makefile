@@ -15,15 +15,29 @@ DATAPATH := build/datapath
 SAMPLER := build/sampler/isthmus__strap_sampler.gds
 # make test runs its steps side by side on these many jobs, and the characteriser runs as many sessions
 # at once. The fine runs of the accuracy check run on two cores fewer, at a lower priority.
-JOBS ?= $(shell nproc)
-WORKERS ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+# They are set once here, because a $(shell) inside a recipe runs through the step timer.
+ifndef JOBS
+JOBS := $(shell nproc)
+endif
+ifndef WORKERS
+WORKERS := $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+endif
+
+# Every recipe line runs through the step timer, which logs its wall time and the CPU time of all that
+# it ran under the name of its target. make test and make all start the log afresh and print it.
+TIMES ?= build/times.tsv
+SHELL := $(SYSTEM_PYTHON)
+.SHELLFLAGS = $(CURDIR)/src/isthmus_slice/steptime.py $(abspath $(TIMES)) step=$@ -c
+TIMED = $(SYSTEM_PYTHON) src/isthmus_slice/steptime.py $(TIMES) --whole $@
 
 .PHONY: all main gds lef extract characterise models views rtl datapath block sampler sizing unit rules magic roundtrip \
   crosscheck resistance fine accuracy profile signoff bitscheck pending test steps clean
 
 # The main job, with the routed block built while the corners are characterised
 all:
+	@rm -f $(TIMES)
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target main
+	@$(TIMED)
 
 main: gds lef extract characterise models datapath block sampler
 
@@ -40,7 +54,7 @@ lef: $(INSTALLED)
 
 # The library's cells only. The strap sampler and the datapath macro are built by steps that may not
 # have run yet, and signoff's own checks extract them.
-LIBRARY_CELLS = $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
+LIBRARY_CELLS := $(shell $(SYSTEM_PYTHON) -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
 extract: gds lef
 	$(SIGNOFF) extract $(CONFIG) $(LIBRARY_CELLS)
 
@@ -160,7 +174,9 @@ signoff: gds lef models block sampler datapath
 # the bits bench's second simulation reads its run. A step that fails stops make test, and make names it. The
 # testbench and the datapath's proof run beside the unit tests.
 test:
+	@rm -f $(TIMES)
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target steps
+	@$(TIMED)
 
 steps: pending .WAIT unit rtl datapath rules magic roundtrip crosscheck resistance accuracy .WAIT signoff .WAIT bitscheck
 
