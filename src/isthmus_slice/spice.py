@@ -79,6 +79,46 @@ def model_library(pdk_root=None, kit=KIT):
     return path
 
 
+# A section of the model library includes every device of the kit, and reading the legacy discrete
+# models among them takes about 12 s a session. Our decks hold only nfet_01v8 and pfet_01v8, so they
+# take the section's parameters with the continuous parameter, global and MOSFET files, which ngspice
+# reads in a fraction of a second. The MOSFETs are the same cards either way.
+KEPT_INCLUDES = re.compile(r"^continuous/(parameters_\w+|models_global|models_fet)\.spice$")
+MOSFET_MODELS = "continuous/models_fet.spice"
+
+
+def model_lines(library, process):
+    """The lines of the library's section for a process that our decks need, with absolute paths."""
+    library = Path(library)
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read {library} ({error.strerror})") from None
+    name = re.escape(process)
+    section = re.search(rf"(?ims)^\.lib\s+{name}\s*$(.*?)^\.endl\s+{name}\s*$", text)
+    if section is None:
+        raise SpiceError(f"{library} has no section {process}")
+    lines = []
+    kept = set()
+    for line in section.group(1).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".param":
+            lines.append(line.strip())
+        elif words[0].lower() == ".include" and len(words) == 2:
+            include = words[1].strip('"')
+            if KEPT_INCLUDES.match(include):
+                target = library.parent / include
+                if not target.is_file():
+                    raise SpiceError(f"{library} includes {include}, which does not exist")
+                lines.append(f'.include "{target}"')
+                kept.add(include)
+    if MOSFET_MODELS not in kept:
+        raise SpiceError(f"the section {process} of {library} does not include {MOSFET_MODELS}")
+    return lines
+
+
 def ngspice_version(ngspice):
     output = subprocess.run([ngspice, "--version"], capture_output=True, text=True).stdout
     match = re.search(r"ngspice-(\S+)", output)

@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from .. import spice
+
 from .library import (BODY_GROUND, BODY_POWER, DELAY_THRESHOLD, GROUND, POWER, SLEW_HIGH, SLEW_LOW, arcs,
                       condition, evaluate, input_states)
 
@@ -178,7 +180,7 @@ def text(plan, netlists, models, slews, loads, step=STEP):
     vdd = corner.vdd
     lines = [
         f"* isthmus characterisation at {corner.name}",
-        f'.lib "{models}" {corner.process}',
+        *spice.model_lines(models, corner.process),
         f".temp {corner.temperature:g}",
         # KLU gives the same figures as Sparse, the default, in about three quarters of the time
         ".options klu",
