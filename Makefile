@@ -151,8 +151,9 @@ bitscheck:
 resistance: models
 	$(RUN) -m isthmus_slice.studies.resistance --lib build/lib/isthmus__tt_025C_1v80.lib
 
-# The characteriser's time step against sessions at a fine fixed step, one per corner and cell. They
-# yield the cores to the characterisation, which the steps after it wait for.
+# The characteriser's time step against sessions at a fine fixed step, one per corner and cell, each
+# edge run at that step only while the outputs move. They yield the cores to the characterisation,
+# which the steps after it wait for.
 fine: extract
 	PYTHONPATH=$(CURDIR)/src nice -n 10 $(PYTHON) -m isthmus_slice.characterise.accuracy run --fine build/accuracy \
 	  --workers $(WORKERS)

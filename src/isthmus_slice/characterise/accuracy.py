@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import spice
 from .. import template as template_module
-from . import deck, liberty, library, runner
+from . import deck, fine, liberty, library, runner
 from .session import Failure
 
 # Corners of the characteriser's index grid, where its Liberty holds exactly what a session measured
@@ -53,7 +53,7 @@ class Deviation:
 
 def fine_runs(corners, cells, netlists, work, models, min_width, ngspice, workers):
     """One session for each corner and cell, side by side in run folders of their own, and a Liberty
-    file of each corner's 3 by 3 tables."""
+    file of each corner's 3 by 3 delay and slew tables."""
     # Cells with more arcs first, so that the short sessions fill in at the end
     jobs = sorted(((corner, cell) for corner in corners for cell in cells),
                   key=lambda job: -len(library.arcs(job[1])))
@@ -62,7 +62,7 @@ def fine_runs(corners, cells, netlists, work, models, min_width, ngspice, worker
     def run(job):
         corner, cell = job
         return runner.characterise_corner(corner, [cell], paths, Path(work) / corner.name / cell.name, models,
-                                          SLEWS, LOADS, min_width, ngspice, deck.FINE_STEP)
+                                          SLEWS, LOADS, min_width, ngspice, deck.STEP, fine.text, fine.collect)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = list(pool.map(run, jobs))
@@ -74,7 +74,7 @@ def fine_runs(corners, cells, netlists, work, models, min_width, ngspice, worker
             if isinstance(outcome, Failure):
                 raise AccuracyError(f"the fine run failed at {corner.name}: {outcome.message}")
         path = Path(work) / f"{liberty.library_name(corner)}.lib"
-        path.write_text(liberty.text(corner, outcomes, SLEWS, LOADS, library.LEF_FOLDER))
+        path.write_text(liberty.timing_text(corner, outcomes, SLEWS, LOADS))
         steps = sum(corner_run.counter.time_steps for _, corner_run in own)
         seconds = sum(corner_run.counter.session_seconds for _, corner_run in own)
         print(f"{corner.name}: {len(own)} sessions of {steps} time steps in {seconds:.0f} s; wrote {path}")

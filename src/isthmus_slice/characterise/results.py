@@ -169,7 +169,7 @@ def timings(cell, arc_results):
             when = ""
         else:
             when = " | ".join(condition(side) for side in sides)
-        tables = {name: slowest([member.tables[name] for member in members]) for name in TABLES}
+        tables = {name: slowest([member.tables[name] for member in members]) for name in members[0].tables}
         found.append(Timing(pin, output, members[0].arc.sense, sides, tables, when))
     return found
 

@@ -63,7 +63,7 @@ class Counter:
             self.effort[key] = (before[0] + steps, before[1] + transient_seconds)
 
 
-def _session(corner, checked, models, slews, loads, folder, ngspice, counter, step):
+def _session(corner, checked, models, slews, loads, folder, ngspice, counter, step, writer, collect):
     plan = deck_module.plan(corner, checked)
     netlists = {cell.name: netlist for cell, netlist in checked}
     if not plan.instances:
@@ -71,13 +71,13 @@ def _session(corner, checked, models, slews, loads, folder, ngspice, counter, st
     else:
         counter.sessions += 1
         began = time.monotonic()
-        raw = session.run(plan, netlists, models, slews, loads, folder, ngspice, step)
+        raw = session.run(plan, netlists, models, slews, loads, folder, ngspice, step, writer)
         counter.add(raw, time.monotonic() - began)
-    return results_module.collect(plan, raw, slews, loads)
+    return collect(plan, raw, slews, loads)
 
 
 def run_cells(corner, checked, models, slews, loads, folder, ngspice="ngspice", counter=None,
-              step=deck_module.STEP):
+              step=deck_module.STEP, writer=deck_module.text, collect=results_module.collect):
     """All checked cells in one session. If the session fails, each cell runs again alone, so that
     the failure names its cell and no other cell's results are lost."""
     counter = counter or Counter()
@@ -85,14 +85,15 @@ def run_cells(corner, checked, models, slews, loads, folder, ngspice="ngspice", 
     if not checked:
         return {}
     try:
-        return _session(corner, checked, models, slews, loads, folder / "all", ngspice, counter, step)
+        return _session(corner, checked, models, slews, loads, folder / "all", ngspice, counter, step, writer,
+                        collect)
     except SessionError as error:
         shared = error
     outcomes = {}
     for cell, netlist in checked:
         try:
             outcomes.update(_session(corner, [(cell, netlist)], models, slews, loads, folder / cell.name,
-                                     ngspice, counter, step))
+                                     ngspice, counter, step, writer, collect))
         except SessionError as error:
             outcomes[cell.name] = Failure(cell.name, f"{cell.name}: ngspice fails on this cell alone at "
                                                      f"{corner.name}: {error}")
@@ -109,7 +110,7 @@ def netlist_paths(cells, folder):
 
 
 def characterise_corner(corner, cells, paths, folder, models, slews, loads, min_width, ngspice="ngspice",
-                        step=deck_module.STEP):
+                        step=deck_module.STEP, writer=deck_module.text, collect=results_module.collect):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -121,7 +122,7 @@ def characterise_corner(corner, cells, paths, folder, models, slews, loads, min_
         except netlist_module.NetlistError as error:
             failures[cell.name] = Failure(cell.name, str(error))
     counter = Counter()
-    outcomes = run_cells(corner, checked, models, slews, loads, folder, ngspice, counter, step)
+    outcomes = run_cells(corner, checked, models, slews, loads, folder, ngspice, counter, step, writer, collect)
     outcomes.update(failures)
     ordered = {cell.name: outcomes[cell.name] for cell in cells}
     return CornerRun(corner, ordered, counter)

@@ -112,14 +112,15 @@ def parse(text, where):
     return raw
 
 
-def run(plan, netlists, models, slews, loads, folder, ngspice="ngspice", step=deck_module.STEP):
+def run(plan, netlists, models, slews, loads, folder, ngspice="ngspice", step=deck_module.STEP,
+        writer=deck_module.text):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "characterise.spice"
-    deck.write_text(deck_module.text(plan, netlists, models, slews, loads, step))
+    deck.write_text(writer(plan, netlists, models, slews, loads, step))
     output = folder / OUTPUT
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(output, "w") as stream:
