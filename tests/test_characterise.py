@@ -521,11 +521,12 @@ def test_a_deck_of_xor3_1_holds_its_settle_time(tt):
     xor3 = CELLS["isthmus__xor3_1"]
     ports = xor3.pins + xor3.supplies
     plan = deck.plan(tt, [(xor3, netlist.Netlist(xor3.name, Path("none"), ports, 52))])
-    text = deck.text(plan, {xor3.name: netlist.Netlist(xor3.name, Path("none"), ports, 52)}, "models", SLEWS, LOADS)
+    text = deck.text(plan, {xor3.name: netlist.Netlist(xor3.name, Path("none"), ports, 52)}, spice.model_library(),
+                     SLEWS, LOADS)
     assert "    if hold < 2e-09\n      let hold = 2e-09\n" in text
     inverter = deck.plan(tt, [(INV, netlist.Netlist(INV.name, Path("none"), INV.pins + INV.supplies, 2))])
     text = deck.text(inverter, {INV.name: netlist.Netlist(INV.name, Path("none"), INV.pins + INV.supplies, 2)},
-                     "models", SLEWS, LOADS)
+                     spice.model_library(), SLEWS, LOADS)
     assert "if hold" not in text
 
 

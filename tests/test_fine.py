@@ -76,7 +76,7 @@ def test_a_window_that_the_coarse_run_did_not_print_fails():
 
 def test_the_deck_runs_each_edge_from_its_operating_point_at_the_fine_step():
     plan, netlists = _plan()
-    text = fine.text(plan, netlists, "models.lib", (0.05,), (0.01,))
+    text = fine.text(plan, netlists, spice.model_library(), (0.05,), (0.01,))
     assert text.count("tran 2.5e-13 $first_stop") == 1
     assert text.count("tran 2.5e-13 $second_stop") == 1
     assert "alterparam flip = 1" in text

@@ -64,6 +64,7 @@ class Counter:
 
 
 def _session(corner, checked, models, slews, loads, folder, ngspice, counter, step, writer, collect):
+    collect = collect or results_module.collect
     plan = deck_module.plan(corner, checked)
     netlists = {cell.name: netlist for cell, netlist in checked}
     if not plan.instances:
@@ -77,7 +78,7 @@ def _session(corner, checked, models, slews, loads, folder, ngspice, counter, st
 
 
 def run_cells(corner, checked, models, slews, loads, folder, ngspice="ngspice", counter=None,
-              step=deck_module.STEP, writer=deck_module.text, collect=results_module.collect):
+              step=deck_module.STEP, writer=deck_module.text, collect=None):
     """All checked cells in one session. If the session fails, each cell runs again alone, so that
     the failure names its cell and no other cell's results are lost."""
     counter = counter or Counter()
@@ -110,7 +111,7 @@ def netlist_paths(cells, folder):
 
 
 def characterise_corner(corner, cells, paths, folder, models, slews, loads, min_width, ngspice="ngspice",
-                        step=deck_module.STEP, writer=deck_module.text, collect=results_module.collect):
+                        step=deck_module.STEP, writer=deck_module.text, collect=None):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
