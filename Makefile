@@ -152,8 +152,8 @@ resistance: models
 	$(RUN) -m isthmus_slice.studies.resistance --lib build/lib/isthmus__tt_025C_1v80.lib
 
 # The characteriser's time step against sessions at a fine fixed step, one per corner and cell, each
-# edge run at that step only while the outputs move. They yield the cores to the characterisation,
-# which the steps after it wait for.
+# transient stopped once its outputs have settled after the second edge. They yield the cores to the
+# characterisation, which the steps after it wait for.
 fine: extract
 	PYTHONPATH=$(CURDIR)/src nice -n 10 $(PYTHON) -m isthmus_slice.characterise.accuracy run --fine build/accuracy \
 	  --workers $(WORKERS)

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -23,13 +24,12 @@ def _raw(values, slews=(0.05,), loads=(0.01,)):
     raw = Raw()
     for slew in slews:
         for load in loads:
-            for edge in fine.EDGES:
-                raw.points[(*point_key(slew, load), edge)] = dict(values[edge])
+            raw.points[point_key(slew, load)] = dict(values)
     return raw
 
 
-GOOD = {"first": {"k0_delay_first": 70e-12, "k0_slew_first": 60e-12},
-        "second": {"k0_delay_second": 79e-12, "k0_slew_second": 81e-12}}
+GOOD = {"k0_delay_first": 70e-12, "k0_slew_first": 60e-12, "k0_delay_second": 79e-12, "k0_slew_second": 81e-12,
+        "window_end": 1e-9}
 
 
 def test_a_negative_arc_takes_its_rise_from_the_second_edge():
@@ -43,14 +43,14 @@ def test_a_negative_arc_takes_its_rise_from_the_second_edge():
 
 
 @pytest.mark.parametrize("edge, name", [("first", "k0_slew_first"), ("second", "k0_delay_second")])
-def test_a_measurement_missing_from_its_window_fails_the_cell(edge, name):
+def test_a_measurement_missing_from_the_run_fails_the_cell(edge, name):
     plan, _ = _plan()
-    values = {key: dict(figures) for key, figures in GOOD.items()}
-    del values[edge][name]
+    values = dict(GOOD)
+    del values[name]
     [outcome] = fine.collect(plan, _raw(values), (0.05,), (0.01,)).values()
     assert isinstance(outcome, Failure)
     quantity = name.split("_")[1]
-    assert f"no {quantity} of the {edge} edge inside its window" in outcome.message
+    assert f"no {quantity} of the {edge} edge before the run stopped" in outcome.message
 
 
 def test_a_point_with_no_block_fails_the_cell():
@@ -61,28 +61,28 @@ def test_a_point_with_no_block_fails_the_cell():
 
 def test_a_negative_figure_fails_the_cell():
     plan, _ = _plan()
-    values = {key: dict(figures) for key, figures in GOOD.items()}
-    values["first"]["k0_delay_first"] = -1e-12
+    values = dict(GOOD, k0_delay_first=-1e-12)
     [outcome] = fine.collect(plan, _raw(values), (0.05,), (0.01,)).values()
     assert isinstance(outcome, Failure) and "is -1e-12 s" in outcome.message
 
 
-def test_a_window_that_the_coarse_run_did_not_print_fails():
-    raw = Raw()
-    raw.points[(*point_key(0.05, 0.01), "window")] = {"first_stop": 3e-10}
-    with pytest.raises(fine.CellFailure, match="no window at slew 0.05 ns"):
-        fine.windows(raw, (0.05,), (0.01,))
-
-
-def test_the_deck_runs_each_edge_from_its_operating_point_at_the_fine_step():
-    plan, netlists = _plan()
+def test_the_deck_stops_once_the_outputs_have_settled_after_the_second_edge():
+    plan, netlists = _plan("isthmus__xor2_1")
     text = fine.text(plan, netlists, spice.model_library(), (0.05,), (0.01,))
-    assert text.count("tran 2.5e-13 $first_stop") == 1
-    assert text.count("tran 2.5e-13 $second_stop") == 1
-    assert "alterparam flip = 1" in text
-    # Only the arc benches, not the static ones that the characteriser keeps for leakage
+    assert "    tran 2.5e-13 $&stop" in text
+    [stop] = [line.strip() for line in text.splitlines() if line.strip().startswith("stop ")]
+    # Positive arcs fall on the second edge and negative ones rise, each past 95% of the swing
+    conditions = re.findall(r"when v\(out_(k\d+)_x\) ([<>]) (\S+)", stop)
+    assert stop.startswith("stop when time > $edge_time when ")
+    arcs = {instance.name: instance.arc for instance in plan.arc_instances("isthmus__xor2_1")}
+    assert len(conditions) == len(arcs) == 4
+    for name, sense, level in conditions:
+        assert (sense, float(level)) == (("<", pytest.approx(0.09)) if arcs[name].positive
+                                         else (">", pytest.approx(1.71)))
+    # The characteriser's pulse and hold, and only the arc benches
+    assert "    let edge = 5e-11 + ramp + hold" in text
     sources = [line for line in text.splitlines() if line.startswith("vpwr_k")]
-    assert len(sources) == len(plan.arc_instances(INV))
+    assert len(sources) == len(arcs)
 
 
 def test_the_timing_library_reads_back_with_the_groups_of_the_characteriser():
@@ -101,33 +101,31 @@ def test_the_timing_library_reads_back_with_the_groups_of_the_characteriser():
 def _fine(tmp_path, cell, slews, loads):
     corner = spice.corners(spice.read_limits())[0]
     paths = runner.netlist_paths([cell], CASES)
-    return runner.characterise_corner(corner, [cell], paths, tmp_path / "window", spice.model_library(), slews,
+    return runner.characterise_corner(corner, [cell], paths, tmp_path / "stopped", spice.model_library(), slews,
                                       loads, 0.42, shutil.which("ngspice"), deck.STEP, fine.text, fine.collect)
 
 
 @needs_ngspice
-def test_the_windows_give_the_delays_and_slews_of_the_whole_fixed_step_run(tmp_path):
+@pytest.mark.parametrize("name", [INV, "isthmus__xor2_1"])
+def test_the_stopped_runs_give_the_delays_and_slews_of_the_whole_fixed_step_run(tmp_path, name):
     corner = spice.corners(spice.read_limits())[0]
-    cell = library.CELLS[INV]
+    cell = library.CELLS[name]
     slews, loads = (library.REFERENCE_SLEW,), (library.REFERENCE_LOAD,)
-    windowed = _fine(tmp_path, cell, slews, loads)
+    stopped = _fine(tmp_path, cell, slews, loads)
     whole = runner.characterise_corner(corner, [cell], runner.netlist_paths([cell], CASES), tmp_path / "whole",
                                        spice.model_library(), slews, loads, 0.42, shutil.which("ngspice"),
                                        deck.FINE_STEP)
-    [window_arc] = windowed.outcomes[INV].arcs
-    [whole_arc] = whole.outcomes[INV].arcs
-    for name in fine.TIMING_TABLES:
-        assert window_arc.tables[name][0][0] == pytest.approx(whole_arc.tables[name][0][0], rel=5e-4), name
-    # The holds are left out, so the windows take fewer steps than the whole run
-    assert windowed.counter.time_steps < whole.counter.time_steps / 2
+    for stopped_arc, whole_arc in zip(stopped.outcomes[name].arcs, whole.outcomes[name].arcs):
+        for table in fine.TIMING_TABLES:
+            assert stopped_arc.tables[table][0][0] == pytest.approx(whole_arc.tables[table][0][0], rel=5e-4), table
+    assert stopped.counter.time_steps < whole.counter.time_steps * 0.8
 
 
 @needs_ngspice
-def test_a_crossing_past_the_window_fails_rather_than_reads_as_a_pass(tmp_path, monkeypatch):
-    # The window closes at 30% of the swing with no margin, so the 50% crossings lie outside it
-    monkeypatch.setattr(fine, "WINDOW_LEVEL", 0.3)
-    monkeypatch.setattr(fine, "WINDOW_MARGIN", 0.0)
+def test_a_crossing_after_the_stop_fails_rather_than_reads_as_a_pass(tmp_path, monkeypatch):
+    # The run stops at 30% of the swing after the second edge, before its 50% crossing
+    monkeypatch.setattr(fine, "SETTLED", 0.3)
     run = _fine(tmp_path, library.CELLS[INV], (library.REFERENCE_SLEW,), (0.08,))
     outcome = run.outcomes[INV]
     assert isinstance(outcome, Failure)
-    assert "no delay of the first edge inside its window" in outcome.message
+    assert "no delay of the second edge before the run stopped" in outcome.message
