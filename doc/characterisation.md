@@ -4,11 +4,13 @@ The Liberty and Verilog views of the isthmus cells come from our own ngspice run
 
 ## Sessions
 
-Each cell is characterised at each corner in ngspice sessions of its own, each started as its own process with one thread, and `make characterise` runs as many side by side as there are cores. A session loads the kit's combined models and holds a bench for every arc of its cell, each with its own supply source, input ramp and load. A `.control` loop then walks its part of the index grid with `alterparam` and `reset` and runs one transient per grid point, in which every bench switches at once. The session solves its matrix with KLU, which gives the same delays and slews as ngspice's default solver in less time (see Profile below).
+Each cell is characterised at each corner in ngspice sessions of its own, each started as its own process with one thread, and `make characterise` runs as many side by side as there are cores. A session reads the MOSFET models of the kit's combined library and holds a bench for every arc of its cell, each with its own supply source, input ramp and load. A `.control` loop then walks its part of the index grid with `alterparam` and `reset` and runs one transient per grid point, in which every bench switches at once. The session solves its matrix with KLU, which gives the same delays and slews as ngspice's default solver in less time (see Profile below).
 
 A cell whose benches hold many transistors has its input slews shared out over several sessions, up to one per slew, and their points are merged before its tables are built. The share is the number of benches times the number of transistors, over 64, the weight of xor2_2's four benches of 16. xor3_1, with twelve benches of 52 transistors, runs in seven sessions a corner, one for each slew. A unit test characterises inv_1 in one session and split over two, and both give the same Liberty text to the byte.
 
 Until the drive-2 cells and xor3_1 came in, each corner was one session of every cell, which reads the models once. With xor3_1 in it, that session took over 20 minutes for 29 of its 49 points at tt in a run of 2026-12-20, and the corner would have taken over half an hour. Every time step solves every bench, and xor3_1's twelve benches of 52 transistors took about 40 ms a step on their own.
+
+A section of the combined library, such as `.lib sky130.lib.spice tt`, includes every device of the kit, and ngspice took about 12 s to read it, most of it in the legacy discrete models. Our benches hold only nfet_01v8 and pfet_01v8, so a deck takes the section's parameters and includes only its continuous parameter files, `models_global.spice` and `models_fet.spice`, by their paths in the kit. ngspice reads those in about 0.1 s. A unit test compares the currents of both transistors at tt and ss under each form of the deck, and they agree to every printed digit. In scratch runs of inv_1, xor2_1 and a21oi_1 at both corners on 2026-12-21, the Liberty written this way equalled the committed one to the byte.
 
 An arc is an input, an output and a side state of the other inputs in which the input switches the output. xor2_1 has four: A with B low (positive unate), A with B high (negative unate), and the same for B. Each bench ties the cell's VPB to its own supply and VNB to ground, as a tap would. Each bench drives its input up at 0.05 ns and down again one ramp and one hold later. The hold is 0.5 ns plus 60 ps per fF of load, which lets the slowest cell settle at ss. One transient therefore gives the rising and the falling output of every arc.
 
@@ -101,9 +103,17 @@ These changes were made where the profile points, and were compared in scratch r
 
 ## Accuracy of the time step
 
-`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell but xor3_1 at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the tables as Liberty files in `build/accuracy`. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`. xor3_1 is left out, because its benches cost about 40 ms a time step at tt, and a fine run of one of its slow points would take over half an hour. Its tables rest on the step that the check holds for the other cells, and on signoff's arcs check, which re-simulates them, and `signoff/pending` holds it open. One scratch comparison was run at the two grid points of the lightest load, 0.5 fF, with slews of 10 ps and 1.5 ns, where the step is smallest against the edges. Every delay and slew of its twelve benches lay within 0.223% of a fine run at tt and 0.158% at ss. The fine runs held 2.03 ns, 30 ps longer than the characteriser does. At twice the base step the 10 ps point came 0.395% off at tt, in the slew of X, so xor3_1 keeps the step of the other cells.
+`make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell but xor3_1 at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the delay and slew tables as Liberty files in `build/accuracy`. Those files hold no power, leakage or capacitance. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`.
 
-The committed Liberty was compared with the fine runs of the `.ci/run` of commit e3e2897 on 2026-12-20, 756 figures at each corner from the seven cells compared. The worst at tt was buf_2's fall delay at 10 ps and 80 fF, 0.294% off (263.489 ps against 264.266 ps), and at ss the same figure, 0.220% off (387.362 ps against 388.217 ps), so the margin at tt is thin. The fine runs took 14 sessions and 4154 s of ngspice time, beside the characterisation. Before the step was divided by the drive, xor2_2's fall slew at 1.5 ns and 80 fF was 0.440% off at tt in that run, and the check failed. Earlier, with the five cells of the first milestone, 468 figures were compared at each corner, and the worst was buf_2's fall slew at 1.5 ns and 80 fF at tt, 0.273% off.
+Each fine run is the characteriser's own transient at the fixed 0.25 ps step, with the same pulse, hold and settle time, but it stops once every output has passed 95% of its swing after the second edge. ngspice's `stop when` takes the time after the second edge and every output's level together, and the run halts at the first time step where all of them hold. Up to that step the run is exactly the whole transient, so it finds the same delays and slews, and only the hold after the second edge, in which nothing is measured, is left out. A crossing after the stop leaves its measurement empty, and the cell fails rather than passing.
+
+The whole transients of the `make test` run at commit 93401cf and the stopped runs of a `make fine` run on 2026-12-21, on rc netlists equal to the byte, gave the same 1512 delays and slews to all seven printed digits. They took 1118258 time steps at tt and 1167506 at ss, against 1619947 at each corner for the whole transients, and 983 s of CPU time on six workers of an otherwise idle machine. A unit test holds the stopped run to the whole one within 0.05% on inv_1 and xor2_1 at 50 ps and 10 fF, and another stops the run at 30% of the swing and expects the cell to fail.
+
+We tried first to run each edge alone, at the fine step only while its outputs moved, from the operating point of the state before it, and to leave out both holds. The first edge came out the same to every digit, but the second did not. xnor2_1's B to Y fall at tt, 10 ps and 0.5 fF was 91.166 ps from the operating point against 83.832 ps after the characteriser's first edge and hold, both at the fine step, 8.7% apart. Against the Liberty, a21oi_1, xor2_1, xor2_2 and xnor2_2 moved by 0.3% to 8.2% as well. A node that an off transistor isolates keeps the charge of the first edge through the hold, while the operating point sets it by leakage alone. The hold before the second edge therefore stays in every fine run. The accuracy check failed on that first try at both corners, in a `make test` run of 2026-12-21.
+
+xor3_1 is left out, because its benches cost about 40 ms a time step at tt, and even stopped after its second edge, its slow points would take tens of minutes. Its tables rest on the step that the check holds for the other cells, and on signoff's arcs check, which re-simulates them, and `signoff/pending` holds it open. One scratch comparison was run at the two grid points of the lightest load, 0.5 fF, with slews of 10 ps and 1.5 ns, where the step is smallest against the edges. Every delay and slew of its twelve benches lay within 0.223% of a fine run at tt and 0.158% at ss. The fine runs held 2.03 ns, 30 ps longer than the characteriser does. At twice the base step the 10 ps point came 0.395% off at tt, in the slew of X, so xor3_1 keeps the step of the other cells.
+
+The committed Liberty was compared with the fine runs of the `.ci/run` of commit e3e2897 on 2026-12-20, 756 figures at each corner from the seven cells compared. The worst at tt was buf_2's fall delay at 10 ps and 80 fF, 0.294% off (263.489 ps against 264.266 ps), and at ss the same figure, 0.220% off (387.362 ps against 388.217 ps), so the margin at tt is thin. Those fine runs, each a whole transient at the fine step, took 14 sessions and 4154 s of ngspice time, beside the characterisation. Before the step was divided by the drive, xor2_2's fall slew at 1.5 ns and 80 fF was 0.440% off at tt in that run, and the check failed. Earlier, with the five cells of the first milestone, 468 figures were compared at each corner, and the worst was buf_2's fall slew at 1.5 ns and 80 fF at tt, 0.273% off.
 
 The heavy loads have the least margin, and the slew's share of the step leaves them as they were. In the scratch runs on the 3 by 3 grid at tt, a step that added the slew's share to the load's, rather than taking the larger, put that buf_2 slew 0.33% off at 1 ps per ns and 0.29% off at 1.5 ps per ns. The error does not grow smoothly with the step, because it depends on where the time points fall against the 20% and 80% crossings. 2 ps per ns put xnor2_1's fall slew at 1.5 ns and 0.5 fF 0.43% off, where the step of the load alone gave 0.16%. With a largest step of 20 ps and a smaller `chgtol`, ngspice's truncation-error control came within 0.3% only with a tighter `reltol` as well, 0.30% off in 8731 steps for the nine points at 3e-4 and 0.20% off in 12706 at 1e-4, where our step takes about 10000. `method=gear` came 0.8% off.
 

@@ -167,6 +167,8 @@ Each bit runs in an ngspice session of its own, from its operating point with ev
 
 B has no path to PAR, and the bench takes no delay there rather than a zero. The window is 2.5 ns at tt and 4 ns at ss, because GT from bit 0 ripples through all eight stages in about 1.7 ns at tt and 2.6 ns at ss. The largest time step is 10 ps. In scratch runs of bit 3 at tt, its delays came within 0.18 ps on X, 0.17 ps on PAR, 0.41 ps on EQ and 0.75 ps on GT of those at 5 ps, in half the time, while at 25 ps they moved by up to 1.3 ps on X and 4.1 ps on GT.
 
+The delays depend on what came before each edge. In scratch runs on 2026-12-21 we timed each of the four edges of bits 0 and 7 at tt in a transient of its own, started from the operating point of the state before it, on the netlist of the bench run of that day. X moved by at most 1.9 ps, but A[i] falling to PAR came 35.6 ps (bit 0) and 35.1 ps (bit 7) slower than in the bench, B[i] to EQ falling 15.8 and 16.0 ps slower, and GT up to 26.0 ps slower. The operating point puts every node that an off transistor isolates at the level that leakage gives it, while in the bench those nodes still hold the charge of earlier edges. The bench therefore stays as it is, with its four edges a window apart in one transient, and the skew figures hold for edges that come a window after the one before. Those runs were meant to save time and saved none, because the operating points and resets of the macro cost as much as the windows they cut.
+
 ### Figures
 
 | figure | definition | limit |
