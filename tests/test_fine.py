@@ -69,7 +69,7 @@ def test_a_negative_figure_fails_the_cell():
 def test_the_deck_stops_once_the_outputs_have_settled_after_the_second_edge():
     plan, netlists = _plan("isthmus__xor2_1")
     text = fine.text(plan, netlists, spice.model_library(), (0.05,), (0.01,))
-    assert "    tran 2.5e-13 $&stop" in text
+    assert "    let step = 2.5e-13 + $load * 0" in text and "    tran $&step $&stop" in text
     [stop] = [line.strip() for line in text.splitlines() if line.strip().startswith("stop ")]
     # Positive arcs fall on the second edge and negative ones rise, each past 95% of the swing
     conditions = re.findall(r"when v\(out_(k\d+)_x\) ([<>]) (\S+)", stop)
@@ -79,10 +79,11 @@ def test_the_deck_stops_once_the_outputs_have_settled_after_the_second_edge():
     for name, sense, level in conditions:
         assert (sense, float(level)) == (("<", pytest.approx(0.09)) if arcs[name].positive
                                          else (">", pytest.approx(1.71)))
-    # The characteriser's pulse and hold, and only the arc benches
-    assert "    let edge = 5e-11 + ramp + hold" in text
-    sources = [line for line in text.splitlines() if line.startswith("vpwr_k")]
-    assert len(sources) == len(arcs)
+    # Otherwise the characteriser's deck, with its pulse and hold
+    whole = deck.text(plan, netlists, spice.model_library(), (0.05,), (0.01,), deck.FINE_STEP)
+    added = [line for line in text.splitlines() if line not in whole.splitlines()]
+    assert added == [f"    {stop}", "    let run_end = time[length(time) - 1]", "    print run_end",
+                     "    delete all"]
 
 
 def test_the_timing_library_reads_back_with_the_groups_of_the_characteriser():

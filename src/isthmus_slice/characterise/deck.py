@@ -175,7 +175,18 @@ def _measurements(instance, vdd):
     ]
 
 
-def text(plan, netlists, models, slews, loads, step=STEP):
+def _settled(instance, vdd, level):
+    """The condition that an output has passed level of its swing after the second edge."""
+    output = f"v(out_{instance.name}_{instance.arc.output})".lower()
+    if instance.arc.positive:
+        return f"when {output} < {vdd * (1 - level):.6g}"
+    return f"when {output} > {vdd * level:.6g}"
+
+
+def text(plan, netlists, models, slews, loads, step=STEP, settled=None):
+    """The session's deck. With settled, a share of the swing, each transient stops at the first time
+    step after the second edge at which every output has passed that share, and the measurements
+    that reach past it are left empty."""
     corner = plan.corner
     vdd = corner.vdd
     lines = [
@@ -251,12 +262,21 @@ def text(plan, netlists, models, slews, loads, step=STEP):
         "    alterparam edge = $&edge",
         "    alterparam load = $load",
         "    reset",
+    ]
+    if settled is not None:
+        # The time condition sets a breakpoint, which falls on the input's corner at edge, because
+        # both take edge's printed value. A breakpoint anywhere else would change the time steps.
+        conditions = " ".join(_settled(instance, vdd, settled) for instance in measured)
+        lines.append(f"    stop when time > $edge_time {conditions}")
+    lines += [
         "    tran $&step $&stop",
         "    rusage tranpoints trantime",
         f'    echo "{POINT_BEGIN} $slew $load"',
     ]
     for instance in measured:
         lines += ["    " + line for line in _measurements(instance, vdd)]
+    if settled is not None:
+        lines += ["    let run_end = time[length(time) - 1]", "    print run_end", "    delete all"]
     lines += [
         f'    echo "{POINT_END} $slew $load"',
         "    destroy all",
