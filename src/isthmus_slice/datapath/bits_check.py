@@ -105,7 +105,8 @@ def waveform(bit, port):
 def second_deck(bit, corner, netlists, netlist_text, data, width=8):
     driver, macro = pins(netlist_text, DRIVER), pins(netlist_text, CELL)
     supplies = {"VGND": "0", "VNB": "0", "VPB": "supply", "VPWR": "supply"}
-    text = [f"* second simulation of X[{bit}] for the bits bench", f".lib \"{spice.model_library()}\" {corner.process}",
+    text = [f"* second simulation of X[{bit}] for the bits bench",
+            *spice.model_lines(spice.model_library(), corner.process),
             f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}"]
     text += [f'.include "{path}"' for path in netlists]
     text += [".options klu", "vsupply supply 0 {vdd}"]
