@@ -1,5 +1,7 @@
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -36,6 +38,21 @@ def test_the_exit_status_passes_through_and_a_failed_line_is_marked(tmp_path):
     step = steptime.read(log)["rules"]
     assert (step.lines, step.failed) == (2, 1)
     assert "| rules (failed) |" in steptime.table(steptime.read(log))
+
+
+def test_a_line_stopped_by_a_signal_to_the_timer_exits_as_the_shell_would(tmp_path):
+    log = tmp_path / "times.tsv"
+    started = tmp_path / "started"
+    timer = subprocess.Popen([sys.executable, str(SCRIPT), str(log), "step=block", "-c", f"touch {started}; sleep 30"])
+    for _ in range(400):
+        if started.exists():
+            break
+        time.sleep(0.05)
+    assert started.exists()
+    timer.send_signal(signal.SIGTERM)
+    assert timer.wait(timeout=10) == 128 + signal.SIGTERM
+    step = steptime.read(log)["block"]
+    assert step.failed == 1 and step.wall < 10
 
 
 def test_a_line_with_no_target_runs_but_is_not_logged(tmp_path):

@@ -1,12 +1,14 @@
 # Wall and CPU time of each make step
 import argparse
 import os
+import signal
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 FIELDS = ("step", "wall_s", "user_s", "system_s", "status")
+FORWARDED = (signal.SIGTERM, signal.SIGHUP)
 
 
 class TimesError(RuntimeError):
@@ -30,19 +32,35 @@ class Step:
 def run(command, log, step):
     """Runs one recipe line in /bin/sh, appends its wall time and the CPU time of every process it
     waited for to the log, and returns its exit status."""
+    # The line shares make's process group and gets Ctrl-C itself, so the timer waits for it, and a
+    # signal sent to the timer alone goes on to the line. The handlers are set before the fork and a
+    # signal that comes before the line's pid is known is sent once it is, so none is lost. The line
+    # starts with the default handlers again.
+    children, held = [], []
+
+    def forward(number, frame):
+        if children:
+            os.kill(children[0], number)
+        else:
+            held.append(number)
+
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGQUIT, signal.SIG_IGN)
+    for forwarded in FORWARDED:
+        signal.signal(forwarded, forward)
     began = time.monotonic()
     child = os.fork()
     if child == 0:
         try:
+            for number in (signal.SIGINT, signal.SIGQUIT, *FORWARDED):
+                signal.signal(number, signal.SIG_DFL)
             os.execv("/bin/sh", ["/bin/sh", "-c", command])
         finally:
             os._exit(127)
-    while True:
-        try:
-            _, status, usage = os.wait4(child, 0)
-            break
-        except InterruptedError:
-            continue
+    children.append(child)
+    for number in held:
+        os.kill(child, number)
+    _, status, usage = os.wait4(child, 0)
     wall = time.monotonic() - began
     code = os.waitstatus_to_exitcode(status)
     code = 128 - code if code < 0 else code
