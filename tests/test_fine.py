@@ -103,7 +103,7 @@ def _fine(tmp_path, cell, slews, loads):
     corner = spice.corners(spice.read_limits())[0]
     paths = runner.netlist_paths([cell], CASES)
     return runner.characterise_corner(corner, [cell], paths, tmp_path / "stopped", spice.model_library(), slews,
-                                      loads, 0.42, shutil.which("ngspice"), deck.STEP, fine.text, fine.collect)
+                                      loads, 0.42, shutil.which("ngspice"), deck.FINE_STEP, fine.text, fine.collect)
 
 
 @needs_ngspice

@@ -62,7 +62,7 @@ def fine_runs(corners, cells, netlists, work, models, min_width, ngspice, worker
     def run(job):
         corner, cell = job
         return runner.characterise_corner(corner, [cell], paths, Path(work) / corner.name / cell.name, models,
-                                          SLEWS, LOADS, min_width, ngspice, deck.STEP, fine.text, fine.collect)
+                                          SLEWS, LOADS, min_width, ngspice, deck.FINE_STEP, fine.text, fine.collect)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = list(pool.map(run, jobs))

@@ -13,13 +13,12 @@ EDGES = ("first", "second")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def text(plan, netlists, models, slews, loads, step=None):
+def text(plan, netlists, models, slews, loads, step=deck_module.FINE_STEP):
     """The characteriser's deck at the fine fixed step, each transient with its pulse, its hold and
     its settle time, stopped once every output has passed SETTLED of its swing after the second edge.
     Up to the stop each run is the characteriser's whole transient at the fine step, so only the hold
-    after the second edge, in which no delay or slew is measured, is left out. step is the
-    characteriser's, which the fine step replaces."""
-    return deck_module.text(plan, netlists, models, slews, loads, deck_module.FINE_STEP, settled=SETTLED)
+    after the second edge, in which no delay or slew is measured, is left out."""
+    return deck_module.text(plan, netlists, models, slews, loads, step, settled=SETTLED)
 
 
 def _tables(cell, instance, raw, slews, loads):
@@ -62,4 +61,3 @@ def collect(plan, raw, slews, loads):
         except CellFailure as error:
             outcomes[cell.name] = Failure(cell.name, str(error))
     return outcomes
-
