@@ -34,7 +34,7 @@ Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`
 
 ## Characterisation
 
-The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each cell is characterised at each corner in ngspice sessions of its own, side by side on all cores, with a bench for every arc and side state and one transient for each point of a 7 by 7 grid of input slew and load. xor3_1's benches are heavy enough that its slews are shared out over seven sessions a corner. In the run of `python -m isthmus_slice.characterise` on 7 workers on 2026-12-20 that built the committed Liberty, both corners took 894 s of wall time and 103 minutes of ngspice time, and xor3_1 took 2479 s of the 2784 s of transients at tt. Before xor2_2, xnor2_2 and xor3_1, one session a corner did both corners in 229 s to 304 s, and with them that session would have taken over half an hour. Our target of 200 s stays open in `signoff/pending`. `make profile` shows where the time of one corner went before the split, and `make accuracy` holds every delay and slew of a 3 by 3 grid of every cell but xor3_1 within 0.3% of runs at a fine fixed step. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the profile, the time step's accuracy, the balance bench and how a failing cell is isolated.
+The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each cell is characterised at each corner in ngspice sessions of its own, side by side on all cores, with a bench for every arc and side state and one transient for each point of a 7 by 7 grid of input slew and load. The characteriser's decks read only the kit's MOSFET models, which ngspice reads in about 0.1 s a session against about 12 s for the whole section of its model library, and the Liberty comes out the same to the byte. xor3_1's benches are heavy enough that its slews are shared out over seven sessions a corner. In the run of `python -m isthmus_slice.characterise` on 7 workers on 2026-12-20 that built the committed Liberty, both corners took 894 s of wall time and 103 minutes of ngspice time, and xor3_1 took 2479 s of the 2784 s of transients at tt. Before xor2_2, xnor2_2 and xor3_1, one session a corner did both corners in 229 s to 304 s, and with them that session would have taken over half an hour. Our target of 200 s stays open in `signoff/pending`. `make profile` shows where the time of one corner went before the split, and `make accuracy` holds every delay and slew of a 3 by 3 grid of every cell but xor3_1 within 0.3% of runs at a fine fixed step. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the profile, the time step's accuracy, the balance bench and how a failing cell is isolated.
 
 | cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
 |---|---|---|
@@ -64,9 +64,42 @@ Both run their steps side by side through a second make with `JOBS` jobs (all co
 
 Single steps have their own targets: `make gds`, `lef`, `extract`, `characterise`, `models` (Verilog from the tt Liberty), `rtl` (the RTL's testbench), `datapath` (the structural netlist, its proof and the tiled macro, in `build/datapath`), `block` (the routed test block, in `build/block`), `sampler` (the strap sampler, in `build/sampler`), `rules`, `magic`, `roundtrip`, `crosscheck`, `resistance`, `fine`, `accuracy`, `profile` and `bitscheck` (the second simulation of the bits bench, after `signoff run`). `make block BLOCK=build/block2` puts a second run in a folder of its own. OpenROAD runs on one thread. `make views` copies the Liberty, the Verilog and the macro's LEF just built over the committed files, after a change that moves them.
 
-`.ci/run` installs the system packages it needs and runs `make test`. On clean clones of main on 2026-12-20, with `shared/` beside them and an empty HOME, it took 7 min 27 s for commit 8c73f71 and 8 min 42 s for 429c368, on 8 cores, with eight cells. With eleven, xor3_1 dominates. In the `.ci/run` of commit e3e2897 the corners' characterisation took 1030 s of wall time, beside the unit tests (288 s) and the fine runs of the accuracy check (4154 s of ngspice time on six workers). The `.ci/run` of commit 5bb9c1e took 96 min, over the 60 min that CI allows. signoff's spec check took 1080 s and its faults 2255 s. Most of that went to the balance bench, which ran xor3_1's twelve benches at a 1 ps step without KLU, in the spec check and twice more in the negative-arc fault, and to the four rule faults, whose `make rules` placed and routed the block again on each copy. The bench now runs with KLU at a largest step of 5 ps, which took 86 s at ss in a scratch run against 1141 s of ngspice time before. The negative-arc fault reads the bench log that `make crosscheck` keeps in `build/crosscheck`, the rule faults check the cells alone, the fine runs yield the cores to the characterisation, and the resistance study runs its three sets of netlists side by side.
+`.ci/run` installs the system packages it needs and runs `make test`. Run time below gives what each step of it costs.
 
 The project needs these tools on the machine, where they are already installed: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys, OpenROAD and Icarus Verilog, which `.ci/run` installs from apt when it is missing, with the sky130A kit under `$PDK_ROOT`. The routed block reads the kit's technology LEF where it lies under `$PDK_ROOT`. The Python packages (laygo2, gdstk, klayout, NumPy, PyYAML and matplotlib) are installed from PyPI. laygo2 imports PyYAML and matplotlib without declaring them, so we declare both. laygo2's own GDS export needs gdspy, so both canvas backends write GDS through gdstk instead.
+
+## Run time
+
+CI runs `.ci/run` on the developer's own machine, which may have only two cores, and it must end within 60 minutes there. We therefore count CPU time rather than wall time on many cores. Our target for the whole of `.ci/run` is 100 minutes of CPU time, about 50 minutes on two cores, which leaves room for the second macro, the hd version and the comparison.
+
+`make test` and `make` run every recipe line through the step timer, `src/isthmus_slice/steptime.py`, which make takes as its shell. The timer runs the line in `/bin/sh` and logs its wall time and the CPU time, user and system, of every process that the line ran and waited for, as the kernel counts it. The log is `build/times.tsv`, a row per line under the name of its target. At the end make prints a table of the steps, the most CPU time first, and `python -m isthmus_slice.steptime build/times.tsv --whole test` prints it again. The steps run side by side, so their wall times add up to more than the whole run's. A unit test holds the timer's figure to what two busy processes below it report of themselves.
+
+The table gives each step of `make test` in clean-clone runs of `.ci/run` with an empty HOME, in seconds. The first run is main before this work, commit 93401cf with the step timer added, on 8 cores while other simulations of ours shared the machine. Its signoff run failed only at the lock, which had moved, after every other check had run, so its `make bitscheck` did not run. The second is commit 60e34fa on all 8 cores of an otherwise idle machine, with each step's share of the whole run's CPU time. The third is commit 7fd7029, which changes only the timer's handling of signals, held to two cores with `taskset -c 0,1`, so that `nproc` gave 2 and with it `JOBS` 2 and `WORKERS` 1.
+
+| step | 93401cf, 8 cores: wall | CPU | 60e34fa, 8 cores: wall | CPU | share of CPU | 7fd7029, 2 cores: wall | CPU |
+|---|---|---|---|---|---|---|---|
+| characterise | 1255 | 7250 | 861 | 5637 | 55.4% | 3322 | 6100 |
+| signoff | 354 (failed at the lock) | 2242 | 385 | 2251 | 22.1% | 1241 | 2456 |
+| fine | 1527 | 1867 | 999 | 1131 | 11.1% | 4195 | 1385 |
+| unit | 503 | 383 | 349 | 317 | 3.1% | 463 | 320 |
+| bitscheck | not run | not run | 141 | 264 | 2.6% | 104 | 201 |
+| resistance | 88 | 219 | 82 | 186 | 1.8% | 143 | 245 |
+| magic | 123 | 116 | 108 | 126 | 1.2% | 75 | 123 |
+| crosscheck | 70 | 69 | 75 | 74 | 0.7% | 86 | 86 |
+| datapath | 70 | 50 | 74 | 59 | 0.6% | 68 | 68 |
+| rules | 50 | 25 | 54 | 30 | 0.3% | 31 | 31 |
+| virtual environment | 26 | 25 | 26 | 26 | 0.3% | 33 | 32 |
+| roundtrip | 25 | 21 | 23 | 24 | 0.2% | 15 | 24 |
+| block | 29 | 19 | 29 | 23 | 0.2% | 29 | 28 |
+| extract | 5 | 18 | 6 | 19 | 0.2% | 17 | 21 |
+| rtl, accuracy, lef, models, gds, sampler, pending | 6 | 7 | 7 | 8 | 0.1% | 9 | 9 |
+| whole run | 1916 | 12312 | 1560 | 10176 | 100% | 6040 | 11130 |
+
+On two cores the whole `.ci/run` took 100 min 55 s, against the 60 minutes that CI allows, and 11130 s of CPU time. With `JOBS` at 2, the characterisation and the fine runs take both of make's slots once the unit tests and the datapath are done, and the other steps wait for them. The fine runs, on one worker at a lower priority, get little of the cores until the characterisation ends, so they finish last before `signoff run`.
+
+The characterisation is most of the time, and xor3_1 is most of that. In the sessions of the 8-core run at 60e34fa, xor3_1's transients took 5886 s of the 6341 s of both corners, because its benches hold 624 transistors and wait out its 2 ns settle time after every edge (see Characterisation). The xor3_1 repair is to cut that share. Without xor3_1's part of the characterisation, about 93% of it, that run would have taken about 82 minutes of CPU time. signoff's share is mostly the bits bench, whose sixteen sessions of the macro took 1738 s in the 8-core run at 60e34fa. The bench times each edge 2.5 ns (4 ns at ss) after the one before, and the macro's delays depend on that, so its windows can't be cut without changing what it measures (see the datapath notes, section The bits bench).
+
+Two cuts came with the step timer. The fine runs of the accuracy check stop each transient once its outputs have settled after the second edge, which leaves out the last hold and takes 1118258 time steps at tt instead of 1619947, with the same delays and slews to every printed digit. The decks of the characteriser, the fine runs, the resistance study and the bits bench's second simulation read only the kit's MOSFET models, which takes about 0.1 s a session instead of about 12 s, and the Liberty comes out the same to the byte. The sizing sweep, which `make test` does not run, and the benches that signoff runs, with the models that signoff gives them, still read the whole section. The 8-core run's CPU time went down by a sixth, from 12312 s to 10176 s, though some of that is the load the first run shared the machine with. CPU time is not a fixed cost of a step. The same characterisation took 7256 s of CPU time in a `make` run held to four cores while another run used two more, against 5637 s in the 8-core run alone, so figures taken beside other work read up to a quarter high. The target is not met, and `signoff/pending` keeps it open as `time:ci`.
 
 ## Sign-off
 
@@ -84,7 +117,7 @@ Sign-off is the `signoff` command, which is installed and tested on the machine 
 
 `make resistance` runs `python -m isthmus_slice.studies.resistance`. It extracts the timed cells again with capacitance only, in a project folder of its own under `build/resistance` that holds a copy of the configuration differing in that one setting, so that the rc netlists in `build/extracted` are never touched. It runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
 
-`make accuracy` runs `python -m isthmus_slice.characterise.accuracy compare`. It compares every delay and slew of the Liberty just built, on a 3 by 3 grid of the index at both corners, with the same figures from runs at a fixed 0.25 ps step that `make fine` makes, and exits 1 when any lies more than 0.3% apart. It exits 2 when a file or a timing group is missing or can't be read. It is our own check of the characteriser's time step, not part of `signoff`, and `make test` runs it before `signoff run`.
+`make accuracy` runs `python -m isthmus_slice.characterise.accuracy compare`. It compares every delay and slew of the Liberty just built, on a 3 by 3 grid of the index at both corners, with the same figures from runs at a fixed 0.25 ps step that `make fine` makes, and exits 1 when any lies more than 0.3% apart. Each fine run is the characteriser's own transient at that step, stopped once every output has settled after the second edge, so the hold that follows, in which nothing is measured, is never run. It exits 2 when a file or a timing group is missing or can't be read. It is our own check of the characteriser's time step, not part of `signoff`, and `make test` runs it before `signoff run`.
 
 `signoff/isthmus.limits.toml` is the locked specification and is never edited here. `signoff/isthmus.toml` includes it and adds what follows the implementation: the cells, their views, the corners' Liberty, the routed block, the balance bench, the rebuilt views and the planted faults.
 
@@ -113,7 +146,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|
 | `template/` | the template spec |
 | `cells/` | CDL schematics |
-| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the bit straps with the kit's rule values, the readers of a cell's GDS and schematic, the characteriser with its accuracy check and profile, the datapath with its tiler, and the block's driver |
+| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the bit straps with the kit's rule values, the readers of a cell's GDS and schematic, the characteriser with its accuracy check and profile, the datapath with its tiler, the block's driver and the step timer |
 | `src/isthmus_slice/studies/` | the strap sampler, our own rule check, the Magic DRC tool, the GDS round trip, the balance cross-check, the resistance study, the sizing sweep and the XOR of two GDS files, none of which the code that draws the library imports |
 | `flow/` | the test block's netlist, its Yosys script and its OpenROAD script |
 | `lef/` | generated LEF of every cell and of the site |

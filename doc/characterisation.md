@@ -105,9 +105,9 @@ These changes were made where the profile points, and were compared in scratch r
 
 `make accuracy` holds the time step to the figures of runs at a fine fixed step of 0.25 ps. `make fine` runs every timed cell but xor3_1 at both corners on a 3 by 3 grid of the index (slews 0.01, 0.05 and 1.5 ns, loads 0.5, 10 and 80 fF), in one session per corner and cell, side by side on `WORKERS` cores, and writes the delay and slew tables as Liberty files in `build/accuracy`. Those files hold no power, leakage or capacitance. `make accuracy` then compares every delay and slew of those files with the Liberty just built, and fails when any lies more than 0.3% from the fine figure. Both run inside `make test`.
 
-Each fine run is the characteriser's own transient at the fixed 0.25 ps step, with the same pulse, hold and settle time, but it stops once every output has passed 95% of its swing after the second edge. ngspice's `stop when` takes the time after the second edge and every output's level together, and the run halts at the first time step where all of them hold. Up to that step the run is exactly the whole transient, so it finds the same delays and slews, and only the hold after the second edge, in which nothing is measured, is left out. A crossing after the stop leaves its measurement empty, and the cell fails rather than passing.
+Each fine run is the characteriser's own transient at the fixed 0.25 ps step, with the same pulse, hold and settle time, but it stops once every output has passed 95% of its swing after the second edge. ngspice's `stop when` takes the time after the second edge and every output's level together, and the run halts at the first time step where all of them hold. The time condition sets a breakpoint at the second edge, where the input's ramp already has one, so up to the stop the run takes the time steps of the whole transient and finds the same delays and slews. Only the hold after the second edge, in which no delay or slew is measured, is left out. A crossing after the stop leaves its measurement empty, and the cell fails rather than passing.
 
-The whole transients of the `make test` run at commit 93401cf and the stopped runs of a `make fine` run on 2026-12-21, on rc netlists equal to the byte, gave the same 1512 delays and slews to all seven printed digits. They took 1118258 time steps at tt and 1167506 at ss, against 1619947 at each corner for the whole transients, and 983 s of CPU time on six workers of an otherwise idle machine. A unit test holds the stopped run to the whole one within 0.05% on inv_1 and xor2_1 at 50 ps and 10 fF, and another stops the run at 30% of the swing and expects the cell to fail.
+The whole transients of the `make test` run at commit 93401cf, with the step timer added, and the stopped runs of `make fine` at commit ed10226, on rc netlists equal to the byte, gave the same 1512 delays and slews to all seven printed digits. The stopped runs took 1118258 time steps at tt and 1167506 at ss, against 1619947 at each corner for the whole transients. In the clean-clone `.ci/run` of commit 60e34fa they took 1131 s of CPU time beside the characterisation, against 1867 s in the run at 93401cf (README, section Run time). A unit test holds the stopped run to the whole one within 0.05% on inv_1 and xor2_1 at 50 ps and 10 fF, and another stops the run at 30% of the swing and expects the cell to fail.
 
 We tried first to run each edge alone, at the fine step only while its outputs moved, from the operating point of the state before it, and to leave out both holds. The first edge came out the same to every digit, but the second did not. xnor2_1's B to Y fall at tt, 10 ps and 0.5 fF was 91.166 ps from the operating point against 83.832 ps after the characteriser's first edge and hold, both at the fine step, 8.7% apart. Against the Liberty, a21oi_1, xor2_1, xor2_2 and xnor2_2 moved by 0.3% to 8.2% as well. A node that an off transistor isolates keeps the charge of the first edge through the hold, while the operating point sets it by leakage alone. The hold before the second edge therefore stays in every fine run. The accuracy check failed on that first try at both corners, in a `make test` run of 2026-12-21.
 
