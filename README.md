@@ -70,11 +70,9 @@ The project needs these tools on the machine, where they are already installed: 
 
 ## Run time
 
-CI runs `.ci/run` on the developer's own machine, which may have only two cores, and it must end within 60 minutes there. We therefore count CPU time rather than wall time on many cores. Our target for the whole of `.ci/run` is 100 minutes of CPU time, about 50 minutes on two cores, which leaves room for the second macro, the hd version and the comparison.
+CI runs `.ci/run` on the developer's own machine, which may have only two cores, and it must end within 60 minutes there. Our target for the whole of `.ci/run` is 100 minutes of CPU time, about 50 minutes on two cores, which leaves room for the second macro, the hd version and the comparison. `make test` and `make` run every recipe line through the step timer, `src/isthmus_slice/steptime.py`, which logs the line's wall time and the CPU time of all that it ran into `build/times.tsv` and prints a table of the steps at the end.
 
-`make test` and `make` run every recipe line through the step timer, `src/isthmus_slice/steptime.py`, which make takes as its shell. The timer runs the line in `/bin/sh` and logs its wall time and the CPU time, user and system, of every process that the line ran and waited for, as the kernel counts it. The log is `build/times.tsv`, a row per line under the name of its target. At the end make prints a table of the steps, the most CPU time first, and `python -m isthmus_slice.steptime build/times.tsv --whole test` prints it again. The steps run side by side, so their wall times add up to more than the whole run's. A unit test holds the timer's figure to what two busy processes below it report of themselves.
-
-The table gives each step of `make test` in clean-clone runs of `.ci/run` with an empty HOME, in seconds. The first run is main before this work, commit 93401cf with the step timer added, on 8 cores while other simulations of ours shared the machine. Its signoff run failed only at the lock, which had moved, after every other check had run, so its `make bitscheck` did not run. The second is commit 60e34fa on all 8 cores of an otherwise idle machine, with each step's share of the whole run's CPU time. The third is commit 7fd7029, which changes only the timer's handling of signals, held to two cores with `taskset -c 0,1`, so that `nproc` gave 2 and with it `JOBS` 2 and `WORKERS` 1.
+The table gives each step of `make test`, in seconds, in three clean-clone runs of `.ci/run` with an empty HOME. The first is commit 93401cf with the step timer added, before this work, on 8 cores while other simulations of ours shared the machine. Its signoff run failed only at the lock, which had moved, so its `make bitscheck` did not run. The second is commit 60e34fa on all 8 cores of an otherwise idle machine, with each step's share of the whole run's CPU time. The third is commit 7fd7029, which changes only the timer's handling of signals, held to two cores with `taskset -c 0,1`, so that `JOBS` was 2 and `WORKERS` 1.
 
 | step | 93401cf, 8 cores: wall | CPU | 60e34fa, 8 cores: wall | CPU | share of CPU | 7fd7029, 2 cores: wall | CPU |
 |---|---|---|---|---|---|---|---|
@@ -95,11 +93,7 @@ The table gives each step of `make test` in clean-clone runs of `.ci/run` with a
 | rtl, accuracy, lef, models, gds, sampler, pending | 6 | 7 | 7 | 8 | 0.1% | 9 | 9 |
 | whole run | 1916 | 12312 | 1560 | 10176 | 100% | 6040 | 11130 |
 
-On two cores the whole `.ci/run` took 100 min 55 s, against the 60 minutes that CI allows, and 11130 s of CPU time. With `JOBS` at 2, the characterisation and the fine runs take both of make's slots once the unit tests and the datapath are done, and the other steps wait for them. The fine runs, on one worker at a lower priority, get little of the cores until the characterisation ends, so they finish last before `signoff run`.
-
-The characterisation is most of the time, and xor3_1 is most of that. In the sessions of the 8-core run at 60e34fa, xor3_1's transients took 5886 s of the 6341 s of both corners, because its benches hold 624 transistors and wait out its 2 ns settle time after every edge (see Characterisation). The xor3_1 repair is to cut that share. Without xor3_1's part of the characterisation, about 93% of it, that run would have taken about 82 minutes of CPU time. signoff's share is mostly the bits bench, whose sixteen sessions of the macro took 1738 s in the 8-core run at 60e34fa. The bench times each edge 2.5 ns (4 ns at ss) after the one before, and the macro's delays depend on that, so its windows can't be cut without changing what it measures (see the datapath notes, section The bits bench).
-
-Two cuts came with the step timer. The fine runs of the accuracy check stop each transient once its outputs have settled after the second edge, which leaves out the last hold and takes 1118258 time steps at tt instead of 1619947, with the same delays and slews to every printed digit. The decks of the characteriser, the fine runs, the resistance study and the bits bench's second simulation read only the kit's MOSFET models, which takes about 0.1 s a session instead of about 12 s, and the Liberty comes out the same to the byte. The sizing sweep, which `make test` does not run, and the benches that signoff runs, with the models that signoff gives them, still read the whole section. The 8-core run's CPU time went down by a sixth, from 12312 s to 10176 s, though some of that is the load the first run shared the machine with. CPU time is not a fixed cost of a step. The same characterisation took 7256 s of CPU time in a `make` run held to four cores while another run used two more, against 5637 s in the 8-core run alone, so figures taken beside other work read up to a quarter high. The target is not met, and `signoff/pending` keeps it open as `time:ci`.
+The target is not met. On two cores the whole `.ci/run` took 100 min 55 s, and on 8 cores 170 minutes of CPU time. xor3_1's benches took 93% of the characterisation, which the xor3_1 repair is to cut, and the bits bench took 1738 s of signoff's 2251 s. The fine runs now stop each transient once its outputs have settled after the second edge, and our decks read only the kit's MOSFET models. `signoff/pending` keeps the target open as `time:ci`, and the run time notes in `doc/` describe the timer, where the time goes and what was cut.
 
 ## Sign-off
 
@@ -154,5 +148,5 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `verilog/` | generated Verilog models with specify delays |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `benches/` | ngspice benches |
-| `doc/` | the template with its bit straps and the strap sampler, the characterisation, the routed block, the kit rules that the decks leave out, Magic's hierarchical and flattened DRC, the GDS round trip, and the design review |
+| `doc/` | the template with its bit straps and the strap sampler, the characterisation, the run time, the routed block, the kit rules that the decks leave out, Magic's hierarchical and flattened DRC, the GDS round trip, and the design review |
 | `tests/` | unit tests, test cases and fault patches |
