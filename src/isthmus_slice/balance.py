@@ -18,6 +18,11 @@ SPREAD_CELL = "isthmus__xor3_1"
 GROUPS = ("no other input high", "one other input high", "both other inputs high")
 EDGES = ("rise", "fall")
 
+# Memory of the last edge. Each output edge is timed again when the input's edge comes these times
+# after the output's previous 50% crossing, in s, and each gap is measured in the run.
+GAPS = {"early": 0.5e-9, "late": 5e-9}
+GAP_TOLERANCE = 0.1e-12
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
@@ -33,11 +38,15 @@ def imbalance(rise, fall):
     return abs(rise - fall) / ((rise + fall) / 2) * 100
 
 
+def stem(arc):
+    """The bench's name for an arc, such as xor2_1_a_b0."""
+    side = "".join(f"{pin.lower()}{level}" for pin, level in arc.side)
+    return "_".join(part for part in (CELLS[arc.cell].short, arc.pin.lower(), side) if part)
+
+
 def measurement(arc, edge):
     """The bench's name for the delay of an arc's output edge, such as xor2_1_a_b0_rise."""
-    side = "".join(f"{pin.lower()}{level}" for pin, level in arc.side)
-    short = CELLS[arc.cell].short
-    return "_".join(part for part in (short, arc.pin.lower(), side, edge) if part)
+    return f"{stem(arc)}_{edge}"
 
 
 def measurements(cell_name):
@@ -148,6 +157,82 @@ def pin_spread(values, cell_name=SPREAD_CELL):
     return spread, pins[spread.slowest][0], pins[spread.fastest][0]
 
 
+# Memory of the last edge
+
+@dataclass(frozen=True)
+class History:
+    arc: object
+    edge: str
+    early: float
+    late: float
+
+    @property
+    def name(self):
+        return measurement(self.arc, self.edge)
+
+    @property
+    def change_pct(self):
+        return abs(self.early - self.late) / self.late * 100
+
+
+def history_names(name):
+    """The bench's names for an output edge timed after each gap, and for the gaps, {suffix: name}."""
+    return {suffix: f"{name}_{suffix}" for gap in GAPS for suffix in (gap, f"{gap}_gap")}
+
+
+def histories(values, cell_name):
+    """Every arc's output edges of a cell timed after each gap, with the gaps checked."""
+    cell = CELLS[cell_name]
+    found, missing, problems = [], [], []
+    for arc in arcs(cell):
+        for edge in EDGES:
+            names = history_names(measurement(arc, edge))
+            absent = [name for name in names.values() if name not in values]
+            if absent:
+                missing += absent
+                continue
+            for name in names.values():
+                if not math.isfinite(values[name]) or values[name] <= 0:
+                    problems.append(f"{name} = {values[name]!r} is not a positive number")
+            for gap, seconds in GAPS.items():
+                name = names[f"{gap}_gap"]
+                if math.isfinite(values[name]) and abs(values[name] - seconds) > GAP_TOLERANCE:
+                    problems.append(f"{name} is {values[name] * 1e12:.3f} ps, more than "
+                                    f"{GAP_TOLERANCE * 1e12:g} ps from {seconds * 1e12:g} ps")
+            found.append(History(arc, edge, values[names["early"]], values[names["late"]]))
+    if missing:
+        raise BalanceError(f"{cell.short}: no value {', '.join(missing)}")
+    if problems:
+        raise BalanceError(f"{cell.short}: {'; '.join(problems)}")
+    if not found:
+        raise BalanceError(f"{cell.short}: no arcs to time")
+    return found
+
+
+def history_figure(values, cell_name):
+    """The locked history figure, |early - late| over late in percent, from the output edge where it is largest."""
+    return max(histories(values, cell_name), key=lambda history: history.change_pct)
+
+
+def balance_lines(values, cell_name):
+    short = CELLS[cell_name].short
+    try:
+        figure, rise, fall = cell_figure(values, cell_name)
+    except BalanceError as error:
+        raise BalanceError(f"{short}: {error}") from None
+    return [f"{short}: slowest rise {rise[0]}, slowest fall {fall[0]}",
+            f"{short}_imbalance_pct = {figure:.3f}"]
+
+
+def history_lines(values, cell_name):
+    short = CELLS[cell_name].short
+    worst_edge = history_figure(values, cell_name)
+    return [f"{short}: largest change {worst_edge.arc.label}, {worst_edge.edge} ({worst_edge.name}), "
+            f"{worst_edge.early * 1e12:.3f} ps {GAPS['early'] * 1e9:g} ns after the previous edge against "
+            f"{worst_edge.late * 1e12:.3f} ps {GAPS['late'] * 1e9:g} ns after",
+            f"{short}_history_pct = {worst_edge.change_pct:.3f}"]
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
@@ -159,15 +244,12 @@ def main(argv=None):
         return 1
     failed = False
     for cell_name in BALANCED:
-        short = CELLS[cell_name].short
-        try:
-            figure, rise, fall = cell_figure(values, cell_name)
-        except BalanceError as error:
-            print(f"error: {short}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        print(f"{short}: slowest rise {rise[0]}, slowest fall {fall[0]}")
-        print(f"{short}_imbalance_pct = {figure:.3f}")
+        for lines in (balance_lines, history_lines):
+            try:
+                print("\n".join(lines(values, cell_name)))
+            except BalanceError as error:
+                print(f"error: {error}", file=sys.stderr)
+                failed = True
     short = CELLS[SPREAD_CELL].short
     try:
         spread, slowest, fastest = pin_spread(values)
