@@ -132,13 +132,17 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# inv_1's balance and xor3_1's delays by pin from the bench against the same figures from the tt tables.
+# inv_1's balance and xor3_1's delays by pin from the bench against the same figures from the tt tables,
+# and the bench's memory of xor3_1's last edge on one arc against a deck of our own.
 # The bench log is kept in build/crosscheck for the negative-arc fault, because signoff's copy of the
 # project for a fault leaves build/signoff out.
 crosscheck: models
 	$(RUN) -m isthmus_slice.studies.balance_check --lib build/lib/isthmus__tt_025C_1v80.lib
 	mkdir -p build/crosscheck
 	cp build/signoff/isthmus.sim.balance/spec/balance/tt_025C_1v80/run.log build/crosscheck/balance_tt_025C_1v80.log
+	$(RUN) -m isthmus_slice.studies.history compare --log build/crosscheck/balance_tt_025C_1v80.log \
+	  --netlist build/extracted/isthmus__xor3_1.spice --cell isthmus__xor3_1 --arc C:A=0,B=1 --edge rise \
+	  --work build/history
 
 # The bits bench's X figures at tt from the run of signoff run, against a second simulation of the
 # slowest and the fastest bit, with a deck and a reader of its own, on the netlist that the bench used
