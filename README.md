@@ -36,18 +36,18 @@ Every row cell is placed and routed by OpenROAD in a small block on `isthmus12t`
 
 The Liberty files in `lib/`, one for tt_025C_1v80 and one for ss_100C_1v60, come from our own ngspice runs on the netlists that `signoff extract` writes. signoff extracts every cell with resistance and capacitance (`parasitics = "rc"`), which the body ports VPB and VNB of every cell but the tap make possible. Each cell is characterised at each corner in ngspice sessions of its own, side by side on all cores, with a bench for every arc and side state and one transient for each point of a 7 by 7 grid of input slew and load. The characteriser's decks read only the kit's MOSFET models, which ngspice reads in about 0.1 s a session against about 12 s for the whole section of its model library, and the Liberty comes out the same to the byte. xor3_1's benches are heavy enough that its slews are shared out over seven sessions a corner. In the run of `python -m isthmus_slice.characterise` on 7 workers on 2026-12-20 that built the committed Liberty, both corners took 894 s of wall time and 103 minutes of ngspice time, and xor3_1 took 2479 s of the 2784 s of transients at tt. Before xor2_2, xnor2_2 and xor3_1, one session a corner did both corners in 229 s to 304 s, and with them that session would have taken over half an hour. Our target of 200 s stays open in `signoff/pending`. `make profile` shows where the time of one corner went before the split, and `make accuracy` holds every delay and slew of a 3 by 3 grid of every cell but xor3_1 within 0.3% of runs at a fine fixed step. The Verilog models in `verilog/` are generated too, with `specify` delays read from the tt tables at 50 ps and 10 fF. `doc/characterisation.md` describes the benches, the tables, the profile, the time step's accuracy, the balance bench and how a failing cell is isolated.
 
-| cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 |
-|---|---|---|
-| isthmus__inv_1 | 14.3% | 2.0% |
-| isthmus__xor2_1 | 1.0% | 3.6% |
-| isthmus__xnor2_1 | 6.1% | 4.4% |
-| isthmus__a21oi_1 | 11.8% | 10.8% |
-| isthmus__buf_2 | 2.6% | 4.8% |
-| isthmus__xor2_2 | 2.0% | 6.8% |
-| isthmus__xnor2_2 | 0.1% | 0.1% |
-| isthmus__xor3_1 | 9.9% | 2.5% |
+| cell | imbalance at tt_025C_1v80 | imbalance at ss_100C_1v60 | history at tt_025C_1v80 | history at ss_100C_1v60 |
+|---|---|---|---|---|
+| isthmus__inv_1 | 14.3% | 2.0% | 0.03% | 0.01% |
+| isthmus__xor2_1 | 0.9% | 3.7% | 1.48% | 2.13% |
+| isthmus__xnor2_1 | 6.1% | 4.9% | 1.40% | 2.40% |
+| isthmus__a21oi_1 | 12.0% | 10.4% | 1.23% | 1.91% |
+| isthmus__buf_2 | 2.6% | 4.8% | 0.03% | 0.02% |
+| isthmus__xor2_2 | 2.0% | 6.9% | 1.39% | 2.23% |
+| isthmus__xnor2_2 | 0.8% | 1.3% | 1.25% | 1.75% |
+| isthmus__xor3_1 | 9.9% | 2.6% | 8.58% | 12.83% |
 
-The balance bench, `benches/balance.sp`, gave these figures on the rc netlists, at tt in the `.ci/run` of commit e3e2897 on 2026-12-20 and at ss through `signoff sim` on the same netlists that day. Each is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF on a _1 cell and 20 fF on a _2 cell, and all are within the 15% target. inv_1 at tt has the least margin. a21oi_1 is out of balance in opposite directions at the two corners, rise slower at tt and fall slower at ss, and no sizing narrows both (see `doc/template.md`). The same bench gives xor3_1's pin spread, the largest difference between the delays from A, B and C within a group of side states, as 3.68 ps at tt and 4.40 ps at ss, within the 5 ps limit. The stretch target of 2 ps is missed.
+The balance bench, `benches/balance.sp`, gave these figures through `signoff sim` at each corner on 2026-12-21, on the rc netlists of commit 9d91067. The imbalance is the slowest rising against the slowest falling delay over the cell's arcs and side states, with a 50 ps input ramp into 10 fF on a _1 cell and 20 fF on a _2 cell, and all are within the 15% target. The history figure is how far a delay moves when the input's edge comes 0.5 ns after the output's previous crossing rather than 5 ns after, and every cell but xor3_1 meets the 5% row. xor3_1 as drawn remembers its last edge, and its row stays open in `signoff/pending`. A design of three rotated chains of transmission gates showed no memory and no spread in a schematic study, but it is not drawn yet (see `doc/template.md`, section Memory of the last edge). The same bench gives xor3_1's pin spread as 3.53 ps at tt and 4.40 ps at ss, within the 5 ps limit, and the 2 ps stretch target is missed.
 
 Resistance makes every cell slower. `make resistance` gives the worst delays at tt, 50 ps and 10 fF, from the c and the rc netlists, and the table in `doc/characterisation.md` has them cell by cell. In the `.ci/run` of commit e3e2897 on 2026-12-20 they rose by 3.8% to 12.6%.
 
@@ -107,7 +107,7 @@ Sign-off is the `signoff` command, which is installed and tested on the machine 
 
 `make roundtrip` runs `python -m isthmus_slice.studies.round_trip` on every cell just built, on the routed block and on the strap sampler. Each is read into Magic, saved as .mag, loaded in a fresh session and written back with the kit's gdsii output style, and KLayout XORs the result with the original, flattened and merged, on diff, tap, poly, li1 and met1. The layers that Magic rebuilds, such as the implants, wells, npc and areaid.sc, are not compared, and the report names them. Every XOR must be empty. The tool exits 1 on a change, naming the layer, its area and the places, and 2 when a layout can't be compared, and writes `build/roundtrip/report.md`. In the run of 2026-12-20 at commit 332709c, all 13 layouts came back unchanged in 12.4 s of wall time, two at a time. "GDS round trip through Magic" describes the tool, what Magic changed on the layers left out, and the off-grid cases where the trip changes a layout.
 
-`make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It also compares xor3_1's worst rise and fall delay for each pin and group of side states with the timing groups whose `when` allows those states, within 5%, and the pin spread from both within 1 ps. A pin that the Liberty or the bench lacks fails by name. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
+`make crosscheck` runs the balance bench through `signoff sim` at tt and compares inv_1's rise delay, fall delay and imbalance with the same figures interpolated from the tt Liberty at 50 ps and 10 fF. The delays must agree within 5% and the imbalance within 10%, which catches a factor of two or a swapped rise and fall. It also compares xor3_1's worst rise and fall delay for each pin and group of side states with the timing groups whose `when` allows those states, within 5%, and the pin spread from both within 1 ps. A pin that the Liberty or the bench lacks fails by name. Last, `python -m isthmus_slice.studies.history compare` times xor3_1's rising X from C, with A low and B high, 0.5 ns and 5 ns after the previous edge in a deck of our own, written apart from the bench, and the two history figures must agree within one point. It is our own check, not part of `signoff`, and `make test` runs it before `signoff run`.
 
 `make resistance` runs `python -m isthmus_slice.studies.resistance`. It extracts the timed cells again with capacitance only, in a project folder of its own under `build/resistance` that holds a copy of the configuration differing in that one setting, so that the rc netlists in `build/extracted` are never touched. It runs each cell's arcs at tt, 50 ps and 10 fF, on the c netlists, on the rc netlists, and on the rc netlists with each input net made one node again. It also gives the least resistance from each input pin to its farthest gate. The rc figures must equal the tt Liberty at the same point within 5%, or the command exits 1. It is our own study, not part of `signoff`, and `make test` runs it before `signoff run`.
 
@@ -140,8 +140,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|
 | `template/` | the template spec |
 | `cells/` | CDL schematics |
-| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the bit straps with the kit's rule values, the readers of a cell's GDS and schematic, the characteriser with its accuracy check and profile, the datapath with its tiler, the block's driver and the step timer |
-| `src/isthmus_slice/studies/` | the strap sampler, our own rule check, the Magic DRC tool, the GDS round trip, the balance cross-check, the resistance study, the sizing sweep and the XOR of two GDS files, none of which the code that draws the library imports |
+| `src/isthmus_slice/` | the canvas, its two backends, the cell generators, the LEF writer, the bit straps with the kit's rule values, the readers of a cell's GDS and schematic, the characteriser with its accuracy check and profile, the balance bench's generator and post script, the datapath with its tiler, the block's driver and the step timer |
+| `src/isthmus_slice/studies/` | the strap sampler, our own rule check, the Magic DRC tool, the GDS round trip, the balance cross-check, the second deck of the history figure, the resistance study, the sizing sweep and the XOR of two GDS files, none of which the code that draws the library imports |
 | `flow/` | the test block's netlist, its Yosys script and its OpenROAD script |
 | `lef/` | generated LEF of every cell and of the site |
 | `lib/` | generated Liberty, one file per corner |

@@ -14,7 +14,7 @@ A section of the combined library, such as `.lib sky130.lib.spice tt`, includes 
 
 An arc is an input, an output and a side state of the other inputs in which the input switches the output. xor2_1 has four: A with B low (positive unate), A with B high (negative unate), and the same for B. Each bench ties the cell's VPB to its own supply and VNB to ground, as a tap would. Each bench drives its input up at 0.05 ns and down again one ramp and one hold later. The hold is 0.5 ns plus 60 ps per fF of load, which lets the slowest cell settle at ss. One transient therefore gives the rising and the falling output of every arc.
 
-A cell whose inner nodes settle well after its output holds at least its own settle time, which its entry in the characteriser's cell list gives. Only xor3_1 has one, 2 ns. After its first edge, the xnor node and the nodes of its stacks that hang on xnor through an open transistor go on moving for about 2 ns, and the next edge is fast while they do. In the `.ci/run` of commit 5bb9c1e, which held xor3_1 for 0.9 ns plus 60 ps per fF, signoff's arcs check found C to X rising at ss, 10 ps and 1.5 fF, at 457.7 ps in its own run and 393.2 ps in the table, 14.1% apart. Scratch runs of that edge at a 0.5 ps step after holds from 0.6 to 8 ns gave the following.
+A cell whose inner nodes settle well after its output holds at least its own settle time, which its entry in the characteriser's cell list gives. Only xor3_1 has one, 2 ns, because it is the one cell that misses its history row (see Memory of the last edge, under Balance). After its first edge, the xnor node and the nodes of its stacks that hang on xnor through an open transistor go on moving for about 2 ns, and the next edge is fast while they do. In the `.ci/run` of commit 5bb9c1e, which held xor3_1 for 0.9 ns plus 60 ps per fF, signoff's arcs check found C to X rising at ss, 10 ps and 1.5 fF, at 457.7 ps in its own run and 393.2 ps in the table, 14.1% apart. Scratch runs of that edge at a 0.5 ps step after holds from 0.6 to 8 ns gave the following.
 
 | hold (ns) | 0.6 | 1.0 | 1.5 | 2.0 | 8.0 |
 |---|---|---|---|---|---|
@@ -148,20 +148,20 @@ The study runs one session for each set of netlists, the three side by side, eac
 
 ## Balance
 
-The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1, xnor2_1, a21oi_1, buf_2, xor2_2, xnor2_2 and xor3_1 in every side state with a 50 ps ramp, into 10 fF on the _1 cells and 20 fF on the _2 cells. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners, and every cell meets the 15% target. The tt figures below come from the bench's run by `make crosscheck` in the `.ci/run` of commit e3e2897 on 2026-12-20, and the ss figures from `signoff sim signoff/isthmus.toml balance --corner ss_100C_1v60` on the same netlists that day, both on the rc netlists. With capacitance only, inv_1, xor2_1 and xnor2_1 had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt has the least margin.
+The balance bench, `benches/balance.sp`, drives every arc of inv_1, xor2_1, xnor2_1, a21oi_1, buf_2, xor2_2, xnor2_2 and xor3_1 in every side state with a 50 ps ramp, into 10 fF on the _1 cells and 20 fF on the _2 cells. `python -m isthmus_slice.balance_deck benches/balance.sp` writes it from the characteriser's cell list, and a unit test holds the committed deck to the generator's text. Each arc has two instances, one whose input starts low and one whose input starts high, and each input switches three times (see Memory of the last edge below). The imbalance and the pin spread take each arc's edges as the characteriser times them: a rising input from the operating point, and a falling input after a rising one, here 5 ns after. Its post script, `benches/balance.py`, takes the slowest rising and the slowest falling delay of each cell and prints `CELL_imbalance_pct` as the library's limits define it. signoff runs the bench at both corners, and every cell meets the 15% target. The figures below come from `signoff sim signoff/isthmus.toml balance` at each corner on 2026-12-21, on the rc netlists of commit 9d91067. With capacitance only, inv_1, xor2_1 and xnor2_1 had been 12.8%, 1.9% and 8.5% at tt. Resistance slows inv_1's rise more than its fall, and its figure at tt has the least margin.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | inv_1 | 14.3% | 2.0% |
-| xor2_1 | 1.0% | 3.6% |
-| xnor2_1 | 6.1% | 4.4% |
-| a21oi_1 | 11.8% | 10.8% |
+| xor2_1 | 0.9% | 3.7% |
+| xnor2_1 | 6.1% | 4.9% |
+| a21oi_1 | 12.0% | 10.4% |
 | buf_2 | 2.6% | 4.8% |
-| xor2_2 | 2.0% | 6.8% |
-| xnor2_2 | 0.1% | 0.1% |
-| xor3_1 | 9.9% | 2.5% |
+| xor2_2 | 2.0% | 6.9% |
+| xnor2_2 | 0.8% | 1.3% |
+| xor3_1 | 9.9% | 2.6% |
 
-a21oi_1's slowest rise and slowest fall are both A2's, with A1 high, at both corners. Its rise is the slower at tt and its fall at ss. xor3_1's pin spread was 3.68 ps at tt and 4.40 ps at ss in the same runs, within the 5 ps limit and past the 2 ps stretch target.
+a21oi_1's slowest rise and slowest fall are both A2's, with A1 high, at both corners. Its rise is the slower at tt and its fall at ss. xor3_1's pin spread was 3.53 ps at tt and 4.40 ps at ss in the same runs, within the 5 ps limit and past the 2 ps stretch target. Until 2026-12-21 the bench timed every falling input 3 ns after the rising one. Its figures then, from the runs of 2026-12-20 on the netlists of commit e3e2897, lay within half a point of these, but for xnor2_2, which was 0.1% at both corners, and xor3_1's spread, which was 3.68 ps at tt.
 
 ### Pin spread of xor3_1
 
@@ -180,4 +180,34 @@ The cross-check also compares xor3_1 with the tt Liberty at the same point. For 
 
 The characteriser writes one timing group for each pin, output and sense (see Side states in Liberty). A pin's positive arcs in xor3_1 are the states with no other input high and with both high, so the Liberty can't tell those two groups apart. The check then compares them as one group, each side taking the slowest of their states, and prints a note with the bench's own figure, taken group by group. The group with one other input high holds the negative arcs and is compared alone. The comparison is only as fine as the tables, and the bench's figure is the one that signoff judges.
 
-In the `.ci/run` of commit e3e2897 on 2026-12-20, the bench gave a pin spread of 3.68 ps at tt and the tables 3.80 ps, with every pin's worst delay in every group within 0.8% of the tables. The unit tests run the comparison on a made-up Liberty and bench log in `tests/cases/balance`.
+In the `.ci/run` of commit e3e2897 on 2026-12-20, the bench gave a pin spread of 3.68 ps at tt and the tables 3.80 ps, with every pin's worst delay in every group within 0.8% of the tables. In the bench's run at tt of 2026-12-21, with the falling inputs timed 5 ns after the rising ones, the bench gave 3.53 ps and the tables 3.74 ps. The unit tests run the comparison on a made-up Liberty and bench log in `tests/cases/balance`.
+
+### Memory of the last edge
+
+The specification holds every logic cell's `CELL_history_pct` to 5%. For every arc and side state, each output edge is timed once when the input's edge comes 0.5 ns after the output crossed 50% on the previous edge, and once when it comes 5 ns after, and the figure is the largest difference over the 5 ns delay. The bench gives each input three edges in one ngspice session, in three transients with `alterparam` and `reset` between them. The first edge comes from the operating point at 0.2 ns. The second passes 50% 0.5 ns after the output's crossing on the first, which the first transient measured, and the third 5 ns after the output's crossing on the second, which the second transient measured. Each transient repeats the one before up to its new edge, so the crossing that places an edge is the one that the edge follows. The instance that starts low gives an output edge 0.5 ns after the previous edge on its second input edge, and the instance that starts high gives the same output edge 5 ns after the previous edge on its third, so every output edge of every arc is timed both ways. The bench also measures each gap, from the output's crossing to the input's 50% point. The post script fails when a gap lies more than 0.1 ps from 0.5 ns or 5 ns or when any value is missing, and otherwise prints each cell's figure after a line naming the arc and edge where it is largest.
+
+```
+xor3_1: largest change C to X with A=0, B=1, rise (xor3_1_c_a0b1_rise), 319.620 ps 0.5 ns after the previous edge against 349.611 ps 5 ns after
+xor3_1_history_pct = 8.578
+```
+
+The figures below come from the same runs as the imbalance table above. Every gap lay within 0.001 ps of its target at tt and within 0.01 ps at ss.
+
+| Cell | tt_025C_1v80 | ss_100C_1v60 | largest change at tt |
+|---|---|---|---|
+| inv_1 | 0.03% | 0.01% | A to Y, falling |
+| xor2_1 | 1.48% | 2.13% | B to X with A low, rising |
+| xnor2_1 | 1.40% | 2.40% | B to Y with A high, falling |
+| a21oi_1 | 1.23% | 1.91% | A1 to Y with A2 high and B1 low, rising |
+| buf_2 | 0.03% | 0.02% | A to X, rising |
+| xor2_2 | 1.39% | 2.23% | B to X with A low, rising |
+| xnor2_2 | 1.25% | 1.75% | B to Y with A high, falling |
+| xor3_1 | 8.58% | 12.83% | C to X with A low and B high, rising |
+
+Every cell but xor3_1 meets its row at both corners. xor3_1 misses it, and its row stays open in `signoff/pending`. In its lone stack of B, the node between the inverted C and inverted A gates hangs on xnor through an open nfet after C rises, and goes on charging for nanoseconds, so a later falling C has more charge to take out. The template notes, section Memory of the last edge under xor3_1, give the node's voltages, the designs that we tried in its place and why none is drawn yet. nand2_1 and nor2_1 are not drawn, and their rows are open with the cells.
+
+`make crosscheck` compares the bench's figure for xor3_1's rising X from C, with A low and B high, at tt, with `python -m isthmus_slice.studies.history compare`. That is a deck of our own with the same edges, written apart from the bench. Python places each edge from an ngspice session of its own that stops after the edge before, and the deck measures with its own `.meas` lines. The two figures must agree within one point. In the bench's run at tt of 2026-12-21 the bench gave 8.578% and the deck 8.577%. Taken against the falling X of the same arc, the figure would be 3.42%, five points away. xor3_1's delay 5 ns after the previous edge still depends on the edge before that. In a scratch run of our deck with the late edge 5 ns after an edge from the operating point instead, the same arc gave 341.3 ps in place of 349.6 ps, so the figure was 6.35% at tt, and 10.29% at ss.
+
+Memory that outlasts 5 ns is not bounded by any row. Against its delay 5 ns after the previous edge, an edge from the operating point is up to 9.67% slower in xor3_1 at tt and 11.85% at ss, 3.42% and 4.40% in xnor2_1, 3.06% and 4.03% in xnor2_2, and about 2.3% in xor2_1 and xor2_2, in the same runs. The characteriser times every rising input from the operating point, so its tables carry that difference for the edges that a rising input gives. `signoff/pending` keeps it open.
+
+The three transients took 41.7, 126.9 and 266.3 s of ngspice time at tt and 40.7, 117.5 and 281.2 s at ss, 435 s and 439 s in all, against about 55 s at tt for the single transient of 6.2 ns before. The bench now has two instances for every arc and runs 13 ns in all, and because each instance's edges follow its own crossings, the edges of the 70 instances no longer come at the same times, so the step stays short for longer.

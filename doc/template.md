@@ -325,3 +325,20 @@ The schematic has no spread, so whatever spread the drawn cell has comes from it
 | the same, with the output nfets at 0.8 (drawn) | 3.7 ps | 4.4 ps | 9.9% | 2.5% |
 
 The first layout put xnor between the runs of inverted A and C. With both other inputs low, a rising A makes inverted A fall beside xnor while xnor falls, which helps it, and a rising C beside xnor holds it back. So A was the fastest input and C the slowest, by 18 ps, and the other way round in the group with one other input high, where xnor rises. With xnor on the top track, under the VPWR rail, and each true input given a run of about the same length beside it, the couplings nearly balance. The risers of the contacts above the pfets ran down beside the xnor strips for different lengths, and making them alike balanced the true inputs' couplings. The last step covers the stretch of inverted A's run that still saw xnor through a gap on track 9. In the drawn cell's extracted netlist, xnor couples 0.53, 0.57 and 0.60 fF to A, B and C, and 0.18, 0.15 and 0.17 fF to their inverses.
+### Memory of the last edge
+
+As drawn, xor3_1 remembers its last edge. After xnor rises, the nodes of the pull-down stacks that hang on xnor through an open nfet charge to about a threshold below the supply, and then go on creeping up for nanoseconds. Take C rising with A low and B high, which makes X fall and xnor rise. In the lone stack of B, the node between the inverted C and inverted A gates stood at 1.084 V 0.5 ns after X crossed 50%, at 1.160 V 2.8 ns after and at 1.187 V 5 ns after, and xnor itself at 1.688 V 0.5 ns after and 1.800 V 5 ns after. When C falls again, that charge has to leave through the stack with xnor's own, so the later the edge comes, the slower X rises: 319.6 ps 0.5 ns after the crossing, 341.3 ps 5 ns after it and 371.7 ps from the operating point. These come from scratch runs of the deck of `python -m isthmus_slice.studies.history` at tt on the rc netlist of the clean-clone `.ci/run` of commit 9d91067, on 2026-12-21, with the edge that comes 5 ns after placed after an edge from the operating point. The balance bench places it after an edge that itself came 0.5 ns after the one before, and there the delay 5 ns after was 349.6 ps. The cell's history figure in the bench was 8.58% at tt and 12.83% at ss, against the 5% of the specification (see the characterisation notes, section Memory of the last edge).
+
+We tried the designs below in ngspice before drawing anything, with `python -m isthmus_slice.studies.history measure` on 2026-12-21, at a 50 ps ramp and 10 fF over all 24 arcs and side states, with the edges placed as in the balance bench. The schematic netlists give each diffusion the area and perimeter of a contacted one 0.29 long, as in the circuit study above, and carry no wiring. Their spread and imbalance are taken over the edges from the operating point, and the worst delay is the slower of the worst rise and the worst fall. The sites of the designs not drawn are estimates from their gate columns and the breaks in their diffusion.
+
+| design | transistors | sites | spread tt / ss | history tt / ss | worst delay tt / ss | imbalance tt / ss |
+|---|---|---|---|---|---|---|
+| complex gate as drawn, rc netlist | 52 | 30 | 2.8 / 4.4 ps | 8.58 / 12.83% | 418.5 / 634.0 ps | 5.0 / 4.2% |
+| complex gate, schematic | 52 | 30 | 0 / 0 ps | 8.31 / 12.71% | 362.0 / 571.4 ps | 4.9 / 5.8% |
+| two transmission-gate XORs in cascade, schematic | 22 | about 12 | 94.5 / 164.6 ps | 0.29 / 0.97% | 314.1 / 515.4 ps | 18.5 / 20.9% |
+| three rotated transmission-gate chains, schematic | 50 | about 38 | 0 / 0 ps | 0.01 / 0.12% | 238.8 / 380.9 ps | 3.7 / 7.3% |
+| the same in one run of diffusion, two more columns a chain, schematic | 64 | about 34 | 0 / 0 ps | 0.08 / 0.31% | 285.1 / 465.2 ps | 6.3 / 12.1% |
+
+The complex gate remembers its last edge in the schematic nearly as much, so the wiring is not the cause. The cascade of two transmission-gate XORs has no memory, but it puts 94.5 ps between its pins at tt. In the chain design, chain k takes input k as data through two inverters, the next input as the select of a first pair of muxes, which give x ^ y and its inverse, and the input after that as the select of a mux that gives xnor. The three chains, in the three rotations, drive one xnor node, and an inverter gives X. Every node is driven through an nfet and a pfet side by side, so it reaches its rail at once and nothing creeps. The chain design has no spread in the schematic, next to no memory, and is faster than today's cell at both corners. Its transmission gates are 0.42 nfets with 0.64 pfets, its inverters 0.42 / 0.84, and its output inverter 0.84 / 1.52. The second chain design draws each chain as one run of diffusion with all its columns full height, which needs two more columns a chain and a single width per row (0.42 and 1.0).
+
+Neither chain design is drawn. Each chain needs every input and its inverse, so seven nets cross the whole cell, A, B, C, their inverses and xnor, and in each chain the nodes x ^ y and its inverse cross each other between the rows. A gate contact in our template reaches only four met1 tracks directly, the gate-contact row, track 1 below the nfets and tracks 8 and 10 above the pfets, and the inverses need gate contacts as well as diffusion contacts. We found no plan on li1 and the ten met1 tracks that gives each of the seven nets a track and still lets every inverse reach its gates. Giving each chain inverters of its own for its selects leaves four such nets, but takes about 46 sites. met2 inside the cell would block the tracks that the datapath tiler runs over its cells. xor3_1 therefore stays as drawn, with its 2 ns settle time in the characteriser, and its history row stays open in `signoff/pending` with its figures.
