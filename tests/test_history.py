@@ -42,6 +42,13 @@ def test_each_edge_passes_50_percent_at_its_time_and_each_gap_is_measured():
     assert "inv_1_a_low_3" not in measures
 
 
+def test_a_netlist_named_from_the_project_root_is_included_by_its_full_path():
+    arc = arcs(INV)[0]
+    text = history.deck(INV, [arc], [Path("build/extracted/isthmus__inv_1.spice")], [], TT,
+                        {(arc, start): [history.FIRST] for start in history.STARTS})
+    assert f'.include "{Path.cwd() / "build/extracted/isthmus__inv_1.spice"}"' in text
+
+
 def test_a_negative_arc_falls_on_the_rising_input_and_rises_on_the_next():
     arc = arcs(INV)[0]
     assert not arc.positive

@@ -102,7 +102,8 @@ def deck(cell, cell_arcs, netlists, models, corner, edges):
     output = next(iter(cell.outputs)).lower()
     lines = [f"* {cell.name} at {corner.name}, each edge placed after the output's crossing on the one before",
              *models, f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}"]
-    lines += [f'.include "{path}"' for path in netlists]
+    # ngspice runs in the session's own folder, so a netlist named from the project's root is made absolute
+    lines += [f'.include "{Path(path).resolve()}"' for path in netlists]
     lines += ["vpwr vpwr 0 {vdd}", "vhigh high 0 {vdd}"]
     measures = []
     stop = FIRST_STOP

@@ -341,4 +341,4 @@ We tried the designs below in ngspice before drawing anything, with `python -m i
 
 The complex gate remembers its last edge in the schematic nearly as much, so the wiring is not the cause. The cascade of two transmission-gate XORs has no memory, but it puts 94.5 ps between its pins at tt. In the chain design, chain k takes input k as data through two inverters, the next input as the select of a first pair of muxes, which give x ^ y and its inverse, and the input after that as the select of a mux that gives xnor. The three chains, in the three rotations, drive one xnor node, and an inverter gives X. Every node is driven through an nfet and a pfet side by side, so it reaches its rail at once and nothing creeps. The chain design has no spread in the schematic, next to no memory, and is faster than today's cell at both corners. Its transmission gates are 0.42 nfets with 0.64 pfets, its inverters 0.42 / 0.84, and its output inverter 0.84 / 1.52. The second chain design draws each chain as one run of diffusion with all its columns full height, which needs two more columns a chain and a single width per row (0.42 and 1.0).
 
-Neither chain design is drawn. Each chain needs every input and its inverse, so seven nets cross the whole cell, A, B, C, their inverses and xnor, and in each chain the nodes x ^ y and its inverse cross each other between the rows. A gate contact in our template reaches only four met1 tracks directly, the gate-contact row, track 1 below the nfets and tracks 8 and 10 above the pfets, and the inverses need gate contacts as well as diffusion contacts. We found no plan on li1 and the ten met1 tracks that gives each of the seven nets a track and still lets every inverse reach its gates. Giving each chain inverters of its own for its selects leaves four such nets, but takes about 46 sites. met2 inside the cell would block the tracks that the datapath tiler runs over its cells. xor3_1 therefore stays as drawn, with its 2 ns settle time in the characteriser, and its history row stays open in `signoff/pending` with its figures.
+Neither chain design is drawn. Each chain needs every input and its inverse, so seven nets cross the whole cell, A, B, C, their inverses and xnor, and in each chain the nodes x ^ y and its inverse cross each other between the rows. A gate contact reaches met1 from the gate-contact row, from below the nfets or from one of two rows above the pfets. With short stubs the gates can then reach tracks 1, 3, 5, 7, 9 and 10, six tracks for the six input nets, as long as tracks 4 and 8 carry no run, and the diffusion contacts of the inverses reach tracks 3, 5 and 7. That leaves each chain's own nets, x ^ y, its inverse and the buffered x, to cross between the rows in li1 alone, since a met1 jog would cut the runs on tracks 3 and 5, and the gate contacts on the row take the columns where li1 could cross. We found no drawing of the single run of diffusion that fits. Breaks in the diffusion, where li1 crosses freely, would take the first chain design to about 38 sites or more, and giving each chain inverters of its own for its selects leaves four cell-wide nets but takes about 46 sites. met2 inside the cell would block the tracks that the datapath tiler runs over its cells. xor3_1 therefore stays as drawn, with its 2 ns settle time in the characteriser, and its history row stays open in `signoff/pending` with its figures.
