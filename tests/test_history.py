@@ -81,6 +81,15 @@ def test_no_edges_or_a_non_positive_delay_fail():
         history.worst([_edge("A:B=0,C=0", 0.0, 100e-12)])
 
 
+@pytest.mark.parametrize("early_gap, late_gap", [(0.5e-9 + 0.11e-12, 5e-9), (0.5e-9, 5e-9 - 0.11e-12)])
+def test_a_gap_more_than_a_tenth_of_a_picosecond_off_fails(early_gap, late_gap):
+    placed = history.Edge(arcs(INV)[0], "rise", 1e-10, 1e-10, 1e-10, 0.5e-9 + 0.09e-12, 5e-9 - 0.09e-12)
+    history.check_gaps([placed])
+    off = history.Edge(arcs(INV)[0], "rise", 1e-10, 1e-10, 1e-10, early_gap, late_gap)
+    with pytest.raises(history.HistoryError, match="gap"):
+        history.check_gaps([off])
+
+
 def test_the_bench_change_takes_early_and_late_of_the_same_edge():
     values = {"inv_1_a_rise_early": 95e-12, "inv_1_a_rise_late": 100e-12,
               "inv_1_a_fall_early": 100e-12, "inv_1_a_fall_late": 100e-12}
@@ -124,6 +133,7 @@ def test_inv_1_forgets_its_last_edge_and_each_gap_is_as_placed(tmp_path):
     models = spice.model_lines(spice.model_library(), TT.process)
     edges = history.measure(INV, arcs(INV), [CASES / "isthmus__inv_1.spice"], models, TT, tmp_path)
     assert {edge.output_edge for edge in edges} == {"rise", "fall"}
+    history.check_gaps(edges)
     for edge in edges:
         assert edge.early_gap == pytest.approx(history.EARLY, abs=0.01e-12)
         assert edge.late_gap == pytest.approx(history.LATE, abs=0.01e-12)

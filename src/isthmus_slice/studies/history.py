@@ -32,6 +32,8 @@ GAPS = {2: EARLY, 3: LATE}
 
 # The bench's figure and this one on the same arc and edge, in percentage points
 TOLERANCE_POINTS = 1.0
+# How far a measured gap may lie from 0.5 ns or 5 ns, as in the bench
+GAP_TOLERANCE = 0.1e-12
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
@@ -179,6 +181,15 @@ def measure(cell, cell_arcs, netlists, models, corner, folder, ngspice="ngspice"
     return found
 
 
+def check_gaps(edges):
+    """Fails on a gap that lies further than GAP_TOLERANCE from the one that the edge was placed at."""
+    for edge in edges:
+        for label, gap, target in (("early", edge.early_gap, EARLY), ("late", edge.late_gap, LATE)):
+            if abs(gap - target) > GAP_TOLERANCE:
+                raise HistoryError(f"{edge.name}: the {label} gap is {gap * 1e12:.3f} ps, more than "
+                                   f"{GAP_TOLERANCE * 1e12:g} ps from {target * 1e12:g} ps")
+
+
 def worst(edges):
     """The edge whose delay 0.5 ns after the edge before differs most from that 5 ns after, in %."""
     if not edges:
@@ -268,6 +279,7 @@ def main(argv=None):
             bench_pct = bench_change(values, name)
         edges = measure(cell, cell_arcs, arguments.netlist, models, corner, arguments.work)
         _print(edges)
+        check_gaps(edges)
         if arguments.command == "measure":
             found = worst(edges)
             print(f"{cell.short}_history_pct = {found.change_pct:.3f} ({found.name})")

@@ -72,28 +72,28 @@ The project needs these tools on the machine, where they are already installed: 
 
 CI runs `.ci/run` on the developer's own machine, which may have only two cores, and it must end within 60 minutes there. Our target for the whole of `.ci/run` is 100 minutes of CPU time, about 50 minutes on two cores, which leaves room for the second macro, the hd version and the comparison. `make test` and `make` run every recipe line through the step timer, `src/isthmus_slice/steptime.py`, which logs the line's wall time and the CPU time of all that it ran into `build/times.tsv` and prints a table of the steps at the end.
 
-The table gives each step of `make test`, in seconds, in three clean-clone runs of `.ci/run` with an empty HOME. The first is commit 93401cf with the step timer added, before this work, on 8 cores while other simulations of ours shared the machine. Its signoff run failed only at the lock, which had moved, so its `make bitscheck` did not run. The second is commit 60e34fa on all 8 cores of an otherwise idle machine, with each step's share of the whole run's CPU time. The third is commit 7fd7029, which changes only the timer's handling of signals, held to two cores with `taskset -c 0,1`, so that `JOBS` was 2 and `WORKERS` 1.
+The table gives each step of `make test`, in seconds, in three clean-clone runs of `.ci/run` with an empty HOME. The first is commit 60e34fa on all 8 cores of an otherwise idle machine, with each step's share of the whole run's CPU time. The second is commit 7fd7029, which changes only the timer's handling of signals, held to two cores with `taskset -c 0,1`, so that `JOBS` was 2 and `WORKERS` 1. The third is commit 2e886d2 on all 8 cores on 2026-12-21, with nothing else of ours running, after the balance bench took on the history figure. The run time notes in `doc/` also give the run of commit 93401cf, before the fine runs and the model files were cut.
 
-| step | 93401cf, 8 cores: wall | CPU | 60e34fa, 8 cores: wall | CPU | share of CPU | 7fd7029, 2 cores: wall | CPU |
-|---|---|---|---|---|---|---|---|
-| characterise | 1255 | 7250 | 861 | 5637 | 55.4% | 3322 | 6100 |
-| signoff | 354 (failed at the lock) | 2242 | 385 | 2251 | 22.1% | 1241 | 2456 |
-| fine | 1527 | 1867 | 999 | 1131 | 11.1% | 4195 | 1385 |
-| unit | 503 | 383 | 349 | 317 | 3.1% | 463 | 320 |
-| bitscheck | not run | not run | 141 | 264 | 2.6% | 104 | 201 |
-| resistance | 88 | 219 | 82 | 186 | 1.8% | 143 | 245 |
-| magic | 123 | 116 | 108 | 126 | 1.2% | 75 | 123 |
-| crosscheck | 70 | 69 | 75 | 74 | 0.7% | 86 | 86 |
-| datapath | 70 | 50 | 74 | 59 | 0.6% | 68 | 68 |
-| rules | 50 | 25 | 54 | 30 | 0.3% | 31 | 31 |
-| virtual environment | 26 | 25 | 26 | 26 | 0.3% | 33 | 32 |
-| roundtrip | 25 | 21 | 23 | 24 | 0.2% | 15 | 24 |
-| block | 29 | 19 | 29 | 23 | 0.2% | 29 | 28 |
-| extract | 5 | 18 | 6 | 19 | 0.2% | 17 | 21 |
-| rtl, accuracy, lef, models, gds, sampler, pending | 6 | 7 | 7 | 8 | 0.1% | 9 | 9 |
-| whole run | 1916 | 12312 | 1560 | 10176 | 100% | 6040 | 11130 |
+| step | 60e34fa, 8 cores: wall | CPU | share of CPU | 7fd7029, 2 cores: wall | CPU | 2e886d2, 8 cores: wall | CPU | share of CPU |
+|---|---|---|---|---|---|---|---|---|
+| characterise | 861 | 5637 | 55.4% | 3322 | 6100 | 1156 | 7696 | 49.5% |
+| signoff | 385 | 2251 | 22.1% | 1241 | 2456 | 803 | 4205 | 27.1% |
+| fine | 999 | 1131 | 11.1% | 4195 | 1385 | 1418 | 1788 | 11.5% |
+| crosscheck | 75 | 74 | 0.7% | 86 | 86 | 539 | 539 | 3.5% |
+| unit | 349 | 317 | 3.1% | 463 | 320 | 447 | 395 | 2.5% |
+| bitscheck | 141 | 264 | 2.6% | 104 | 201 | 137 | 271 | 1.7% |
+| resistance | 82 | 186 | 1.8% | 143 | 245 | 111 | 262 | 1.7% |
+| magic | 108 | 126 | 1.2% | 75 | 123 | 128 | 149 | 1.0% |
+| datapath | 74 | 59 | 0.6% | 68 | 68 | 113 | 75 | 0.5% |
+| rules | 54 | 30 | 0.3% | 31 | 31 | 62 | 35 | 0.2% |
+| virtual environment | 26 | 26 | 0.3% | 33 | 32 | 36 | 34 | 0.2% |
+| roundtrip | 23 | 24 | 0.2% | 15 | 24 | 28 | 28 | 0.2% |
+| block | 29 | 23 | 0.2% | 29 | 28 | 36 | 27 | 0.2% |
+| extract | 6 | 19 | 0.2% | 17 | 21 | 7 | 21 | 0.1% |
+| rtl, accuracy, lef, models, gds, sampler, pending | 7 | 8 | 0.1% | 9 | 9 | 8 | 9 | 0.1% |
+| whole run | 1560 | 10176 | 100% | 6040 | 11130 | 2682 | 15538 | 100% |
 
-The target is not met. On two cores the whole `.ci/run` took 100 min 55 s, and on 8 cores 170 minutes of CPU time. xor3_1's benches took 93% of the characterisation, which the xor3_1 repair is to cut, and the bits bench took 1738 s of signoff's 2251 s. The fine runs now stop each transient once its outputs have settled after the second edge, and our decks read only the kit's MOSFET models. `signoff/pending` keeps the target open as `time:ci`, and the run time notes in `doc/` describe the timer, where the time goes and what was cut.
+The target is not met. On two cores the whole `.ci/run` took 100 min 55 s at 7fd7029, and on 8 cores the run of 2e886d2 took 259 minutes of CPU time. Its characterisation took 1156 s of wall time and 7696 s of CPU time. The characterisation did not change between 60e34fa and 2e886d2, so its rise from 5637 s is the machine's, and some of every other step's rise may be too. The balance bench now times every edge three times in two instances, and took about 435 s of ngspice time at each corner against about 55 s before. `make crosscheck` runs it once more at tt, which is most of its 539 s. xor3_1's benches are still most of the characterisation, because xor3_1 as drawn keeps its 2 ns settle time. `signoff/pending` keeps the target open as `time:ci`, and the run time notes in `doc/` describe the timer, where the time goes and what was cut.
 
 ## Sign-off
 

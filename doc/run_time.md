@@ -1,6 +1,6 @@
 # Run time
 
-CI runs `.ci/run` on the developer's own machine, which may have only two cores, and it must end within 60 minutes there. We therefore count CPU time rather than wall time on many cores. Our target for the whole of `.ci/run` is 100 minutes of CPU time, about 50 minutes on two cores, which leaves room for the second macro, the hd version and the comparison. The README's section Run time holds the table of every step in three clean-clone runs, and this note uses the same runs.
+CI runs `.ci/run` on the developer's own machine, which may have only two cores, and it must end within 60 minutes there. We therefore count CPU time rather than wall time on many cores. Our target for the whole of `.ci/run` is 100 minutes of CPU time, about 50 minutes on two cores, which leaves room for the second macro, the hd version and the comparison. The README's section Run time holds the table of every step in three clean-clone runs. This note uses those, and the clean-clone run of commit 93401cf with the step timer added, before the cuts below, on 8 cores while other simulations of ours shared the machine: 1916 s of wall time and 12312 s of CPU time, of which the characterisation took 7250 s, signoff run 2242 s and the fine runs 1867 s.
 
 ## The step timer
 
@@ -27,6 +27,10 @@ The decks of the characteriser, the fine runs, the resistance study and the bits
 The bits bench was tried too. Each of its four edges of bits 0 and 7 at tt was run in a transient of its own from the operating point of the state before it, stopped once its outputs had settled. That saved no time, because the macro's operating points and resets cost as much as the windows they cut, and the delays moved by up to 35.6 ps (see the datapath notes, section The bits bench). The bench stays as it was.
 
 The 8-core run's CPU time went down by a sixth, from 12312 s to 10176 s, though some of that is the load that the first run shared the machine with.
+
+## The history figure
+
+From commit 9ac272a the balance bench also gives each cell's history figure. Every arc has two instances, each input switches three times, and the bench runs three transients of 1.5, 3 and 8.5 ns in one session (see the characterisation notes, section Memory of the last edge). It took 435 s of ngspice time at tt and 439 s at ss on 2026-12-21, against about 55 s at tt for its single transient before. signoff runs it at both corners and `make crosscheck` once more at tt, so every run spends about 1100 s more CPU time on it than before. In the clean-clone `.ci/run` of commit 2e886d2, `make crosscheck` took 539 s and signoff run 4205 s.
 
 ## CPU time under load
 
