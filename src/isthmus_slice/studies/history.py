@@ -8,7 +8,7 @@ that stops after the edge before, and measured by the deck's own .meas lines.
 
 import argparse
 import math
-import re
+import os
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -17,8 +17,8 @@ from pathlib import Path
 from .. import balance, spice
 from ..characterise.library import CELLS, arcs
 
-EARLY = 0.5e-9
-LATE = 5e-9
+EARLY = balance.GAPS["early"]
+LATE = balance.GAPS["late"]
 SLEW = 50e-12
 LOAD_PER_DRIVE = 10e-15
 FIRST = 0.2e-9
@@ -32,10 +32,7 @@ GAPS = {2: EARLY, 3: LATE}
 
 # The bench's figure and this one on the same arc and edge, in percentage points
 TOLERANCE_POINTS = 1.0
-# How far a measured gap may lie from 0.5 ns or 5 ns, as in the bench
-GAP_TOLERANCE = 0.1e-12
-
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
+GAP_TOLERANCE = balance.GAP_TOLERANCE
 
 
 class HistoryError(spice.SpiceError):
@@ -72,9 +69,7 @@ def output_edge(arc, start, number):
 
 
 def instance_name(arc, start):
-    side = "".join(f"{pin.lower()}{level}" for pin, level in arc.side)
-    short = CELLS[arc.cell].short
-    return "_".join(part for part in (short, arc.pin.lower(), side, start) if part)
+    return f"{balance.stem(arc)}_{start}"
 
 
 def source(name, start, edges, ramp):
@@ -130,15 +125,6 @@ def deck(cell, cell_arcs, netlists, models, corner, edges):
     return "\n".join(lines + measures + [".end", ""])
 
 
-def read(text):
-    values = {}
-    for name, value in FIGURE.findall(text):
-        number = spice.finite(value)
-        if number is not None:
-            values[name.lower()] = number
-    return values
-
-
 def value(values, name):
     if name not in values:
         raise HistoryError(f"ngspice printed no {name}")
@@ -152,13 +138,14 @@ def run(text, folder, ngspice):
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     (folder / "history.sp").write_text(text)
     try:
-        result = subprocess.run([ngspice, "-b", "history.sp"], cwd=folder, capture_output=True, text=True)
+        result = subprocess.run([ngspice, "-b", "history.sp"], cwd=folder, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except OSError as error:
         raise HistoryError(f"cannot run {ngspice} ({error.strerror})") from None
     (folder / "history.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise HistoryError(f"ngspice exited {result.returncode} in {folder}")
-    return read(result.stdout)
+    return balance.read(result.stdout)
 
 
 def measure(cell, cell_arcs, netlists, models, corner, folder, ngspice="ngspice"):
